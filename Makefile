@@ -1,0 +1,57 @@
+# Kazan-Anode: build, main job, tests and benches.
+#   make event     the main job: the whole channel at typical on one event
+#   make test      the tests: measurement unit tests, then signoff run on every configuration
+#   make build     synthesise the sequencer and write its SPICE netlist of kit cells
+#   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+LIB_TT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+VENV       := build/venv
+PY         := $(VENV)/bin/python
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER     ?= tt
+
+.PHONY: all build event test pytest signoff pending clean tools
+all: build
+
+tools:
+	@for t in yosys ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -f "$(LIB_TT)" || { echo "missing kit Liberty $(LIB_TT)"; exit 1; }
+	@test -f "$(KIT_SPICE)" || { echo "missing kit SPICE $(KIT_SPICE)"; exit 1; }
+
+$(VENV)/.ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+build: tools build/rtl/sequencer.spice
+
+build/rtl/sequencer_mapped.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p build/rtl
+	TMPDIR=/tmp LIB_TT=$(LIB_TT) yosys -q -l build/rtl/synth.log -c scripts/synth_sequencer.tcl
+
+build/rtl/sequencer.spice: build/rtl/sequencer_mapped.v scripts/netlist_cells.py
+	python3 scripts/netlist_cells.py $< $(KIT_SPICE) $@
+
+event: build $(VENV)/.ok
+	source $(VENV)/bin/activate && signoff sim signoff/kazan_anode.toml event --corner $(CORNER)
+
+sim-%: build $(VENV)/.ok
+	source $(VENV)/bin/activate && signoff sim signoff/kazan_anode.toml $* --corner $(CORNER)
+
+pytest: $(VENV)/.ok
+	$(PY) -m pytest -q tests
+
+signoff: build $(VENV)/.ok
+	@set -e; source $(VENV)/bin/activate; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending: rows not met and parts not built yet"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,31 @@
+Kazan-Anode noise bench: ENC estimate at 3 pF, 1 nA and 1 us
+* .noise at vsh, input the charge source, 1 kHz to 100 MHz; leakage shot noise 2qI at 1 nA from
+* a 1 MOhm resistor's noise current (held at 27 C) copied into IN with gain sqrt(2qI R / 4kT).
+* A 10 fC fast transient of the same circuit, at the calibrated TAU code, gives the gain per
+* electron; measure/enc.py integrates and divides. Default (sparse) solver: KLU breaks .noise.
+.options num_threads=1
+.include frontend_fixture.spice
+.control
+set vsh_node = vsh
+.endc
+.include tau_calibration.spice
+.param q=10f fast=1 ileak=1n tq=1u tp=1 tau2=0 tau1=0 tau0=0
+* 2qI = 3.204e-28 A2/Hz at 1 nA; 4kT/R = 1.6574e-26 A2/Hz for 1 MOhm at 300.15 K
+Rsh nsh 0 1meg temp=27
+Vsh nsh 0 0
+Fsh inq in Vsh 0.13904
+.save v(vsh) i(vqm)
+.control
+set wr_singlescale
+set wr_vecnames
+reset
+tran 2n 4u 0 2n
+let vsh = v(vsh)
+let iq = i(vqm)
+wrdata noise_cal_q010.txt vsh iq
+destroy all
+noise v(vsh) Ifast dec 50 1k 100meg
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+.endc
+.end

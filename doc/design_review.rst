@@ -1,0 +1,99 @@
+Design review of the channel plan
+=================================
+
+The plan (blocks, ports, budgets) was reviewed before design work by reviewers who had no part in
+it, working concrete cases by hand and with small calculations; no circuit was simulated in that
+review. A second reading of the plan and the specification added the cases marked R2. This table
+keeps each finding, what the design does about it, and the bench or run that covers it. Figures
+name the run that made them; "schematic" means the transistor-level netlist with estimated wire
+loads (no block is drawn yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - 1 nA leakage through the pole-zero network's DC gain moves vsh by 5.7 to 7.7 mV, past a
+       threshold 6 mV above VBLR; §2 referred to VBLR from a 1.2 V §1 parks vsh near a rail.
+     - blocker
+     - Baseline holder: slow integrator of (vsh - VBLR) into §2's summing node, also carrying
+       the level step's DC current.
+     - shape bench: vbl_err_0na_mv, vbl_err_1na_mv; stab: pm_blh. (Events at 2 fC after a
+       100 fC event at 1 nA: pending, see signoff/pending.)
+   * - DR-2
+     - Switching C1 for the 0.5 us setting doubles G; a TAU code moves G with RC.
+     - blocker
+     - TP switches C1 with half of the N·Cf ∥ N·Mf legs; TAU trims resistors in §1 and
+       capacitors in §2.
+     - shape bench: G at both speeds and every TAU code (g_tp*_c*, gain_spread_pct); function
+       at 100 fC, 0.5 us.
+   * - DR-3
+     - Ch emptied to VSS slews vh back and overshoots; releasing RST mid-pulse holds a tail; a
+       second, larger event overwrites PK_OUT.
+     - serious
+     - The peak detector tracks (0.5 uA sink) until the sequencer arms, holds peaks while armed,
+       and turns Mh off once found.
+     - function bench (trk/hld/pf per event); sequences after RST: pending.
+   * - DR-4
+     - Resetting C_TAC onto VBLR kicks the reference by 88 mV.
+     - serious
+     - C_TAC resets to a level made inside the TAC.
+     - TAC reset level in the function bench (TAC_OUT returns after RST); the 20 ns / 2 us
+       RST run: pending.
+   * - DR-5
+     - An 8 uA detector with 30 fF on Mh's gate is too slow at I_PF: 34 ns of walk.
+     - blocker
+     - Diff stage >= 15 uA drives Mh's gate through a low-impedance follower; PF comparator
+       against a replica of Mh at I_PF.
+     - walk bench at every corner; stab pm_pkd.
+   * - DR-6
+     - A 0.5 fC trim step cannot hold 2 +- 0.5 fC at 3 sigma.
+     - serious
+     - LSB 0.3 fC (code 8 zero), raw sigma <= 0.7 fC, trim units >= 16 um2.
+     - threshold bench (30 fixed-seed samples, raw and trimmed).
+   * - DR-7
+     - A beta-multiplier TAC current overflows at the fast corners; the poly tc1 sign was wrong.
+     - serious
+     - TAC current from a voltage across res_high_po: slope as 1/RC.
+     - walk bench: tac_top_v and slope_v_per_us at every corner.
+   * - DR-8
+     - Events 5 us apart stack 0.42 V on vcsa against 0.30 V of room at ff_hot.
+     - serious
+     - One transient per event from its own operating point.
+     - inl bench: vcsa_excursion_mv.
+   * - DR-9
+     - A 5 uA buffer cannot drive 100 kOhm.
+     - serious
+     - The load is the readout bus: 5 kOhm switch and 2 pF, no DC load.
+     - function, inl and walk read PK_OUT and TAC_OUT through that load; stab pm_pkbuf,
+       pm_tacbuf.
+   * - DR-10
+     - The stability bench missed the peak detector's extreme currents.
+     - minor
+     - Loop gain at Mh 2 nA, 0.1, 1, 3 and 6 uA.
+     - stab pm_pkd, worst of those.
+   * - DR-11
+     - Mf's noise (4kT/R of about 50 MOhm) was understated.
+     - minor
+     - Budget corrected; the ENC budget still closes.
+     - noise bench (enc_e).
+   * - R2-1
+     - After a short RST the old peak is still on Ch; a small event arms the sequencer while pf
+       is already high, no pf edge comes, FLAG never sets and the channel hangs armed.
+     - serious
+     - The sequencer arms on a rising disc only while pf is low (vh has caught up), otherwise
+       the peak detector keeps tracking.
+     - rtl/sequencer.sv (armed's D input is armed | !pf). The transistor run (100 fC, 0.3 us
+       RST, 5 fC at several delays): pending.
+   * - R2-2
+     - The function bench accepted a 2 fC event whose amplitude was not held: 5% of full scale
+       (30 mV) is larger than the event (12 mV).
+     - serious
+     - PK_OUT's rise from its own level before the charge must match vsh's rise within the
+       smaller of 5% of full scale and 25% of the event's amplitude.
+     - measure/function.py; tests/test_function.py (a 2 fC event held at baseline is missed).

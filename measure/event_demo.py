@@ -1,0 +1,46 @@
+"""Main job: held amplitude and event time of one event, as the chip's reader sees them.
+
+Reads ev_a.txt and ev_b.txt (one charge, STOP at two times). Held amplitude: PK_OUT 2 us after
+pf less PK_OUT at the charge's arrival, also in fC at the nominal 6 mV/fC. Event time: read from
+TAC_OUT with the slope of the two runs, as in the walk bench.
+Usage (post script): python3 -m measure.event_demo [DIR]
+"""
+import os
+import sys
+
+from . import MeasureError
+from .event import charge_time, pf_time, stop_time
+from .inl import held_amplitude
+from .walk import event_delay, slope, tac_reading
+from .wave import figure_line, read_wrdata
+
+G_NOMINAL_V_PER_FC = 6e-3
+
+
+def run(folder, vdd):
+    a = read_wrdata(os.path.join(folder, "ev_a.txt"))
+    b = read_wrdata(os.path.join(folder, "ev_b.txt"))
+    held = held_amplitude(b, vdd)
+    ra, rb = tac_reading(a, vdd), tac_reading(b, vdd)
+    s = slope(ra, rb)
+    t_q = charge_time(b)
+    t_pf = pf_time(b, vdd, t_q, stop_time(b, vdd, t_q))
+    return {"held_mv": held * 1e3, "held_fc_nominal": held / G_NOMINAL_V_PER_FC,
+            "t_event_ns": event_delay(rb, s) * 1e9, "t_pf_ns": (t_pf - t_q) * 1e9,
+            "tac_slope_v_per_us": s * 1e-6}
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        out = run(folder, vdd)
+        print("\n".join(figure_line(k, v) for k, v in out.items()))
+    except MeasureError as e:
+        print(f"event: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,80 @@
+"""Shape bench: peaking time and gain of charge amplifier, shaper and baseline holder.
+
+Records shape_tp<S>_c<CODE>_q<Q>.txt, one per speed S (1: 1 us, 0: 0.5 us) and TAU code, each a
+fast charge Q. Peaking time is the time from the charge's arrival to vsh's maximum; gain is
+vsh's rise over the charge. The TAU code is the one whose 1 us peaking time lies nearest
+1000 ns, as a user calibrates with a test pulse; the 0.5 us setting keeps that code.
+Usage (post script): python3 -m measure.shape [DIR]
+"""
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .event import charge_from_name, charge_time
+from .wave import column, figure_line, peak, read_wrdata, window
+
+TARGET_10_NS = 1000.0
+
+
+def peaking(w):
+    """(peaking time in ns, rise in V) of one record."""
+    t, vsh = column(w, "time"), column(w, "vsh")
+    t_q = charge_time(w)
+    _, base = window(t, vsh, t_q - 200e-9, t_q)
+    t_max, v_max = peak(t, vsh, t_q, t[-1])
+    if t_max >= t[-1] - 10e-9:
+        raise MeasureError("vsh still rising at the end of the record")
+    return (t_max - t_q) * 1e9, v_max - float(np.mean(base))
+
+
+def pick_code(tpeaks_ns, target=TARGET_10_NS):
+    """The code whose peaking time lies nearest the target; ties go to the lower code."""
+    if not tpeaks_ns:
+        raise MeasureError("no peaking times to pick a code from")
+    return min(sorted(tpeaks_ns), key=lambda c: abs(tpeaks_ns[c] - target))
+
+
+def run(folder):
+    res = {}
+    for path in sorted(glob.glob(os.path.join(folder, "shape_tp*_c*_q*.txt"))):
+        name = os.path.splitext(os.path.basename(path))[0]
+        m = re.match(r"shape_tp([01])_c(\d)_", name)
+        if not m:
+            raise MeasureError(f"unreadable record name {name}")
+        tp, code = int(m.group(1)), int(m.group(2))
+        tpk, rise = peaking(read_wrdata(path))
+        res[(tp, code)] = (tpk, rise / charge_from_name(name))
+    codes10 = {c: v[0] for (tp, c), v in res.items() if tp == 1}
+    if not codes10:
+        raise MeasureError("no 1 us records")
+    code = pick_code(codes10)
+    if (0, code) not in res:
+        raise MeasureError(f"no 0.5 us record at code {code}")
+    out = {"tau_code": code, "tpeak_10_ns": res[(1, code)][0], "tpeak_05_ns": res[(0, code)][0]}
+    gains = [g for (_, g) in res.values()]
+    mean = float(np.mean(gains))
+    out["gain_spread_pct"] = (max(gains) - min(gains)) / mean * 100.0
+    for (tp, c), (tpk, g) in sorted(res.items()):
+        out[f"g_tp{tp}_c{c}_mv_per_fc"] = g * 1e3
+        out[f"tpk_tp{tp}_c{c}_ns"] = tpk
+    return out
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out = run(folder)
+        lines = [figure_line(k, v) for k, v in out.items()]
+    except MeasureError as e:
+        print(f"shape: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

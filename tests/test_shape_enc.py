@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.enc import enc_electrons, integrated_rms, Q_E
+from measure.shape import peaking, pick_code, run
+from helpers import semi_gauss, write_table
+
+
+def _rec(tp, amp, t_q=1e-6, t_end=4e-6):
+    t = np.arange(0, t_end, 2e-9)
+    return {"time": t, "vsh": 0.7 + semi_gauss(t, t_q, tp, amp),
+            "iq": np.where((t >= t_q) & (t < t_q + 2e-9), 1e-6, 0.0)}
+
+
+def test_peaking_known_answer():
+    tpk, rise = peaking(_rec(0.9e-6, 0.06))
+    assert tpk == pytest.approx(900, abs=1)
+    assert rise == pytest.approx(0.06, rel=1e-4)
+
+
+def test_still_rising_fails():
+    with pytest.raises(MeasureError):
+        peaking(_rec(5e-6, 0.06))
+
+
+def test_pick_code_nearest_in_both_directions():
+    assert pick_code({0: 800, 1: 950, 2: 1070}) == 1
+    assert pick_code({0: 1200, 1: 1080, 2: 930}) == 2
+    with pytest.raises(MeasureError):
+        pick_code({})
+
+
+def test_run_reports_code_and_times(tmp_path):
+    for code in range(8):
+        f = 0.7 * 1.105 ** code
+        write_table(tmp_path / f"shape_tp1_c{code}_q10.txt", _rec(0.98e-6 * f / 0.95, 0.06))
+        write_table(tmp_path / f"shape_tp0_c{code}_q10.txt", _rec(0.49e-6 * f / 0.95, 0.06))
+    out = run(str(tmp_path))
+    assert out["tpeak_10_ns"] == pytest.approx(1000, abs=60)
+    assert out["tpeak_05_ns"] == pytest.approx(out["tpeak_10_ns"] / 2, abs=2)
+    assert out["g_tp1_c3_mv_per_fc"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_integrated_rms_white_noise():
+    f = np.logspace(3, 8, 501)
+    s = np.full_like(f, 1e-8)          # 10 nV/sqrt(Hz)
+    assert integrated_rms(f, s) == pytest.approx(1e-8 * np.sqrt(1e8 - 1e3), rel=1e-6)
+
+
+def test_integrated_rms_bad_spectra():
+    f = np.logspace(3, 7, 101)
+    with pytest.raises(MeasureError):
+        integrated_rms(f, np.ones_like(f))          # does not reach 100 MHz
+    f = np.logspace(3, 8, 101)
+    with pytest.raises(MeasureError):
+        integrated_rms(f, -np.ones_like(f))
+    with pytest.raises(MeasureError):
+        integrated_rms(f[::-1], np.ones_like(f))
+
+
+def test_enc_known_answer():
+    # 6 mV/fC is 0.961 uV per electron; 300 uV rms is 312 e.
+    rise = 0.06          # 10 fC
+    assert enc_electrons(300e-6, rise, 10.0) == pytest.approx(300e-6 / (0.006e15 * Q_E), rel=1e-9)
+    assert enc_electrons(300e-6, rise, 10.0) == pytest.approx(312.1, abs=0.2)
+    with pytest.raises(MeasureError):
+        enc_electrons(1e-4, -0.06, 10.0)
