@@ -9,18 +9,15 @@ Kazan-Anode noise bench: ENC estimate at 3 pF, 1 nA and 1 us
 set vsh_node = vsh
 .endc
 .include tau_calibration.spice
-.param q=10f fast=1 ileak=1n tq=1u tp=1 tau2=0 tau1=0 tau0=0
 * 2qI = 3.204e-28 A2/Hz at 1 nA; 4kT/R = 1.6574e-26 A2/Hz for 1 MOhm at 300.15 K
 Rsh nsh 0 1meg temp=27
 Vsh nsh 0 0
 Fsh inq in Vsh 0.13904
-.save v(vsh) i(vqm)
 .control
 set wr_singlescale
 set wr_vecnames
-reset
-tran 2n 4u 0 2n
-let vsh = v(vsh)
+alter @ifast[pulse] = [ 0 10e-6 0.1e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+tran 2n 2.4u 0 2n
 let iq = i(vqm)
 wrdata noise_cal_q010.txt vsh iq
 destroy all

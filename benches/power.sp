@@ -1,19 +1,22 @@
 Kazan-Anode power bench: channel supply current over a 20 us cycle with one 50 fC event
-* Both speeds. RST high until 2 us before the charge (3 us), STOP at 6.5 us, RST again at
-* 7.5 us; the IP's own supply (vdd) is averaged from 1 us to 21 us. Input buffers and output
-* loads hang on the bench's vddb and are not counted. 1 nA leakage.
+* Both speeds, TAU code 3, 1 nA leakage. RST high until 1 us, 50 fC fast charge at 3 us,
+* STOP at 6.5 us, RST again at 7.5 us; the IP's own supply (vdd) is averaged from 1 us to
+* 21 us. The input buffers and output loads hang on the bench's vddb and are not counted.
 .options num_threads=1
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice
-.param q=50f fast=1 ileak=1n tq=3u tp=1 tau2=0 tau1=1 tau0=1
-.param trim3=1 trim2=0 trim1=0 trim0=0 vth_fc=1
-.param t_rst_off=1u t_stop=6.5u t_rst_on=7.5u
 .save i(vdd) v(vdd)
 .control
+let vd = vdd_c
+alter vtau1 = $&vd
+alter vtau0 = $&vd
+alter @vrst[pwl] = [ 0 $&vd 1e-6 $&vd 1.001e-6 0 7.5e-6 0 7.501e-6 $&vd ]
+alter @vstop[pwl] = [ 0 0 6.5e-6 0 6.501e-6 $&vd 6.7e-6 $&vd 6.701e-6 0 ]
+alter @ifast[pulse] = [ 0 50e-6 3e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
 foreach tpv 0 1
-  alterparam tp = $tpv
-  reset
+  let vtpv = $tpv * vd
+  alter vtp = $&vtpv
   tran 2n 21u 0 2n
   let pw = -v(vdd) * i(vdd)
   meas tran pavg avg pw from=1u to=21u

@@ -1,8 +1,9 @@
 Kazan-Anode walk bench: event time read from the TAC over 5 to 100 fC at 1 us
-* 5 charges with a 500 ns ramp (the row) and with a fast pulse (printed apart), and two slope
-* runs at 20 fC whose STOPs lie 2 us apart, the later one 3.5 us after pf (TAC_OUT's top).
-* 1 nA leakage, 1 ns maximum step, TAU code from the calibration. measure/walk.py turns the
-* TAC voltages into event times: t_event = t_STOP - dV_TAC / slope.
+* 5 charges with a 500 ns ramp (the row) and with a fast pulse (printed apart), each with STOP
+* 2.2 us after the charge; two slope runs at 20 fC (ramp) with STOP 2.2 us and 4.6 us after the
+* charge, the later about 3.4 us after pf (TAC_OUT's top). 1 nA leakage, 1 ns maximum step,
+* TAU code from the calibration; charge at 2.1 us after RST (high until 0.1 us).
+* measure/walk.py turns the TAC voltages into event times: t_event = t_STOP - dV_TAC / slope.
 .options num_threads=1
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
@@ -11,23 +12,20 @@ Kazan-Anode walk bench: event time read from the TAC over 5 to 100 fC at 1 us
 set vsh_node = xdut.vsh
 .endc
 .include tau_calibration.spice
-.param q=10f fast=1 ileak=1n tq=1u tp=1 tau2=0 tau1=0 tau0=0
-.param trim3=1 trim2=0 trim1=0 trim0=0 vth_fc=1
-.param t_rst_off=100u t_stop=100u t_rst_on=100u
 .save v(xdut.trk) v(xdut.pf) v(tac) v(stop) i(vqm)
 .control
 set wr_singlescale
 set wr_vecnames
-alterparam tq = 3u
-alterparam t_rst_off = 1u
-alterparam t_stop = 6.5u
+let vd = vdd_c
+alter @vrst[pwl] = [ 0 $&vd 0.1e-6 $&vd 0.101e-6 0 ]
+alter @vstop[pwl] = [ 0 0 4.3e-6 0 4.301e-6 $&vd ]
 foreach fv 0 1
   foreach qv 005 010 020 050 100
-    let qq = $qv * 1e-15
-    alterparam q = $&qq
-    alterparam fast = $fv
-    reset
-    tran 1n 6.9u 0 1n
+    let a_f = $qv * 1e-15 * $fv / 1e-9
+    let a_r = $qv * 1e-15 * (1 - $fv) / 500e-9
+    alter @ifast[pulse] = [ 0 $&a_f 2.1e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+    alter @iramp[pulse] = [ 0 $&a_r 2.1e-6 1e-9 1e-9 499e-9 1 ]
+    tran 1n 4.7u 0 1n
     let trk = v(xdut.trk)
     let pf = v(xdut.pf)
     let tac = v(tac)
@@ -42,16 +40,16 @@ foreach fv 0 1
     destroy all
   end
 end
-alterparam q = 20e-15
-alterparam fast = 0
-foreach run a b
-  if "$run" = "a"
-    alterparam t_stop = 5.5u
+alter @ifast[pulse] = [ 0 0 2.1e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+alter @iramp[pulse] = [ 0 40e-9 2.1e-6 1e-9 1e-9 499e-9 1 ]
+foreach run 1 2
+  if $run = 1
+    alter @vstop[pwl] = [ 0 0 4.3e-6 0 4.301e-6 $&vd ]
+    tran 1n 4.7u 0 1n
   else
-    alterparam t_stop = 7.5u
+    alter @vstop[pwl] = [ 0 0 6.7e-6 0 6.701e-6 $&vd ]
+    tran 1n 7.1u 0 1n
   end
-  reset
-  tran 1n 7.9u 0 1n
   let trk = v(xdut.trk)
   let pf = v(xdut.pf)
   let tac = v(tac)

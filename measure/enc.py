@@ -41,7 +41,7 @@ def enc_electrons(v_rms, rise_v, charge_fc):
 
 
 def run(folder):
-    spec = read_wrdata(os.path.join(folder, "noise_spectrum.txt"))
+    spec = read_wrdata(os.path.join(folder, "noise_spectrum.txt"), scale="frequency")
     f = column(spec, "frequency")
     s = column(spec, "onoise_spectrum")
     v_rms = integrated_rms(f, s)

@@ -1,6 +1,6 @@
 """Main job: held amplitude and event time of one event, as the chip's reader sees them.
 
-Reads ev_a.txt and ev_b.txt (one charge, STOP at two times). Held amplitude: PK_OUT 2 us after
+Reads ev_1.txt and ev_2.txt (one charge, STOP at two times). Held amplitude: PK_OUT 2 us after
 pf less PK_OUT at the charge's arrival, also in fC at the nominal 6 mV/fC. Event time: read from
 TAC_OUT with the slope of the two runs, as in the walk bench.
 Usage (post script): python3 -m measure.event_demo [DIR]
@@ -18,8 +18,8 @@ G_NOMINAL_V_PER_FC = 6e-3
 
 
 def run(folder, vdd):
-    a = read_wrdata(os.path.join(folder, "ev_a.txt"))
-    b = read_wrdata(os.path.join(folder, "ev_b.txt"))
+    a = read_wrdata(os.path.join(folder, "ev_1.txt"))
+    b = read_wrdata(os.path.join(folder, "ev_2.txt"))
     held = held_amplitude(b, vdd)
     ra, rb = tac_reading(a, vdd), tac_reading(b, vdd)
     s = slope(ra, rb)

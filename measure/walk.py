@@ -52,9 +52,9 @@ def run(folder, vdd):
     for path in sorted(glob.glob(os.path.join(folder, "walk_*.txt"))):
         name = os.path.splitext(os.path.basename(path))[0]
         rec[name] = read_wrdata(path)
-    if "walk_slope_a" not in rec or "walk_slope_b" not in rec:
-        raise MeasureError("no slope runs walk_slope_a and walk_slope_b")
-    s = slope(tac_reading(rec["walk_slope_a"], vdd), tac_reading(rec["walk_slope_b"], vdd))
+    if "walk_slope_1" not in rec or "walk_slope_2" not in rec:
+        raise MeasureError("no slope runs walk_slope_1 and walk_slope_2")
+    s = slope(tac_reading(rec["walk_slope_1"], vdd), tac_reading(rec["walk_slope_2"], vdd))
     out = {"slope_v_per_us": s * 1e-6}
     top = max(float(column(w, "tac").max()) for w in rec.values())
     out["tac_top_v"] = top

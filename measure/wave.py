@@ -7,8 +7,9 @@ import numpy as np
 from . import MeasureError
 
 
-def read_wrdata(path):
-    """Read a wrdata table with a header of vector names: {name: array}. Time is 'time'."""
+def read_wrdata(path, scale="time"):
+    """Read a wrdata table with a header of vector names: {name: array}. Its first column, the
+    scale ('time', or 'frequency' for a spectrum), must rise."""
     if not os.path.exists(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as f:
@@ -35,10 +36,10 @@ def read_wrdata(path):
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names")
     out = {name: data[:, i] for i, name in enumerate(names)}
-    if "time" not in out:
-        raise MeasureError(f"{path}: no time column")
-    if np.any(np.diff(out["time"]) < 0):
-        raise MeasureError(f"{path}: time goes backwards")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not {scale!r}")
+    if np.any(np.diff(out[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} goes backwards")
     return out
 
 

@@ -66,3 +66,17 @@ def test_enc_known_answer():
     assert enc_electrons(300e-6, rise, 10.0) == pytest.approx(312.1, abs=0.2)
     with pytest.raises(MeasureError):
         enc_electrons(1e-4, -0.06, 10.0)
+
+
+def test_enc_run_on_records(tmp_path):
+    from measure.enc import run
+    f = np.logspace(3, 8, 251)
+    write_table(tmp_path / "noise_spectrum.txt",
+                {"frequency": f, "onoise_spectrum": np.full_like(f, 1e-8)})
+    write_table(tmp_path / "noise_cal_q010.txt", _rec(1e-6, 0.06, t_end=3e-6))
+    out = run(str(tmp_path))
+    expect = 1e-8 * np.sqrt(1e8 - 1e3) / (0.006e15 * Q_E)
+    assert out["enc_e"] == pytest.approx(expect, rel=1e-3)
+    (tmp_path / "noise_spectrum.txt").write_text("time onoise_spectrum\n1 2\n2 3\n3 4\n")
+    with pytest.raises(MeasureError):
+        run(str(tmp_path))

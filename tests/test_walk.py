@@ -37,12 +37,12 @@ def test_run_reads_walk_from_tac(tmp_path):
             d2 = d if shape == "ramp" else d / 2
             write_table(tmp_path / f"walk_{shape}_q{q:03d}.txt",
                         channel_event(amp=0.006 * q, pf_delay=d2))
-    write_table(tmp_path / "walk_slope_a.txt", channel_event(amp=0.12, t_stop=5.5e-6))
-    write_table(tmp_path / "walk_slope_b.txt", channel_event(amp=0.12, t_stop=6.5e-6))
+    write_table(tmp_path / "walk_slope_1.txt", channel_event(amp=0.12, t_stop=5.5e-6))
+    write_table(tmp_path / "walk_slope_2.txt", channel_event(amp=0.12, t_stop=6.5e-6))
     out = run(str(tmp_path), 1.8)
     assert out["slope_v_per_us"] == pytest.approx(0.12, rel=1e-3)
     assert out["walk_ramp_ns"] == pytest.approx(20.0, abs=0.5)
     assert out["walk_fast_ns"] == pytest.approx(10.0, abs=0.5)
-    (tmp_path / "walk_slope_b.txt").unlink()
+    (tmp_path / "walk_slope_2.txt").unlink()
     with pytest.raises(MeasureError):
         run(str(tmp_path), 1.8)
