@@ -6,6 +6,8 @@
 * readout bus (5 kOhm switch, 2 pF). The decks set every source by `alter` before each run
 * (no reset: one parse, one mismatch draw); vdd_c is the corner's supply for them.
 * Defaults: no charge, TP = 1, TAU code 0, TRIM code 8, RST held high, STOP low.
+* The decks integrate with Gear: trapezoidal integration at the 2 ns step rang on the kit
+* flip-flops' internal nodes and flipped the sequencer's state (doc/failures.md).
 .csparam vdd_c={vdd}
 vdd vdd 0 {vdd}
 * bench-side supply of the input buffers and output loads (not the IP's current)

@@ -4,7 +4,7 @@ Kazan-Anode function bench: 12 events on the whole channel, each in its own tran
 * 4.3 us, RST again at 5.8 us, end at 9.0 us. VTH 1 fC above VBLR, trim code 8 (zero). The TAU code is found
 * first, as a user calibrates (tau_calibration.spice); TP keeps it.
 * Judged by measure/function.py from the records fn_*.txt.
-.options num_threads=1
+.options num_threads=1 method=gear
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice

@@ -3,7 +3,7 @@ Kazan-Anode INL bench: held amplitude over 2 to 100 fC at 1 us, fast pulse and 5
 * leakage, TAU code from the calibration. RST high at the operating point and until 0.1 us,
 * charge at 2.1 us, STOP at 5.6 us. measure/inl.py reads PK_OUT on the readout bus 2 us after
 * pf, fits the line, and gives vcsa's largest excursion.
-.options num_threads=1
+.options num_threads=1 method=gear
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice

@@ -3,7 +3,7 @@ Kazan-Anode noise bench: ENC estimate at 3 pF, 1 nA and 1 us
 * a 1 MOhm resistor's noise current (held at 27 C) copied into IN with gain sqrt(2qI R / 4kT).
 * A 10 fC fast transient of the same circuit, at the calibrated TAU code, gives the gain per
 * electron; measure/enc.py integrates and divides. Default (sparse) solver: KLU breaks .noise.
-.options num_threads=1
+.options num_threads=1 method=gear
 .include frontend_fixture.spice
 .control
 set vsh_node = vsh

@@ -3,7 +3,7 @@ Kazan-Anode shape bench: charge amplifier, shaper and baseline holder
 * measure/shape.py picks the code whose 1 us peaking time lies nearest 1000 ns and gives both
 * peaking times at it (TP keeps the code), and G at every speed and code (DR-2).
 * Operating points at 0 and 1 nA, TAU code 3, 1 us, give |vsh - VBLR| (DR-1).
-.options num_threads=1
+.options num_threads=1 method=gear
 .include frontend_fixture.spice
 .save v(vsh) i(vqm) v(vblr)
 .control

@@ -4,7 +4,7 @@ Kazan-Anode walk bench: event time read from the TAC over 5 to 100 fC at 1 us
 * charge, the later about 3.4 us after pf (TAC_OUT's top). 1 nA leakage, 1 ns maximum step,
 * TAU code from the calibration; charge at 2.1 us after RST (high until 0.1 us).
 * measure/walk.py turns the TAC voltages into event times: t_event = t_STOP - dV_TAC / slope.
-.options num_threads=1
+.options num_threads=1 method=gear
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice
@@ -12,7 +12,7 @@ Kazan-Anode walk bench: event time read from the TAC over 5 to 100 fC at 1 us
 set vsh_node = xdut.vsh
 .endc
 .include tau_calibration.spice
-.save v(xdut.trk) v(xdut.pf) v(tac) v(stop) i(vqm)
+.save v(xdut.vsh) v(xdut.trk) v(xdut.pf) v(tac) v(stop) i(vqm)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,53 +1,69 @@
-* tac -- current-ramp time-to-amplitude converter for Kazan-Anode
-* C_TAC = 2 pF MIM. The ramp current is I = VR/RS: OTA1 (lvt NMOS pair) forces the tap VR = vdd/3 (a stack of
-* three equal lvt PMOS diodes, each body on its own source, so the ratio is exact) across RS
-* (res_high_po), MSS carries it to the PMOS mirror MPD:MPO = 2:1 -> 0.24 uA, slope 0.12 V/us.
-* Slope = vdd/(3*RS*C_TAC)/2 goes as 1/RC and with vdd (DR-7).
-* run=1: MSWR passes the current into C_TAC; run=0: MSWD dumps it to vss (source stays on).
-* clr=1: MRST ties out to F, held at VF = 1.15*VR (tap of RS2+RS) by a flipped voltage follower
-* (M1F, M2F: sinks the 2 pF charge in ns) whose gate level OTA2 trims slowly (DR-4: no VBLR).
+* tac -- time-to-amplitude converter for Kazan-Anode (Miller-integrator version)
+* C_TAC = 2 pF MIM sits between out and the virtual ground n of an OTA (AMP). run=1: a sink
+* of I_RAMP = T/(2*RS) ~0.24 uA pulls charge from n, so out = n + Q/C_TAC rises at I_RAMP/C_TAC
+* (0.12 V/us at tt; goes as 1/RC, DR-7). clr=1: MRST shorts C_TAC (out to n): its charge
+* cancels locally through the switch (tau = R_on*C_TAC ~2 ns), AMP is then a follower and
+* out = n = VL, the reset level made here (DR-4: never VBLR). No reset charge to sink, so the
+* reset time hardly depends on corner.
+* Reference: lvt NMOS stack (3 equal diodes, bodies on sources) from vdd to the bias diode's
+* gate D gives T = vdd/3 + 2D/3 (~1.08 V). OTA1 + MS1/MS2 force T across the string RSA+RSB;
+* VL = T*RSB/(RSA+RSB) = 0.22*vdd + 0.44*D. The vdd part cancels D's corner shift
+* (D high at ss_cold/1.7 V, low at ff_hot/1.9 V), so VL stays 0.69..0.74 V (tt 0.715 V).
+* Supply 2.78 uA at tt (1 uA of it is the bias input), 3.05 uA at ff_hot (bench: 1 uA ideal bias).
+* run=0: the ramp sink draws the same current from out instead of n; MPH, a copy of it, feeds
+* out, so AMP's pair carries no DC in either state: n does not step between hold and run and
+* the sink's drain does not jump at run. A clr-edge boost (MBST) speeds AMP's slew at reset.
+* Layout: C_TAC's bottom plate on out (driven), top plate on n.
 .subckt tac run clr out bias vdd vss
-* --- bias: 1 uA in, NMOS diode; PMOS bias line pb at ~0.2 uA
-XMB bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ block bias diode, 1 uA (+-30% over corners)
-XMBN1 pb bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/4 copy: 0.25 uA into PMOS diode MBP
-XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS bias diode for tails and F's pull-up
-* --- vdd/3 reference: three equal lvt PMOS diodes in series, each in its own n-well
-XMS1 vr2 vr2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal stack: each drops vdd/3; long and narrow for nA
-XMS2 vr vr vr2 vr2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body on source: same Vsg as MS1 and MS3
-XMS3 vss vss vr vr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom of the stack; vr = vdd/3
-* --- OTA1: forces vr across RS (lvt NMOS pair: output reaches 1.2 V+ for MSS's gate)
-XMT1 t1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail 0.12 uA; pair's sources sit ~0.3 V
-XM1A a1 vr t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input (+ side): WL=8, sigma ~2.7 mV per device (<1% of vr)
-XM1B g1 s t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input (- side): feedback from RS
-XM1C a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode
-XM1D g1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load output
-XCC1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ ~130 fF: dominant pole of the OTA1 loop
-XMSS nd g1 vf vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source of the ramp current; follower inside OTA1's loop
-XRS2 vf s vss sky130_fd_pr__res_high_po w=0.35 l=196 $ 0.15*RS: vf = 1.15*vr, the reset level (~0.69 V), no extra current
-XRS s vss vss sky130_fd_pr__res_high_po w=0.35 l=1309 $ 1.3 MOhm: 0.46 uA at vr=0.6 V; slope ~ 1/(RS*C_TAC)
-XMPD nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input 0.48 uA; lvt leaves MSS Vds > 0.4 V at 1.7 V; L=8 for r_out
-XMPO m nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of MPD: 0.24 uA ramp current; L=8 keeps the ramp linear
-* --- run steering (lvt PMOS switches pass 0.6..1.4 V with gate at 0)
-XMRI runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ run inverter
-XMRIP runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ run inverter
-XMSWR out runb m vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ run switch into C_TAC; small for low charge injection
-XMSWD vss run m vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch: current source stays on while run=0
-XCT out vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C_TAC = 2 pF
-* --- reset to F
-XMRST out clr f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset switch: ~1.5 kOhm -> 3 ns with 2 pF; injection ~ 1 mV, repeatable
-* --- F = vf: flipped voltage follower (M1F senses, M2F sinks the reset charge); OTA2 trims
-*     its gate level vgf slowly so F = vf = vr*(RS+RS2)/RS (vdd-proportional, ~0.69 V).
-*     af is kept small (small M1F, M2F) so I_b slews it in ns: no large-signal ringing.
-XMFT f pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pull-up of F ~0.9 uA: I_b + M2F's rest current (M2F sources the recovery)
-XM1F af vgf f f sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower: F = vgf + Vsg; lvt, body on source; small (af ~10 fF)
-XMIB af bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ M1F's bias I_b ~0.6 uA: slews af (~10 fF) down in ns to end the sink
-XM2F f af vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ FVF sink, lvt: af <= F still gives tens of uA; small so af stays fast
-XCF f vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ ~200 fF: F's local store, damps the FVF loop
-XMT2 t2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OTA2 tail ~15 nA: vgf slews ~20 mV/us during a dump
-XM2A a2 vf t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OTA2 input (+): vf
-XM2B vgf f t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OTA2 input (-): F
-XM2C a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load diode
-XM2D vgf a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load output
-XCC2 vgf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ ~0.8 pF: OTA2 much slower than the reset (vgf drifts < 10 mV per event)
+* --- bias: 1 uA in, NMOS diode; its gate D is also the reference's foot
+XMB bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias diode, 1 uA; at 4 uA per W/L it is near its zero-TC point, so D moves with process (ss up) more than with temperature
+* --- T = D + (vdd-D)/3: equal lvt NMOS diodes, each body on its own source (exact ratio):
+*     each in its own p-well inside a deep n-well (on vdd). lvt NMOS: its Vt moves ~0.13 V over
+*     the corners against ~0.38 V for lvt PMOS, so the stack current spans 0.1 nA..75 nA.
+XA1 vdd vdd ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack: each drops (vdd-D)/3 ~0.36 V; 0.1 nA (ss_cold) to 75 nA (ff_hot); WL=4 for matching
+XA2 ta1 ta1 t t sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1
+XA3 t t bias bias sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1; its nA adds to the 1 uA bias diode
+* --- OTA1 + MS1/MS2: force T across RSA+RSB (current 2*I_RAMP ~0.48 uA)
+XMT1 t1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail ~0.1 uA: OTA1 only holds a DC level
+XM1A a1 s t1 vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input (s side): WL=9 for matching (offset x0.66 into VL); its gate is most of T's ~40 fF
+XM1B g1 t t1 vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input (T side)
+XM1C a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode; low W/L so its mismatch adds little offset
+XM1D g1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load output
+XCC1 g1 s sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~75 fF Miller: splits the g1 and s poles of the OTA1 loop
+XMS1 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ string source, unit 1 of 2 (0.24 uA each); 4/8 for matching with MPC/MPH
+XMS2 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ string source, unit 2 of 2
+XRSA s vl vss sky130_fd_pr__res_high_po w=0.35 l=765 $ upper part of the string
+XRSB vl vss vss sky130_fd_pr__res_high_po w=0.35 l=1500 $ lower part: VL = T*RSB/(RSA+RSB)
+XCVL vl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~400 fF: holds VL against the kick of AMP's input when n jumps at clr (string ~0.5 MOhm)
+* --- ramp current: one unit copy of MS (I_RAMP = I_string/2) into an NMOS mirror
+XMPC nm g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy of MS1/MS2: 0.24 uA
+XMND nm nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS mirror diode
+XMNO m nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp sink; 2/8 for r_out and matching (ramp current sigma ~3%)
+XMPH out g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy into out: supplies the sink's current, so AMP's pair stays balanced (n = VL); costs nothing, the sink draws it anyway
+* --- run steering (run=1: sink on n; run=0: sink on out)
+XMRI runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ run inverter; L=0.35: L=0.15 leaks ~40 nA/um at ff_hot
+XMRIP runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ run inverter; L=0.35 for leakage
+XMSR m run n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ run switch; small for little charge into n
+XMSD m runb out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dump switch into out (MPH supplies it): m does not jump at run
+* --- integrator
+XCTAC out n sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C_TAC = 2 pF
+XMRST out clr n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reset switch, NMOS half; with MRSTP <1 kOhm where out and n meet (~0.95 V, 1.7 V, ss_cold): tau ~2 ns
+XMRSTP out clrb n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ reset switch, PMOS half: carries most of it at 0.9-1.3 V (4/0.35 left 23 mV after 20 ns at ss_cold)
+XMCI clrb clr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clr inverter; L=0.35: L=0.15 leaked 80 nA at ff_hot
+XMCIP clrb clr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clr inverter; drives MRSTP's ~12 fF gate in ~1 ns
+* --- AMP: 5-transistor OTA, lvt NMOS pair at ~0.7 V, output = out
+XMT3 t3 bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tail 0.75 uA: slews out+n (~100 fF) back to VL after clr; sets AMP's gm
+XM3A a3 vl t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ + input: VL; 8/1 for offset (reset level sigma 5 mV in all); 4/2 slowed the reset (its gate charge kicks VL)
+XM3B out n t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ - input: n
+XM3C a3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load diode; small: its pole stays fast (2/4 slowed the reset to 110 ns)
+XM3D out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load output
+* --- slew boost for AMP just after clr rises: clr's rising edge lifts gb ~1.1 V through XCK;
+*     MBST adds some uA of tail current until MGD (~1.7 uA) drains gb below its Vt (~15 ns),
+*     so n and out are back at VL before a 20 ns clr opens (residue < 1 mV). A short clr ends it
+*     early (its falling edge kicks gb below 0; MGD, reversed, restores 0 V). No static current.
+XCK clr gb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ ~20 fF coupling cap: gb jumps ~1.1 V on clr's rising edge
+XMGD gb bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ~1.7 uA drain of gb: sets the boost's length (~15 ns); also pulls gb back up from below 0 after clr falls
+XMBST t3 gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost tail: a few uA while gb is high; L=4 keeps it moderate so VL is not kicked
 Cw_out out vss 5f $ estimated wire load
+Cw_n n vss 5f $ estimated wire load
 .ends tac

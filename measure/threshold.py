@@ -72,7 +72,7 @@ def firing_charge(fires, guess, step):
 DECK = """threshold probes: front end and discriminator, VTH at VBLR + 2 fC x 6 mV/fC
 .include {header}
 .include {netlist}
-.options num_threads=1
+.options num_threads=1 method=gear
 {fixture}
 vth0 vth0 0 0.712
 Rvth vth0 vth 10k

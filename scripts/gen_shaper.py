@@ -10,6 +10,7 @@ Usage (each option has a default; the hand-back's command line is in the file's 
     --ts  TP=0 time scale (0.5 ideally; calibrates 0.5 us at tt)
     --gc  TP=0 gain compensation (A2's feedback capacitor shrinks by 1/GC at TP=0)
     --tsc TP=0 time scale of the CR (Rf) alone (default TS)
+    --fra, --frb  TAU fractions (base, bit0, bit1, bit2) of Rf's TP=1 part and TP=0 branch
     --ro, --co  output noise filter (vsh = RO into CO after SK2's amplifier)
     --cd, --g2, --cb2, --ia1  Cd, Cd/Cfb, SK2's C2, A1's current (uA)
 """
@@ -24,6 +25,8 @@ ap.add_argument("--gt", type=float, default=1.0)
 ap.add_argument("--ts", type=float, default=0.5)
 ap.add_argument("--gc", type=float, default=1.0)
 ap.add_argument("--tsc", type=float, default=None)
+ap.add_argument("--fra", default="0.70,0.101,0.202,0.404")
+ap.add_argument("--frb", default="0.70,0.101,0.202,0.404")
 ap.add_argument("--ro", type=float, default=5e3)
 ap.add_argument("--co", type=float, default=4e-12)
 ap.add_argument("--cd", type=float, default=10e-12)
@@ -116,7 +119,7 @@ mos("Mn", "y", "a", "vss", "vss", "nfet_01v8", 0.5, 0.15, "minimum inverter for 
 mos("Mp", "y", "a", "vdd", "vdd", "pfet_01v8", 1, 0.15)
 w(".ends shaper_inv")
 
-def ampn(name, it, io, cc, rz, why, mw=None, ml=2):
+def ampn(name, it, io, cc, rz, why, mw=None, ml=2, hi=False):
     """two-stage, lvt NMOS pair (inputs at vblr), PMOS mirror, PMOS common-source output."""
     w(f".subckt {name} inp inm out nb pb vdd vss")
     w(f"* {why}")
@@ -125,9 +128,18 @@ def ampn(name, it, io, cc, rz, why, mw=None, ml=2):
     mos("M1", "d1", "inm", "t", "vss", "nfet_01v8_lvt", 8*it, 1, f"inverting input, weak inversion (gm/I ~ 25): white noise ~ 1/sqrt({it/2:g} uA)")
     mos("M2", "o1", "inp", "t", "vss", "nfet_01v8_lvt", 8*it, 1, "non-inverting input")
     mw = it if mw is None else mw
-    mos("M3", "d1", "d1", "vdd", "vdd", "pfet_01v8", mw, ml, f"mirror diode at W/L {mw/ml:g}: " + ("low gm/I, so its noise adds little" if mw/ml < 1 else "Vsg low enough for inputs up to 1.2 V at ss_cold; long L for 1/f"))
-    mos("M4", "o1", "d1", "vdd", "vdd", "pfet_01v8", mw, ml, "mirror")
-    mos("M5", "out", "o1", "vdd", "vdd", "pfet_01v8", 2*io, 0.5, f"output {io} uA, short L: its gm/Cout is the second pole")
+    if hi:
+        rdg = 0.15/(it/2*1e-6)
+        mos("M3", "d1", "d1", "s3", "s3", "pfet_01v8_lvt", mw, ml, "mirror diode, lvt in weak inversion, degenerated: Vsg ~ 0.65 V keeps the pair")
+        w("* saturated with inputs up to 1.2 V at ss_cold; the source resistor's 4kT/R, not the channel, sets its noise")
+        mos("M4", "o1", "d1", "s4", "s4", "pfet_01v8_lvt", mw, ml, "mirror")
+        res("R3", "vdd", "s3", rdg, f"{rdg/1e3:.0f} kOhm: 0.15 V of degeneration at {it/2:g} uA")
+        res("R4", "vdd", "s4", rdg)
+        mos("M5", "out", "o1", "vdd", "vdd", "pfet_01v8_lvt", 2*io, 0.5, f"output {io} uA, lvt (its gate sits only ~0.65 V below vdd), short L: its gm/Cout is the second pole")
+    else:
+        mos("M3", "d1", "d1", "vdd", "vdd", "pfet_01v8", mw, ml, f"mirror diode at W/L {mw/ml:g}: low gm/I, so its noise adds little")
+        mos("M4", "o1", "d1", "vdd", "vdd", "pfet_01v8", mw, ml, "mirror")
+        mos("M5", "out", "o1", "vdd", "vdd", "pfet_01v8", 2*io, 0.5, f"output {io} uA, short L: its gm/Cout is the second pole")
     mos("M6", "out", "nb", "vss", "vss", "nfet_01v8", 2*io, 4, f"output sink {io} uA")
     cap("Cc", "out", "cz", cc, f"Miller {cc*1e12:.2f} pF")
     res("Rz", "cz", "o1", rz, f"{rz/1e3:.0f} kOhm: Miller zero into the left half plane")
@@ -155,7 +167,7 @@ def ampp(name, it, io, cc, rz, why):
 
 ampp("shaper_buf", 6, 4, 0.4e-12, 20e3, "BUF: unity-gain follower of A1's output; drives Rd (tens of kOhm) so A1 sees only a gate")
 ampn("shaper_a2", 8, 4, 0.6e-12, 30e3, "A2: the CR amplifier (charge gain Cd/Cfb), output rises by up to 0.5 V")
-ampn("shaper_m2", 10, 4, 0.5e-12, 30e3, "SK2's amplifier: NMOS input (y2 follows a2 up to ~1.15 V), PMOS pull-up drives the rising vsh", mw=16, ml=4)
+ampn("shaper_m2", 10, 4, 0.5e-12, 30e3, "SK2's amplifier: NMOS input (y2 follows a2 up to ~1.2 V), PMOS pull-up drives the rising vsh", mw=16, ml=2, hi=True)
 
 w("")
 w(".subckt shaper in out vblr blh tp tau2 tau1 tau0 bias vmf vdd vss")
@@ -195,10 +207,10 @@ w("* ---- BUF: unity-gain follower (feedback through Rsb, which names the loop's
 w("Xm1 v1 sb1 m1 nbf pbf vdd vss shaper_buf")
 res("Rsb", "m1", "sb1", 2e3, "2 kOhm, no current: the follower's feedback node")
 
-def rtrim(name, a, b, R):
-    res(f"{name}0", a, f"{name}_1", 0.70*R, f"{name}: 0.70 x {R/1e3:.2f}k + TAU segments 0.101/0.202/0.404")
+def rtrim(name, a, b, R, fr=(0.70, 0.101, 0.202, 0.404)):
+    res(f"{name}0", a, f"{name}_1", fr[0]*R, f"{name}: {fr[0]:.4g} x {R/1e3:.2f}k + TAU segments {fr[1]:.4g}/{fr[2]:.4g}/{fr[3]:.4g}")
     prev = f"{name}_1"
-    for k, (bit, f) in enumerate([("tau0", 0.101), ("tau1", 0.202), ("tau2", 0.404)]):
+    for k, (bit, f) in enumerate([("tau0", fr[1]), ("tau1", fr[2]), ("tau2", fr[3])]):
         nxt = b if k == 2 else f"{name}_{k+2}"
         res(f"{name}{k+1}", prev, nxt, f*R)
         tg(f"T{name}{k+1}", prev, nxt, f"{bit}b", bit, big=True)
@@ -244,9 +256,13 @@ cap("Cfba", "a2", "blh", Cfb/A.gc, f"Cfb at TP=0 (x1/{A.gc:.3f})")
 if A.gc > 1.0001:
     cap("Cfbb", "a2", "cfbb", Cfb*(1-1/A.gc), "rest of Cfb, on at TP=1")
     tg("Tcfb", "cfbb", "blh", "tp", "tpb")
-rtrim("Rfa", "a2", "blh", Rf)
+FRA = tuple(float(x) for x in A.fra.split(",")); FRB = tuple(float(x) for x in A.frb.split(","))
+w("* Rf's TAU segments differ from the other time constants' (0.70/0.101/0.202/0.404): the CR")
+w("* grows a little less than the rest with the code, which holds G against the amplifiers'")
+w("* fixed delay (G would otherwise rise with the code); Rfb's set does the same at TP=0")
+rtrim("Rfa", "a2", "blh", Rf, FRA)
 TSC = TS if A.tsc is None else A.tsc
-rtrim("Rfb", "a2", "rfb", Rf*TSC*A.gc/(1-TSC*A.gc))
+rtrim("Rfb", "a2", "rfb", Rf*TSC*A.gc/(1-TSC*A.gc), FRB)
 tg("Trfb", "rfb", "blh", "tpb", "tp", big=True)
 w("Xa2 vblr blh a2 nbf pbf vdd vss shaper_a2")
 w("* a2 rises with the signal (v1 and m1 fall)")

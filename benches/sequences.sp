@@ -1,0 +1,65 @@
+Kazan-Anode sequence bench: the channel across RST, after a held peak and a full TAC ramp
+* 1 us setting, 1 nA leakage, TAU code 3, VTH 1 fC above VBLR, each run its own transient.
+* rearm_d1..d3 (a held old peak after a short RST): 100 fC fast at 2.1 us, STOP at 4.5 us,
+*   RST for 0.3 us from 6.0 us, then 5 fC fast 1, 2 or 3 us after RST falls; the run ends
+*   3 us after that charge. The channel must not be left armed without FLAG.
+* reset_20n, reset_2u (the TAC's reset must not kick VBLR): 20 fC fast at 2.1 us, STOP 3.4 us
+*   after the charge (a full ramp), then RST for 20 ns or 2 us from 6.0 us; the run ends
+*   2.5 us after RST falls. VBLR must move under 0.1 mV, and no disc edge or FLAG may follow.
+* measure/sequences.py judges the records.
+.options num_threads=1 method=gear
+.include ../cells/kazan_anode.spice
+.include ../build/rtl/sequencer.spice
+.include channel_fixture.spice
+.save v(xdut.vsh) v(xdut.trk) v(xdut.pf) v(xdut.disc) v(flag) v(vblr) v(rst) v(pk) i(vqm)
+.control
+set wr_singlescale
+set wr_vecnames
+let vd = vdd_c
+alter vtau1 = $&vd
+alter vtau0 = $&vd
+foreach d 1 2 3
+  let t2 = 6.3e-6 + $d * 1e-6
+  let tend = t2 + 3e-6
+  alter @vrst[pwl] = [ 0 $&vd 0.1e-6 $&vd 0.101e-6 0 6.0e-6 0 6.001e-6 $&vd 6.3e-6 $&vd 6.301e-6 0 ]
+  alter @vstop[pwl] = [ 0 0 4.5e-6 0 4.501e-6 $&vd 4.7e-6 $&vd 4.701e-6 0 ]
+  alter @ifast[pulse] = [ 0 100e-6 2.1e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+  alter @ifast2[pulse] = [ 0 5e-6 $&t2 0.1e-9 0.1e-9 0.9e-9 1 ]
+  tran 2n $&tend 0 2n
+  let vsh = v(xdut.vsh)
+  let trk = v(xdut.trk)
+  let pf = v(xdut.pf)
+  let disc = v(xdut.disc)
+  let flag = v(flag)
+  let vblr = v(vblr)
+  let rst = v(rst)
+  let pk = v(pk)
+  let iq = i(vqm)
+  set fname = seq_rearm_d{$d}.txt
+  wrdata $fname vsh trk pf disc flag vblr rst pk iq
+  destroy all
+end
+alter @ifast2[pulse] = [ 0 0 1e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+alter @ifast[pulse] = [ 0 20e-6 2.1e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+alter @vstop[pwl] = [ 0 0 5.5e-6 0 5.501e-6 $&vd 5.7e-6 $&vd 5.701e-6 0 ]
+foreach w 20 2000
+  let tf = 6.0e-6 + $w * 1e-9
+  let tf2 = tf + 1e-9
+  let tend = tf + 2.5e-6
+  alter @vrst[pwl] = [ 0 $&vd 0.1e-6 $&vd 0.101e-6 0 6.0e-6 0 6.001e-6 $&vd $&tf $&vd $&tf2 0 ]
+  tran 2n $&tend 0 2n
+  let vsh = v(xdut.vsh)
+  let trk = v(xdut.trk)
+  let pf = v(xdut.pf)
+  let disc = v(xdut.disc)
+  let flag = v(flag)
+  let vblr = v(vblr)
+  let rst = v(rst)
+  let pk = v(pk)
+  let iq = i(vqm)
+  set fname = seq_reset_w{$w}.txt
+  wrdata $fname vsh trk pf disc flag vblr rst pk iq
+  destroy all
+end
+.endc
+.end
