@@ -24,7 +24,7 @@ def charge_starts(t, iq):
     top = float(np.max(a))
     if top <= 0:
         raise MeasureError("no charge current in the record")
-    on = a > 0.05 * top
+    on = a > 1e-3 * top          # the second charge may be 20 times smaller than the first
     starts = [float(t[i]) for i in range(1, len(t)) if on[i] and not on[i - 1]]
     if on[0]:
         starts.insert(0, float(t[0]))

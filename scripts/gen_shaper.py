@@ -2,7 +2,8 @@
 """Generate cells/shaper.spice (Kazan-Anode shaper, order 4: CR, real pole, complex pair).
 
 Every value is computed here from the pole set and written beside its device with the reason.
-Usage (each option has a default; the hand-back's command line is in the file's header):
+Run from the repository root; the command line that made cells/shaper.spice is in its header.
+Usage (each option has a default):
   gen_shaper.py [-o OUT] [--ft FT] [--gt GT] [--ts TS] [--gc GC] [--ro RO] [--co CO]
     --ft  time scale of every time constant (calibrates the 1 us peaking at TAU code 3, tt;
           the amplifiers add a little delay)
@@ -102,7 +103,8 @@ w("*   resistor ratio; TP and TAU move only Rd, Rf (resistors) and SK2's capacit
 w(f"* TP=0: Rd and Rf get parallel branches (time constants x {A.ts:.3f} and x {A.tsc if A.tsc else A.ts:.3f}), SK2's")
 w(f"*   capacitors keep {A.ts:.3f} of their value (not 0.5: the amplifiers add a fixed delay);")
 w(f"*   A2's Cfb keeps 1/{A.gc:.3f} of its value (gain compensation of the amplifiers' delay).")
-w("* TAU code c: Rd, Rf and SK2's capacitors scale as 0.70 + 0.101 c (code 3 = 1.00).")
+w("* TAU code c: Rd and SK2's capacitors scale as 0.70 + 0.101 c (code 3 = 1.00); Rf a little less")
+w("*   (its own segments, below): G stays within ~0.6 % over both speeds and all eight codes at tt.")
 w("")
 w(".subckt shaper_tg a b en enb vdd vss")
 w("* kit transmission gate for capacitor banks, on when en = 1")
