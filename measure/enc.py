@@ -11,10 +11,10 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, post_main
 from .event import charge_from_name
 from .shape import peaking
-from .wave import column, figure_line, read_wrdata
+from .wave import column, read_wrdata
 
 Q_E = 1.602176634e-19
 F_LO, F_HI = 1e3, 100e6
@@ -56,16 +56,7 @@ def run(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out = run(folder)
-        lines = [figure_line(k, v) for k, v in out.items()]
-    except MeasureError as e:
-        print(f"noise: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
+    return post_main(argv, "noise", lambda folder, vdd: run(folder))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

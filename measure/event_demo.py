@@ -8,11 +8,11 @@ Usage (post script): python3 -m measure.event_demo [DIR]
 import os
 import sys
 
-from . import MeasureError
+from . import post_main
 from .event import charge_time, pf_time, stop_time
 from .inl import held_amplitude
 from .walk import event_delay, slope, tac_reading
-from .wave import figure_line, read_wrdata
+from .wave import read_wrdata
 
 G_NOMINAL_V_PER_FC = 6e-3
 
@@ -31,16 +31,7 @@ def run(folder, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        out = run(folder, vdd)
-        print("\n".join(figure_line(k, v) for k, v in out.items()))
-    except MeasureError as e:
-        print(f"event: {e}", file=sys.stderr)
-        return 1
-    return 0
-
+    return post_main(argv, "event", run)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -12,9 +12,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, post_main
 from .event import charge_from_name, charge_time, pf_time, stop_time
-from .wave import column, figure_line, read_wrdata, value_at
+from .wave import column, read_wrdata, value_at
 
 FULL_SCALE_FC = 100.0
 READ_AFTER_PF_S = 2e-6
@@ -67,21 +67,17 @@ def run(folder, vdd):
     return out, exc
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        res, exc = run(folder, vdd)
-        lines = [figure_line(f"inl_{s}_pct", res[s][0]) for s in ("fast", "ramp")]
-        lines += [figure_line(f"gain_{s}_mv_per_fc", res[s][1] * 1e3) for s in ("fast", "ramp")]
-        lines.append(figure_line("vcsa_excursion_mv", exc * 1e3))
-        lines.append(figure_line("inl_pct", max(res["fast"][0], res["ramp"][0])))
-    except MeasureError as e:
-        print(f"inl: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(folder, vdd):
+    res, exc = run(folder, vdd)
+    out = {f"inl_{s}_pct": res[s][0] for s in ("fast", "ramp")}
+    out.update({f"gain_{s}_mv_per_fc": res[s][1] * 1e3 for s in ("fast", "ramp")})
+    out["vcsa_excursion_mv"] = exc * 1e3
+    out["inl_pct"] = max(res["fast"][0], res["ramp"][0])
+    return out
 
+
+def main(argv):
+    return post_main(argv, "inl", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

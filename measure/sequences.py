@@ -15,8 +15,8 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
-from .wave import column, crossings, figure_line, read_wrdata, value_at, window
+from . import MeasureError, post_main
+from .wave import column, crossings, read_wrdata, value_at, window
 
 
 def charge_starts(t, iq):
@@ -78,16 +78,7 @@ def run(folder, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        out = run(folder, vdd)
-        print("\n".join(figure_line(k, float(v)) for k, v in out.items()))
-    except MeasureError as e:
-        print(f"sequences: {e}", file=sys.stderr)
-        return 1
-    return 0
-
+    return post_main(argv, "sequences", run)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -13,9 +13,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, post_main
 from .event import charge_from_name, charge_time
-from .wave import column, figure_line, peak, read_wrdata, window
+from .wave import column, peak, read_wrdata, window
 
 TARGET_10_NS = 1000.0
 
@@ -65,16 +65,7 @@ def run(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out = run(folder)
-        lines = [figure_line(k, v) for k, v in out.items()]
-    except MeasureError as e:
-        print(f"shape: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
+    return post_main(argv, "shape", lambda folder, vdd: run(folder))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

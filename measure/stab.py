@@ -14,8 +14,8 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
-from .wave import column, figure_line, read_wrdata
+from . import MeasureError, post_main
+from .wave import column, read_wrdata
 
 
 def phase_margin(freq, mag_db, phase_deg):
@@ -63,15 +63,7 @@ def run(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out = run(folder)
-        print("\n".join(figure_line(k, v) for k, v in out.items()))
-    except MeasureError as e:
-        print(f"stab: {e}", file=sys.stderr)
-        return 1
-    return 0
-
+    return post_main(argv, "stab", lambda folder, vdd: run(folder))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -11,8 +11,8 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
-from .wave import column, figure_line, read_wrdata, window
+from . import MeasureError, post_main
+from .wave import column, read_wrdata, window
 
 NOMINAL_A = 1e-6
 
@@ -33,19 +33,15 @@ def settle_time(t, i, tol=0.05, tail_s=2e-6):
     return float(t[k + 1]), final
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        w = read_wrdata(os.path.join(folder, "startup.txt"))
-        t_set, final = settle_time(column(w, "time"), column(w, "iout"))
-        lines = [figure_line("t_bias_us", t_set * 1e6), figure_line("iout_final_ua", final * 1e6),
-                 figure_line("isup_final_ua", float(column(w, "isup")[-1]) * 1e6)]
-    except MeasureError as e:
-        print(f"startup: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(folder, vdd):
+    w = read_wrdata(os.path.join(folder, "startup.txt"))
+    t_set, final = settle_time(column(w, "time"), column(w, "iout"))
+    return {"t_bias_us": t_set * 1e6, "iout_final_ua": final * 1e6,
+            "isup_final_ua": float(column(w, "isup")[-1]) * 1e6}
 
+
+def main(argv):
+    return post_main(argv, "startup", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

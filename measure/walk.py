@@ -9,9 +9,9 @@ import glob
 import os
 import sys
 
-from . import MeasureError
+from . import MeasureError, post_main
 from .event import charge_from_name, charge_time, stop_time
-from .wave import column, figure_line, read_wrdata, value_at
+from .wave import column, read_wrdata, value_at
 
 SETTLE_S = 0.3e-6    # TAC_OUT read this long after STOP, on the readout bus
 
@@ -69,19 +69,14 @@ def run(folder, vdd):
     return out
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        out = run(folder, vdd)
-        lines = [figure_line(k, v) for k, v in out.items()]
-        lines.append(figure_line("walk_ns", out["walk_ramp_ns"]))
-    except MeasureError as e:
-        print(f"walk: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(folder, vdd):
+    out = run(folder, vdd)
+    out["walk_ns"] = out["walk_ramp_ns"]
+    return out
 
+
+def main(argv):
+    return post_main(argv, "walk", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
