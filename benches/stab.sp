@@ -14,8 +14,8 @@ Kazan-Anode stability bench: loop gain of each feedback amplifier in .ac
 * TAU code 3, both speeds, 1 nA leakage, 3 pF detector, VBLR through 1 kOhm and 10 pF, vsh
 * loaded with 60 fF; each test circuit has its own bias block.
 *  csa:     the charge amplifier's loop (M1's gate);
-*  shaper1: section 1's amplifiers (a1, mfb1) and the real pole's (a2);
-*  shaper2: section 2's complex pair amplifier (mfb2);
+*  shaper1: section 1's charge amplifier (a1), its follower (buf) and the CR amplifier (a2);
+*  shaper2: the complex pair's amplifier (sk2);
 *  blh:     the baseline holder's loop around the shaper.
 .options num_threads=1
 .include ../build/stab/breaks.spice
@@ -46,15 +46,15 @@ xc_a1 in_a1 vcsa_a1 bc_a1 vmf_a1 vdd 0 csa
 xs_a1 vcsa_a1 vsh_a1 vblr_a1 blhi_a1 tp t2 t1 t0 bs_a1 vmf_a1 vdd 0 shaper__a1
 xh_a1 vsh_a1 vblr_a1 blhi_a1 bb_a1 vdd 0 blh
 Cl_a1 vsh_a1 0 60f
-xb_mfb1 vdd 0 bc_mfb1 bs_mfb1 bb_mfb1 n4_mfb1 n5_mfb1 n6_mfb1 n7_mfb1 n8_mfb1 bias
-Cdet_mfb1 in_mfb1 0 3p
-Ileak_mfb1 in_mfb1 0 1n
-Rbl_mfb1 vbl0 vblr_mfb1 1k
-Cbl_mfb1 vblr_mfb1 0 10p
-xc_mfb1 in_mfb1 vcsa_mfb1 bc_mfb1 vmf_mfb1 vdd 0 csa
-xs_mfb1 vcsa_mfb1 vsh_mfb1 vblr_mfb1 blhi_mfb1 tp t2 t1 t0 bs_mfb1 vmf_mfb1 vdd 0 shaper__mfb1
-xh_mfb1 vsh_mfb1 vblr_mfb1 blhi_mfb1 bb_mfb1 vdd 0 blh
-Cl_mfb1 vsh_mfb1 0 60f
+xb_buf vdd 0 bc_buf bs_buf bb_buf n4_buf n5_buf n6_buf n7_buf n8_buf bias
+Cdet_buf in_buf 0 3p
+Ileak_buf in_buf 0 1n
+Rbl_buf vbl0 vblr_buf 1k
+Cbl_buf vblr_buf 0 10p
+xc_buf in_buf vcsa_buf bc_buf vmf_buf vdd 0 csa
+xs_buf vcsa_buf vsh_buf vblr_buf blhi_buf tp t2 t1 t0 bs_buf vmf_buf vdd 0 shaper__buf
+xh_buf vsh_buf vblr_buf blhi_buf bb_buf vdd 0 blh
+Cl_buf vsh_buf 0 60f
 xb_a2 vdd 0 bc_a2 bs_a2 bb_a2 n4_a2 n5_a2 n6_a2 n7_a2 n8_a2 bias
 Cdet_a2 in_a2 0 3p
 Ileak_a2 in_a2 0 1n
@@ -64,15 +64,15 @@ xc_a2 in_a2 vcsa_a2 bc_a2 vmf_a2 vdd 0 csa
 xs_a2 vcsa_a2 vsh_a2 vblr_a2 blhi_a2 tp t2 t1 t0 bs_a2 vmf_a2 vdd 0 shaper__a2
 xh_a2 vsh_a2 vblr_a2 blhi_a2 bb_a2 vdd 0 blh
 Cl_a2 vsh_a2 0 60f
-xb_mfb2 vdd 0 bc_mfb2 bs_mfb2 bb_mfb2 n4_mfb2 n5_mfb2 n6_mfb2 n7_mfb2 n8_mfb2 bias
-Cdet_mfb2 in_mfb2 0 3p
-Ileak_mfb2 in_mfb2 0 1n
-Rbl_mfb2 vbl0 vblr_mfb2 1k
-Cbl_mfb2 vblr_mfb2 0 10p
-xc_mfb2 in_mfb2 vcsa_mfb2 bc_mfb2 vmf_mfb2 vdd 0 csa
-xs_mfb2 vcsa_mfb2 vsh_mfb2 vblr_mfb2 blhi_mfb2 tp t2 t1 t0 bs_mfb2 vmf_mfb2 vdd 0 shaper__mfb2
-xh_mfb2 vsh_mfb2 vblr_mfb2 blhi_mfb2 bb_mfb2 vdd 0 blh
-Cl_mfb2 vsh_mfb2 0 60f
+xb_sk2 vdd 0 bc_sk2 bs_sk2 bb_sk2 n4_sk2 n5_sk2 n6_sk2 n7_sk2 n8_sk2 bias
+Cdet_sk2 in_sk2 0 3p
+Ileak_sk2 in_sk2 0 1n
+Rbl_sk2 vbl0 vblr_sk2 1k
+Cbl_sk2 vblr_sk2 0 10p
+xc_sk2 in_sk2 vcsa_sk2 bc_sk2 vmf_sk2 vdd 0 csa
+xs_sk2 vcsa_sk2 vsh_sk2 vblr_sk2 blhi_sk2 tp t2 t1 t0 bs_sk2 vmf_sk2 vdd 0 shaper__sk2
+xh_sk2 vsh_sk2 vblr_sk2 blhi_sk2 bb_sk2 vdd 0 blh
+Cl_sk2 vsh_sk2 0 60f
 xb_blh vdd 0 bc_blh bs_blh bb_blh n4_blh n5_blh n6_blh n7_blh n8_blh bias
 Cdet_blh in_blh 0 3p
 Ileak_blh in_blh 0 1n
@@ -125,20 +125,20 @@ foreach tpv 1 0
   let lp = 180 / pi * cph(lg)
   set fname = stab_shaper1_a1tp{$tpv}.txt
   wrdata $fname lm lp
-  let lg = -v(xs_mfb1.sb1) / v(xs_mfb1.sb1__amp)
+  let lg = -v(xs_buf.sb1) / v(xs_buf.sb1__amp)
   let lm = db(lg)
   let lp = 180 / pi * cph(lg)
-  set fname = stab_shaper1_mfb1tp{$tpv}.txt
+  set fname = stab_shaper1_buftp{$tpv}.txt
   wrdata $fname lm lp
-  let lg = -v(xs_a2.s2) / v(xs_a2.s2__amp)
+  let lg = -v(blhi_a2) / v(xs_a2.blh__amp)
   let lm = db(lg)
   let lp = 180 / pi * cph(lg)
   set fname = stab_shaper1_a2tp{$tpv}.txt
   wrdata $fname lm lp
-  let lg = -v(blhi_mfb2) / v(xs_mfb2.blh__amp)
+  let lg = -v(xs_sk2.sb2) / v(xs_sk2.sb2__amp)
   let lm = db(lg)
   let lp = 180 / pi * cph(lg)
-  set fname = stab_shaper2_mfb2tp{$tpv}.txt
+  set fname = stab_shaper2_sk2tp{$tpv}.txt
   wrdata $fname lm lp
   let lg = -v(vsh_blh) / v(xh_blh.vsh__amp)
   let lm = db(lg)

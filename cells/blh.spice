@@ -1,17 +1,17 @@
 * blh -- Kazan-Anode baseline holder
 * Ports: vsh vblr out bias vdd vss
 *   vsh, vblr : shaper output and baseline reference (inputs, gates only)
-*   out       : correction current into the shaper's section-2 summing node (shaper port blh)
+*   out       : correction current into the shaper's blh port (A2's summing node, a virtual
+*               ground at vblr): it also cancels PZ2's DC current (s1 level - vblr)/Rz there
 *   bias      : 1 uA into the pin
-* A Miller integrator (nA transconductor + NMOS stage, Ch = 10 pF) holds vh; vh drives the
-* summing node (a virtual ground at vblr) through Rb = 4 MOhm. A resistor's noise current
-* (4kT/Rb, like 2qI at 13 pA) is far quieter than a transistor current source carrying the
-* correction; the range is about +-(0.45 V / 4 MOhm) = +-110 nA.
-* Slew limit: 35 nA tail / 10 pF = 3.5 mV/us on vh -> 0.9 nA/us on out, so one pulse barely
-* moves the correction. Loop crossover gm(pair)/Ch * R_T/Rb: simulated 1.0-1.5 kHz over
-* tt/ss_cold/ff_hot (time constant 105-160 us >= 50 tp), phase margin 87.5-88.7 deg.
-* vsh - vblr: -0.17..+0.02 mV at tt/ss_cold/ff_hot, 0 and 1 nA (the second stage sits at the
-* mirror's density, so there is little systematic offset). Supply current 0.26-0.35 uA.
+* A Miller integrator (nA transconductor + NMOS stage, Ch = 20 pF) holds vh; vh drives the
+* summing node through Rb = 1.2 MOhm. A resistor's noise current is far quieter than a
+* transistor source carrying the correction; range about +-(0.45 V / 1.2 MOhm) = +-375 nA
+* (needed: -165 nA at ff_hot to +170 nA at ss_cold). Sense: more current into A2's node ->
+* a2 down -> vsh down (A2 inverts, the shaper's Sallen-Key pair does not).
+* Second stage 600 nA so that +-170 nA of output moves its gate (and the input offset) little.
+* Loop crossover 130-350 Hz over the corners (time constant >= 0.45 ms >= 50 tp), PM >= 88 deg.
+* vsh - vblr: -0.48..+0.25 mV over the five corners at 0 and 1 nA. Supply 0.48-0.70 uA.
 .subckt blh vsh vblr out bias vdd vss
 XMb   bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 uA bias diode
@@ -25,19 +25,22 @@ XMt   t nbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd
 XMi1  dd vblr t t sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair, diode side: vblr (body to the common source: own n-well)
 XMi2  o1 vsh t t sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair, output side: vsh up -> o1 down -> vh up -> more current into the summing node -> vsh down
+* pair, output side: vsh up -> o1 down -> vh up -> more current into A2's summing node ->
+* a2 down -> vsh down (A2 inverts, the Sallen-Key pair does not)
 XMl1  dd dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * mirror, long L for gain
 XMl2  o1 dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * mirror output
-XMo   vh o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* second stage, sized so that o1 sits at the mirror diode's voltage (no systematic offset)
-XMs   vh nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* second-stage load ~200 nA: the +-100 nA into Rb moves o1 little
-XCh   vh o1 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* Ch = 10 pF, Miller integrating capacitor
-XRb   vh out vss sky130_fd_pr__res_high_po w=0.5 l=6150
-* Rb = 4 MOhm: quiet current output into the summing node
+XMo   vh o1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* second stage, sized so that o1 sits near the mirror diode's voltage (little systematic offset)
+XMs   vh nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* second-stage load ~600 nA: the +-170 nA into Rb moves o1 little
+XCh   vh o1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Ch = 20 pF, Miller integrating capacitor: with Rb 1.2 MOhm, keeps the loop's crossover near
+* 1 kHz (time constant >= 50 tp)
+XRb   vh out vss sky130_fd_pr__res_high_po w=0.5 l=1845
+* Rb = 1.2 MOhm: quiet current output into A2's summing node; range +-0.45 V / Rb = +-375 nA
+* covers PZ2's DC current (s1 level - vblr)/Rz, up to ~0.31 uA at ff_hot
 Cw_out out vss 5f
 * estimated wire load
 .ends blh

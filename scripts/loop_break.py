@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Write loop-break copies of blocks for the stability bench.
 
-For each line `LOOP CELL INSTANCE NODE` of the break list, the cell's file (cells/CELL.spice)
+For each line `LOOP CELL INSTANCE NODE [acground=NET]` of the break list, the cell's file (cells/CELL.spice)
 is copied with every subcircuit renamed NAME__LOOP, and in the top subcircuit the instance
 INSTANCE's connection to NODE is moved to a new node NODE__amp, joined to NODE by a 1 GH
 inductor (closes the loop at DC) and fed from an AC source through 1 kF (opens it in .ac):
-the loop gain is -v(NODE)/v(NODE__amp) of that copy. The copies are build output, written to
+the loop gain is -v(NODE)/v(NODE__amp) of that copy. acground=NET holds a net that drives the
+loop from outside (a high-impedance output feeding a follower's input) at AC ground through 1 F,
+so the open loop's swing cannot couple back through it. The copies are build output, written to
 OUT; the cells themselves are not touched.
 
 Usage: loop_break.py BREAK_LIST CELL_DIR OUT
@@ -45,7 +47,7 @@ def subckts(text):
     return out
 
 
-def break_copy(text, cell, loop, instance, node):
+def break_copy(text, cell, loop, instance, node, acground=None):
     subs = subckts(text)
     names = {s[0] for s in subs}
     if cell not in names:
@@ -77,6 +79,8 @@ def break_copy(text, cell, loop, instance, node):
             out += [f"Lbrk_{loop} {node} {node}__amp 1e9",
                     f"Cbrk_{loop} {node}__amp inj_{loop} 1e3",
                     f"Vinj_{loop} inj_{loop} 0 dc 0 ac 1"]
+            if acground:
+                out.append(f"Cacg_{loop} {acground} 0 1")
         out.append(f".ends {name}{suffix}")
     if not found:
         raise BreakError(f"no instance {instance} in {cell}")
@@ -94,13 +98,16 @@ def main(argv):
             if not line:
                 continue
             toks = line.split()
-            if len(toks) != 4:
-                print(f"{argv[1]}:{n}: expected LOOP CELL INSTANCE NODE", file=sys.stderr)
+            extra = [t for t in toks[4:] if t.startswith("acground=")]
+            if len(toks) < 4 or len(extra) != len(toks) - 4:
+                print(f"{argv[1]}:{n}: expected LOOP CELL INSTANCE NODE [acground=NET]",
+                      file=sys.stderr)
                 return 1
-            loop, cell, inst, node = toks
+            loop, cell, inst, node = toks[:4]
+            acg = extra[0].split("=", 1)[1] if extra else None
             with open(f"{argv[2]}/{cell}.spice") as g:
                 try:
-                    parts.append(break_copy(g.read(), cell, loop, inst, node))
+                    parts.append(break_copy(g.read(), cell, loop, inst, node, acg))
                 except BreakError as e:
                     print(f"{argv[1]}:{n}: {e}", file=sys.stderr)
                     return 1
