@@ -12,7 +12,7 @@ Kazan-Anode function bench: 12 events on the whole channel, each in its own tran
 set vsh_node = xdut.vsh
 .endc
 .include tau_calibration.spice
-.save v(xdut.vsh) v(xdut.trk) v(xdut.pf) v(flag) v(valid) v(pk) v(tac) v(rst) v(stop) i(vqm)
+.save v(xdut.vsh) v(xdut.disc) v(xdut.trk) v(xdut.pf) v(flag) v(valid) v(pk) v(tac) v(rst) v(stop) i(vqm)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,6 +32,7 @@ foreach tpv 1 0
       alter vtp = $&vtpv
       tran 2n 9.0u 0 2n
       let vsh = v(xdut.vsh)
+      let disc = v(xdut.disc)
       let trk = v(xdut.trk)
       let pf = v(xdut.pf)
       let flag = v(flag)
@@ -42,7 +43,7 @@ foreach tpv 1 0
       let stop = v(stop)
       let iq = i(vqm)
       set fname = fn_tp{$tpv}_f{$fv}_q{$qv}.txt
-      wrdata $fname vsh trk pf flag valid pk tac rst stop iq
+      wrdata $fname vsh disc trk pf flag valid pk tac rst stop iq
       destroy all
     end
   end

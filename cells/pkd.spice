@@ -1,4 +1,5 @@
-* pkd: peak detector with peak-found (pf) timing, Kazan-Anode (candidate D: folded first stage, regular-Vt Mh)
+* pkd: peak detector with peak-found (pf) timing, Kazan-Anode (candidate G: candidate D with a tracking-offset
+*   cancel, a smaller input pair and a slightly weaker adaptive copy Ma)
 * vin: shaped signal (baseline 0.70 V, top <= 1.36 V); vh: held voltage (drives outbuf)
 * trk=1: 0.5 uA sink on vh, vh follows vin both ways; trk=0 hld=0: peak mode; hld=1: Mh off, Ch holds
 * pf: high when Mh's current is below I_PF (pf switches at 2.9..4.4 nA over the corners, 3.7 nA at tt),
@@ -10,6 +11,8 @@
 *   ff_hot, so pf fires from the loop there.
 * Ma, a minimum-width diode copy of Mh on x, adds a conductance that follows gm(Mh) (about 1.3 gm(Mh) at nA,
 *   falling to a fraction at uA) so the loop stays stable over Mh's 3000x current range.
+* Tracking level: a trk-switched replica (Mhr, Mar) adds Ma's tracking current to the mirror input, so the held
+*   amplitude (held vh - tracking level) matches vin's rise within +-0.8 mV at every corner (pkd_amp.sp).
 .subckt pkd vin trk hld vh pf bias vdd vss
 * --- bias ---
 XMb0 bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, 1 uA at 0.5 uA/sq; L=2 like all its NMOS mirrors
@@ -21,12 +24,12 @@ XMcs vcn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 p
 XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dense diode: vcn = 0.76 V, Mn keeps about 0.16 V (low-voltage cascode)
 * --- input stage: lvt NMOS pair, folded into x ---
 XMt tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=44 l=2 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ tail 12.4 uA (gm1 = 133 uS a side sets the loop speed at I_PF); L=2 so it moves little with vin's level
-XM1 f1 vin tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ vin side; near weak inversion for gm/Id; small gate (5 um2) so the pair's gate charge on Ch stays small
-XM2 f2 vh tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ vh side, matched to M1
+XM1 f1 vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vin side; near weak inversion for gm/Id; 2.4 um2 gate: its charge as the pair switches after the peak moves Ch less (W=10 L=0.5: 1.1 mV at 600 mV)
+XM2 f2 vh tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vh side, matched to M1
 XMp1 f1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ top source 10 uA at tt: 3.9 uA left in each folded branch at balance (budget); Mk1 covers a fully switched pair
 XMp2 f2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ top source, matched to Mp1
-XMk1 vdd vdd f1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold-node clamp, off in normal use (Vgs 0.26 V, fA): holds f1 above vdd - 0.75 V while the pair is fully switched
-XMk2 vdd vdd f2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same on f2: M2 stays saturated when vin falls far below vh, so its gate charge stays off Ch
+XMk1 vdd vdd f1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold-node clamp, off in normal use (Vgs 0.26 V): holds f1 above about vdd - 0.6 V while the pair is fully switched; lvt so f2's fall (M2's Cgd onto Ch) is smaller
+XMk2 vdd vdd f2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same on f2: M2 stays saturated when vin falls far below vh, so its gate charge stays off Ch
 XMpc1 x vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS cascode into x: short L and moderate W for a small drain capacitance on x and a fast fold node
 XMpc2 y vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS cascode into the mirror input, matched to Mpc1
 XMnc2 y vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror input cascode
@@ -35,7 +38,7 @@ XMnc1 x vcn n1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMn1 n1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, matched to Mn2
 * --- hold device on x, its adaptive copy, series R and Ch ---
 XMh vh x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mh regular Vt: pA at Vsg = 0 (ff_hot); 6 uA with x about 0.4 V at ss_cold; 1 um2 gate keeps x's capacitance low
-XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive diode copy of Mh at minimum width: its conductance follows gm(Mh) (stability over Mh's range)
+XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive diode copy of Mh at minimum width: its conductance follows gm(Mh) (stability over Mh's range); L=0.65 (not 0.5): a faster loop at the peak (walk, held error), pm >= 49 deg at ss_cold
 XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero with Ch near 25 MHz (a few degrees at Mh 2 nA); longer costs walk, shorter costs phase at 2 nA
 XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node
 Cw_vh vh vss 5f $ estimated wire load
@@ -43,6 +46,16 @@ Cw_pf pf vss 5f $ estimated wire load
 * --- tracking sink: 0.5 uA on vh while trk=1 ---
 XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trk switch; L=0.5 for low off-leakage onto vh in hold
 XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA sink (half of Mb0)
+* --- tracking-offset cancel: replica of Mh at the tracking current, its copy Ma' into the mirror input y ---
+* While trk=1 Mh carries the 0.5 uA sink and Ma (diode on x) carries I(Ma) = k*0.5 uA, which the mirror must sink
+* from x: an offset I(Ma)/gm1 of 2..3 mV in the tracking level only (at the peak I(Ma) is nA). Mhr/Mar copy that
+* pair at the same current; Mar's drain adds I(Ma) to the mirror input, so Mn1 sinks it from x and the pair
+* stays balanced. zr's gate is fixed (no path from x), so Ma's damping conductance on x is untouched.
+XMhr zr zr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of Mh (same W, L) as a diode at about the tracking current (Mrk)
+XMar y zr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of Ma (same W, L): copies I(Ma) into the mirror input y
+XMrs zr trk rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trk switch, same as Msw: the replica runs only while tracking
+XMrk rs bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 0.55 uA (1.1x the sink): Mar's Vds is larger than Ma's; the extra centres the held-amplitude error over the corners (-0.8..+0.7 mV)
+XMrp zr trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trk=0: zr to vdd at once, so Mar is off (pA) in peak mode and hold
 * --- hold: x to vdd, Mh off ---
 XMhi_n hldb hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hld inverter
 XMhi_p hldb hld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hld inverter

@@ -21,15 +21,17 @@ loads (no block is drawn yet).
      - 1 nA leakage through the pole-zero network's DC gain moves vsh by 5.7 to 7.7 mV, past a
        threshold 6 mV above VBLR; §2 referred to VBLR from a 1.2 V §1 parks vsh near a rail.
      - blocker
-     - Baseline holder: slow integrator of (vsh - VBLR) into §2's summing node, also carrying
-       the level step's DC current.
+     - Baseline holder: slow integrator of (vsh - VBLR) into the CR amplifier's summing node
+       through 1.2 MOhm, where it also cancels the second pole-zero network's DC current; no
+       transistor current carries the level step (its 2qI would add hundreds of e).
      - shape bench: vbl_err_0na_mv, vbl_err_1na_mv; stab: pm_blh. (Events at 2 fC after a
        100 fC event at 1 nA: pending, see signoff/pending.)
    * - DR-2
      - Switching C1 for the 0.5 us setting doubles G; a TAU code moves G with RC.
      - blocker
-     - TP switches C1 with half of the N·Cf ∥ N·Mf legs; TAU trims resistors in §1 and
-       capacitors in §2.
+     - Every charge gain is a capacitor ratio and the complex pair's gain a resistor ratio; TP
+       and TAU move only the real pole's and the CR's resistors and the complex pair's
+       capacitors (the plan's C1 switching was not needed).
      - shape bench: G at both speeds and every TAU code (g_tp*_c*, gain_spread_pct); function
        at 100 fC, 0.5 us.
    * - DR-3

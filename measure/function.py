@@ -59,7 +59,16 @@ def judge(w, vdd):
     trk = column(w, "trk")
     arm = crossings(t, trk, half, "fall", start=t_q, end=t_stop)
     if not arm:
-        return False, ["not armed (trk never fell)"], figs
+        why = "not armed (trk never fell)"
+        if "disc" in w:
+            edges = crossings(t, column(w, "disc"), half, "rise", start=t_q, end=t_stop)
+            if not edges:
+                why += "; disc did not fire"
+            else:
+                pf_then = value_at(t, column(w, "pf"), edges[0]) > half
+                why += f"; disc fired at {1e9 * (edges[0] - t_q):.0f} ns" + \
+                    (" with pf high" if pf_then else "")
+        return False, [why], figs
     t_arm = arm[0]
     pf_rises = crossings(t, column(w, "pf"), half, "rise", start=t_arm, end=t_stop)
     if not pf_rises:

@@ -3,8 +3,10 @@
 Each record stab_<loop>_<case>.txt holds frequency, the loop gain's magnitude in dB (lm) and
 its phase in degrees (lp, unwrapped, 0 at low frequency for negative feedback). The phase
 margin of a record is 180 + phase where the magnitude falls through 0 dB, interpolated in
-log frequency; with several such crossings the smallest margin counts. A loop's figure is the
-worst of its cases. Usage (post script): python3 -m measure.stab [DIR]
+log frequency, with the phase taken in (-270, 90] degrees; with several such crossings the
+smallest margin counts. A local loop inside a slower outer loop (the baseline holder) may start
+below 0 dB at low frequency, where the outer loop nulls it; only falling crossings count. A
+loop's figure is the worst of its cases. Usage (post script): python3 -m measure.stab [DIR]
 """
 import glob
 import math
@@ -24,14 +26,15 @@ def phase_margin(freq, mag_db, phase_deg):
     p = np.asarray(phase_deg, float)
     if len(f) < 3 or np.any(np.diff(f) <= 0):
         raise MeasureError("a loop-gain record needs three or more rising frequencies")
-    if m[0] <= 0:
-        raise MeasureError(f"loop gain {m[0]:.1f} dB at {f[0]:.3g} Hz: no loop gain to judge")
+    if np.max(m) <= 0:
+        raise MeasureError("the loop gain never exceeds 0 dB: no loop gain to judge")
     margins = []
     for i in range(1, len(f)):
         if m[i - 1] > 0 >= m[i]:
             x = m[i - 1] / (m[i - 1] - m[i])
             lf = math.log10(f[i - 1]) + x * (math.log10(f[i]) - math.log10(f[i - 1]))
             ph = p[i - 1] + x * (p[i] - p[i - 1])
+            ph = (ph + 270.0) % 360.0 - 270.0
             margins.append((180.0 + ph, 10 ** lf))
     if not margins:
         raise MeasureError("the loop gain never falls through 0 dB in the swept range")

@@ -45,3 +45,26 @@ def test_no_crossover_or_no_gain_fails():
         phase_margin(f, np.full_like(f, 10.0), np.zeros_like(f))
     with pytest.raises(MeasureError):
         phase_margin(f, np.full_like(f, -10.0), np.zeros_like(f))
+
+
+def test_phase_is_wrapped_and_unstable_stays_unstable():
+    f = np.logspace(2, 10, 2001)
+    L = two_pole(f, 1000, 1e3, 1e6)
+    m = 20 * np.log10(np.abs(L))
+    p = np.degrees(np.unwrap(np.angle(L)))
+    pm, _ = phase_margin(f, m, p)
+    assert phase_margin(f, m, p + 360.0)[0] == pytest.approx(pm)     # same loop, phase + 360
+    # three poles at 1 MHz with 1000x gain: phase near -240 at crossover, margin negative
+    s = 2j * np.pi * f
+    L3 = 1000 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e5)) ** 2
+    pm3, _ = phase_margin(f, 20 * np.log10(np.abs(L3)), np.degrees(np.unwrap(np.angle(L3))))
+    assert pm3 < 0
+
+
+def test_outer_loop_null_at_low_frequency():
+    # gain rising from below 0 dB (an outer loop nulls it), then a two-pole fall
+    f = np.logspace(0, 10, 2001)
+    s = 2j * np.pi * f
+    L = (s / (2 * np.pi * 100)) * 1000 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e6))
+    pm, fc = phase_margin(f, 20 * np.log10(np.abs(L)), np.degrees(np.unwrap(np.angle(L))))
+    assert fc > 1e4 and 60 < pm < 150

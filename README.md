@@ -18,8 +18,10 @@ peaking times, 0.5 and 1 us, are selected by the TP pin.
                                    every block        └─►[tac]──[outbuf]── TAC_OUT
 ```
 
-Blocks (one subcircuit a file in `cells/`): `csa` charge amplifier, `shaper` (two complex-pole
-sections, order 5, with the TP and TAU capacitor and resistor banks), `blh` baseline holder,
+Blocks (one subcircuit a file in `cells/`): `csa` charge amplifier, `shaper` (a CR, a real pole
+and one complex pair, order 4, with the TP and TAU resistor and capacitor banks; written by
+`scripts/gen_shaper.py`; the specification's two complex-pole sections are still open), `blh`
+baseline holder,
 `disc` discriminator with 4-bit threshold trim, `pkd` peak detector with peak-found output, `tac`
 current-ramp time-to-amplitude converter, `outbuf` output buffer (used twice), `bias`
 self-biased constant-gm reference, and the top `kazan_anode`. The event sequencer is

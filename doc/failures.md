@@ -86,6 +86,16 @@ bench is named.
   departs from the plan's 1 to 2 nA.
 - **Held value under mismatch up to +-8.6 mV** (a small NMOS mirror). Fix: mirror W 4 L 2:
   about 3.3 mV rms.
+- **Tracking 2.1 to 2.8 mV below vin** (function bench, tt: a 2 fC event held 3.2 mV high against
+  a 2.9 mV tolerance): the adaptive copy of Mh on x carried part of the 0.5 uA tracking current,
+  which the folded stage supplied by an input imbalance. Fix: a replica of Mh and of the copy,
+  run at the tracking current only while trk is high, adds the copy's current to the mirror
+  input; held amplitude (held less the tracking level) within +-1 mV at every corner.
+- **Then 1.1 mV lost at 600 mV** as the pair switched over to the vh-side device after the peak
+  and its gate charge came off Ch. Fix: input pair W 8 L 0.3, lvt fold clamps.
+- **Open: pf fires within about 40 ns if trk falls while vin is still flat** (not the channel's
+  case, where trk falls on disc with vin rising); and the held amplitude spreads -1.6 to +1.3 mV
+  over mismatch samples (minimum-size replica pairs).
 - **Output buffer at 47 degrees and 6 to 7 uA** (L 1 sink's output resistance). Fix: L 2
   mirrors, Rz 80 kOhm, Cc 0.58 pF: 68 to 71 degrees.
 
@@ -122,3 +132,7 @@ bench is named.
   integration at the 2 ns maximum step, trk fell at the disc edge and rose again 3 ns later, or
   followed disc back down: the kit flip-flops' internal nodes rang numerically. Fix: every
   transient deck integrates with Gear (`method=gear`); the same run then arms once and holds.
+- **Gain read 10% high in the block benches**: their charge pulse was 1 ns flat plus two 0.1 ns
+  edges, 1.1 Q. The channel benches inject exactly Q (0.9 ns flat plus the edges) and read
+  5.47 mV/fC at tt. Fix: the shaper's gain trim re-set against the channel's shape bench
+  (6.0 mV/fC at tt, both speeds). The block benches' ENC figures were low by the same 10%.
