@@ -40,13 +40,15 @@ loads (no block is drawn yet).
      - serious
      - The peak detector tracks (0.5 uA sink) until the sequencer arms, holds peaks while armed,
        and turns Mh off once found.
-     - function bench (trk/hld/pf per event); sequences after RST: pending.
+     - function bench (trk/hld/pf per event); sequences bench (rearm runs). RST released
+       mid-pulse and a second event before RST: not built yet (pending).
    * - DR-4
      - Resetting C_TAC onto VBLR kicks the reference by 88 mV.
      - serious
      - C_TAC resets to a level made inside the TAC.
-     - TAC reset level in the function bench (TAC_OUT returns after RST); the 20 ns / 2 us
-       RST run: pending.
+     - function bench (TAC_OUT returns after RST); sequences bench: a 20 ns and a 2 us RST after
+       a full ramp, project rows reset_vblr_kick (VBLR move under 0.1 mV) and
+       reset_false_events (no disc edge or FLAG).
    * - DR-5
      - An 8 uA detector with 30 fF on Mh's gate is too slow at I_PF: 34 ns of walk.
      - blocker
@@ -83,15 +85,15 @@ loads (no block is drawn yet).
      - Mf's noise (4kT/R of about 50 MOhm) was understated.
      - minor
      - Budget corrected; the ENC budget still closes.
-     - noise bench (enc_e).
+     - noise bench (enc_e, the total; the bench does not print each device's contribution).
    * - R2-1
      - After a short RST the old peak is still on Ch; a small event arms the sequencer while pf
        is already high, no pf edge comes, FLAG never sets and the channel hangs armed.
      - serious
      - The sequencer arms on a rising disc only while pf is low (vh has caught up), otherwise
        the peak detector keeps tracking.
-     - rtl/sequencer.sv (armed's D input is armed | !pf). The transistor run (100 fC, 0.3 us
-       RST, 5 fC at several delays): pending.
+     - rtl/sequencer.sv (armed's D input is armed | !pf); the sequences bench's rearm runs
+       (100 fC held, 0.3 us RST, 5 fC 1, 2 and 3 us later) and the project row rearm_stuck.
    * - R2-2
      - The function bench accepted a 2 fC event whose amplitude was not held: 5% of full scale
        (30 mV) is larger than the event (12 mV).

@@ -28,7 +28,10 @@ def peaking(w):
     t_max, v_max = peak(t, vsh, t_q, t[-1])
     if t_max >= t[-1] - 10e-9:
         raise MeasureError("vsh still rising at the end of the record")
-    return (t_max - t_q) * 1e9, v_max - float(np.mean(base))
+    rise = v_max - float(np.mean(base))
+    if rise <= 1e-3 or t_max <= t_q + 20e-9:
+        raise MeasureError(f"no pulse on vsh (rise {1e3 * rise:.2f} mV)")
+    return (t_max - t_q) * 1e9, rise
 
 
 def pick_code(tpeaks_ns, target=TARGET_10_NS):

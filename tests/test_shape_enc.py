@@ -24,6 +24,11 @@ def test_still_rising_fails():
         peaking(_rec(5e-6, 0.06))
 
 
+def test_flat_record_fails():
+    with pytest.raises(MeasureError):
+        peaking(_rec(1e-6, 0.0))
+
+
 def test_pick_code_nearest_in_both_directions():
     assert pick_code({0: 800, 1: 950, 2: 1070}) == 1
     assert pick_code({0: 1200, 1: 1080, 2: 930}) == 2

@@ -136,3 +136,27 @@ bench is named.
   edges, 1.1 Q. The channel benches inject exactly Q (0.9 ns flat plus the edges) and read
   5.47 mV/fC at tt. Fix: the shaper's gain trim re-set against the channel's shape bench
   (6.0 mV/fC at tt, both speeds). The block benches' ENC figures were low by the same 10%.
+
+## Open in the channel (function bench, first full run)
+
+- **pf about 50 ns after arming on a slow 2 fC pulse** (1 us, 500 ns ramp; tt and ff_hot): when
+  trk falls, the 0.5 uA that the tracking sink was taking from the hold node goes into Ch before
+  the loop can lower Mh's current; vh overshoots vin, Mh turns off, and pf fires about 260 ns
+  before the peak; the event is held 1.3 to 1.5 mV low and timed early. The first cut hid this
+  behind its 2.4 mV tracking shortfall. Fix to build: a tracking sink in two parts, a small one
+  (tens of nA) while trk is high and the 0.5 uA part only while pf is also high (vh above vin,
+  catching up), so that arming releases only tens of nA; the tracking-offset cancel scaled with it.
+- **A clean disc edge with pf low did not arm the sequencer** (ff_hot, 20 fC ramp at 1 us;
+  ss_hot, 20 fC fast at 0.5 us); at tt a 20 fC ramp at 0.5 us armed only at disc's falling
+  edge. The kit flip-flops alone, driven by the same edge at ff_hot with Gear integration,
+  capture it. Not yet explained; the next step is a run with the sequencer's internal nodes
+  saved at 0.2 ns steps around the disc edge.
+- **INL 2.7% at ss_hot (first full run)**: the 100 fC event with a 500 ns ramp was held 35 mV
+  short of vsh's rise (472.5 against 507.7 mV) although pf came 39 ns after the peak; the fast
+  100 fC event at the same corner held within 0.2 mV. Cause not found yet.
+- **ENC 406 e at ss_hot (first full run)** against 400; 354 e at tt, 324 to 357 e at the other
+  corners. The largest contributions at tt are M1, Mf and A1's sink and input.
+- **No pulse at all at ss_cold, 0.5 us, TAU code 1 (shape bench, first full run)**: vsh stayed
+  at its baseline for a 10 fC charge, while codes 0, 2 and 3 at the same corner and speed
+  worked; an operating point of the shaper with an amplifier stuck is the likely cause (not yet
+  examined). The shape measurement now refuses a record with no pulse instead of reading 0 ns.
