@@ -42,25 +42,35 @@ def pick_code(tpeaks_ns, target=TARGET_10_NS):
 
 
 def run(folder):
+    """Figures of the shape bench. A record with no pulse leaves out the figures that need it
+    (a row that reads one then fails as not measured) and is named on stderr."""
     res = {}
+    missing = []
     for path in sorted(glob.glob(os.path.join(folder, "shape_tp*_c*_q*.txt"))):
         name = os.path.splitext(os.path.basename(path))[0]
         m = re.match(r"shape_tp([01])_c(\d)_", name)
         if not m:
             raise MeasureError(f"unreadable record name {name}")
         tp, code = int(m.group(1)), int(m.group(2))
-        tpk, rise = peaking(read_wrdata(path))
+        try:
+            tpk, rise = peaking(read_wrdata(path))
+        except MeasureError as e:
+            missing.append(f"{name}: {e}")
+            continue
         res[(tp, code)] = (tpk, rise / charge_from_name(name))
+    for line in missing:
+        print(f"shape: {line}", file=sys.stderr)
     codes10 = {c: v[0] for (tp, c), v in res.items() if tp == 1}
     if not codes10:
-        raise MeasureError("no 1 us records")
+        raise MeasureError("no 1 us record with a pulse")
     code = pick_code(codes10)
-    if (0, code) not in res:
-        raise MeasureError(f"no 0.5 us record at code {code}")
-    out = {"tau_code": code, "tpeak_10_ns": res[(1, code)][0], "tpeak_05_ns": res[(0, code)][0]}
+    out = {"tau_code": code, "tpeak_10_ns": res[(1, code)][0]}
+    if (0, code) in res:
+        out["tpeak_05_ns"] = res[(0, code)][0]
     gains = [g for (_, g) in res.values()]
-    mean = float(np.mean(gains))
-    out["gain_spread_pct"] = (max(gains) - min(gains)) / mean * 100.0
+    if not missing:
+        mean = float(np.mean(gains))
+        out["gain_spread_pct"] = (max(gains) - min(gains)) / mean * 100.0
     for (tp, c), (tpk, g) in sorted(res.items()):
         out[f"g_tp{tp}_c{c}_mv_per_fc"] = g * 1e3
         out[f"tpk_tp{tp}_c{c}_ns"] = tpk

@@ -85,3 +85,14 @@ def test_enc_run_on_records(tmp_path):
     (tmp_path / "noise_spectrum.txt").write_text("time onoise_spectrum\n1 2\n2 3\n3 4\n")
     with pytest.raises(MeasureError):
         run(str(tmp_path))
+
+
+def test_a_flat_record_leaves_out_only_what_needs_it(tmp_path):
+    for code in range(8):
+        f = 0.7 * 1.105 ** code
+        write_table(tmp_path / f"shape_tp1_c{code}_q10.txt", _rec(0.98e-6 * f / 0.95, 0.06))
+        amp = 0.0 if code == 3 else 0.06
+        write_table(tmp_path / f"shape_tp0_c{code}_q10.txt", _rec(0.49e-6 * f / 0.95, amp))
+    out = run(str(tmp_path))
+    assert out["tau_code"] == 3 and "tpeak_10_ns" in out
+    assert "tpeak_05_ns" not in out and "gain_spread_pct" not in out
