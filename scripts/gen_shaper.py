@@ -55,7 +55,7 @@ def tg(name, a, b, en, enb, big=False):
 
 # ---- pole set (ideal, time unit tau0): CR (tau0) * real pole (tau0) * pair (1.5/tau0, Q 0.7):
 # step response peaks at 2.338 tau0 with 0.3172 of the step; no undershoot; chosen from a grid
-# search of series-noise index at fixed peaking time (0.988 against 1.08 for the first helper's
+# search of series-noise index at fixed peaking time (0.988 against 1.08 for the first cut's
 # order-5 set), tail to 1 % at 3.7 peaking times.
 TPK, PK = 2.338, 0.3172
 tau0 = 1e-6/TPK*A.ft
