@@ -1,13 +1,14 @@
 * Kazan-Anode whole-channel bench fixture, included by the channel decks.
 * Sensor model: 3 pF detector with 1 nA leakage (ileak); charge as a 1 ns pulse (ifast) or a
 * 500 ns ramp (iramp), pulled out of IN (electrons arriving) through a 0 V probe vqm; ifast2 is
-* a second fast charge for sequence runs. References through their source impedances; digital
-* inputs through kit buffers fed from sources with 1 ns edges; PK_OUT and TAC_OUT into the
-* readout bus (5 kOhm switch, 2 pF). The decks set every source by `alter` before each run
+* a second fast charge for sequence runs. References through their source impedances; static
+* configuration pins through 1 kOhm; RST and STOP through kit buffers fed from sources with 1 ns
+* edges; PK_OUT and TAC_OUT into the readout bus (5 kOhm switch, 2 pF). The decks set every source by `alter` before each run
 * (no reset: one parse, one mismatch draw); vdd_c is the corner's supply for them.
 * Defaults: no charge, TP = 1, TAU code 0, TRIM code 8, RST held high, STOP low.
-* The decks integrate with Gear: trapezoidal integration at the 2 ns step rang on the kit
-* flip-flops' internal nodes and flipped the sequencer's state (doc/failures.md).
+* The decks integrate with Gear at reltol 1e-4 with the KLU solver: trapezoidal integration at
+* the 2 ns step rang on the kit flip-flops' internal nodes, and at the default reltol 1e-3 they
+* missed clean clock edges or switched on falling ones (doc/failures.md).
 .csparam vdd_c={vdd}
 vdd vdd 0 {vdd}
 * bench-side supply of the input buffers and output loads (not the IP's current)
@@ -28,7 +29,8 @@ vth0 vth0 0 0.706
 Rvth vth0 vth 10k
 Cvth vth 0 10p
 
-* Digital inputs: source with 1 ns edges -> sky130_fd_sc_hd__buf_2 -> pin
+* Static configuration pins (TP, TAU, TRIM): DC levels through 1 kOhm, as from the chip's
+* configuration register; a run changes them only between transients.
 vtp tp_s 0 {vdd}
 vtau2 tau2_s 0 0
 vtau1 tau1_s 0 0
@@ -37,16 +39,17 @@ vtrim3 trim3_s 0 {vdd}
 vtrim2 trim2_s 0 0
 vtrim1 trim1_s 0 0
 vtrim0 trim0_s 0 0
+Rtp tp_s tp 1k
+Rtau2 tau2_s tau2 1k
+Rtau1 tau1_s tau1 1k
+Rtau0 tau0_s tau0 1k
+Rtrim3 trim3_s trim3 1k
+Rtrim2 trim2_s trim2 1k
+Rtrim1 trim1_s trim1 1k
+Rtrim0 trim0_s trim0 1k
+* Event inputs (RST, STOP): source with 1 ns edges -> sky130_fd_sc_hd__buf_2 -> pin
 vrst rst_s 0 pwl(0 {vdd} 1 {vdd})
 vstop stop_s 0 pwl(0 0 1 0)
-xbtp tp_s 0 0 vddb vddb tp sky130_fd_sc_hd__buf_2
-xbt2 tau2_s 0 0 vddb vddb tau2 sky130_fd_sc_hd__buf_2
-xbt1 tau1_s 0 0 vddb vddb tau1 sky130_fd_sc_hd__buf_2
-xbt0 tau0_s 0 0 vddb vddb tau0 sky130_fd_sc_hd__buf_2
-xbr3 trim3_s 0 0 vddb vddb trim3 sky130_fd_sc_hd__buf_2
-xbr2 trim2_s 0 0 vddb vddb trim2 sky130_fd_sc_hd__buf_2
-xbr1 trim1_s 0 0 vddb vddb trim1 sky130_fd_sc_hd__buf_2
-xbr0 trim0_s 0 0 vddb vddb trim0 sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vddb vddb rst sky130_fd_sc_hd__buf_2
 xbstop stop_s 0 0 vddb vddb stop sky130_fd_sc_hd__buf_2
 

@@ -2,7 +2,7 @@ Kazan-Anode main job: the whole channel at one corner on one 50 fC event at 1 us
 * After the TAU calibration, one 50 fC fast charge at 3 us with 1 nA leakage, read twice with
 * STOP at 5.5 us (record ev_1) and 6.5 us (ev_2); the TAC slope comes from the two.
 * measure/event_demo.py prints the held amplitude on PK_OUT and the event time from TAC_OUT.
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear reltol=1e-4 klu
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice

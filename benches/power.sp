@@ -2,7 +2,7 @@ Kazan-Anode power bench: channel supply current over a 20 us cycle with one 50 f
 * Both speeds, TAU code 3, 1 nA leakage. RST high until 1 us, 50 fC fast charge at 3 us,
 * STOP at 6.5 us, RST again at 7.5 us; the IP's own supply (vdd) is averaged from 1 us to
 * 21 us. The input buffers and output loads hang on the bench's vddb and are not counted.
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear reltol=1e-4 klu
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice

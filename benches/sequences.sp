@@ -7,7 +7,7 @@ Kazan-Anode sequence bench: the channel across RST, after a held peak and a full
 *   after the charge (a full ramp), then RST for 20 ns or 2 us from 6.0 us; the run ends
 *   2.5 us after RST falls. VBLR must move under 0.1 mV, and no disc edge or FLAG may follow.
 * measure/sequences.py judges the records.
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear reltol=1e-4 klu
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
 .include channel_fixture.spice

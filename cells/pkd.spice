@@ -1,18 +1,16 @@
-* pkd: peak detector with peak-found (pf) timing, Kazan-Anode (candidate G: candidate D with a tracking-offset
-*   cancel, a smaller input pair and a slightly weaker adaptive copy Ma)
-* vin: shaped signal (baseline 0.70 V, top <= 1.36 V); vh: held voltage (drives outbuf)
-* trk=1: 0.5 uA sink on vh, vh follows vin both ways; trk=0 hld=0: peak mode; hld=1: Mh off, Ch holds
-* pf: high when Mh's current is below I_PF (pf switches at 2.9..4.4 nA over the corners, 3.7 nA at tt),
-*     i.e. at the peak, and while Mh is off; full-swing CMOS
-* bias: 1 uA into the pin, terminated in Mb0; all currents derive from it
-* Loop: lvt NMOS pair (12 uA tail) folded into PMOS cascodes over a low-voltage-cascode NMOS mirror; the
-*   folded output x is Mh's gate itself (13 fF on x at tt). x's range (0.4 V .. vdd - 0.3 V) does not depend
-*   on vin's level, so a full-scale pulse is held at ss_cold (1.7 V), and the regular-Vt Mh leaks only pA at
-*   ff_hot, so pf fires from the loop there.
-* Ma, a minimum-width diode copy of Mh on x, adds a conductance that follows gm(Mh) (about 1.3 gm(Mh) at nA,
-*   falling to a fraction at uA) so the loop stays stable over Mh's 3000x current range.
-* Tracking level: a trk-switched replica (Mhr, Mar) adds Ma's tracking current to the mirror input, so the held
-*   amplitude (held vh - tracking level) matches vin's rise within +-0.8 mV at every corner (pkd_amp.sp).
+* ------------------------------------------------------------------------------------------------
+* pkd: peak detector with peak-found (pf) timing
+*   vin: shaped signal (baseline 0.70 V, top <= 1.36 V); vh: held voltage (drives outbuf)
+*   trk=1: vh follows vin both ways (small sink, large sink while vh is above vin); trk=0 hld=0:
+*   peak mode; hld=1: Mh off, Ch holds. pf: high while Mh's current is below I_PF (2.9 to 4.4 nA
+*   over the corners), i.e. at the peak and while Mh is off; full-swing CMOS. bias: 1 uA in.
+* ------------------------------------------------------------------------------------------------
+* Loop: lvt NMOS pair (12 uA tail) folded into PMOS cascodes over a low-voltage-cascode NMOS mirror;
+*   the folded output x is Mh's gate itself (13 fF on x at tt). x's range (0.4 V .. vdd - 0.3 V)
+*   does not depend on vin's level, so a full-scale pulse is held at ss_cold (1.7 V), and the
+*   regular-Vt Mh leaks only pA at ff_hot, so pf fires from the loop there.
+* Ma, a minimum-width diode copy of Mh on x, adds a conductance that follows gm(Mh) (about 1.3 gm(Mh)
+*   at nA, falling to a fraction at uA) so the loop stays stable over Mh's 3000x current range.
 .subckt pkd vin trk hld vh pf bias vdd vss
 * --- bias ---
 XMb0 bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, 1 uA at 0.5 uA/sq; L=2 like all its NMOS mirrors
@@ -43,19 +41,15 @@ XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero w
 XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node
 Cw_vh vh vss 5f $ estimated wire load
 Cw_pf pf vss 5f $ estimated wire load
-* --- tracking sink: 0.5 uA on vh while trk=1 ---
-XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trk switch; L=0.5 for low off-leakage onto vh in hold
-XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA sink (half of Mb0)
-* --- tracking-offset cancel: replica of Mh at the tracking current, its copy Ma' into the mirror input y ---
-* While trk=1 Mh carries the 0.5 uA sink and Ma (diode on x) carries I(Ma) = k*0.5 uA, which the mirror must sink
-* from x: an offset I(Ma)/gm1 of 2..3 mV in the tracking level only (at the peak I(Ma) is nA). Mhr/Mar copy that
-* pair at the same current; Mar's drain adds I(Ma) to the mirror input, so Mn1 sinks it from x and the pair
-* stays balanced. zr's gate is fixed (no path from x), so Ma's damping conductance on x is untouched.
-XMhr zr zr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of Mh (same W, L) as a diode at about the tracking current (Mrk)
-XMar y zr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of Ma (same W, L): copies I(Ma) into the mirror input y
-XMrs zr trk rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trk switch, same as Msw: the replica runs only while tracking
-XMrk rs bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 0.55 uA (1.1x the sink): Mar's Vds is larger than Ma's; the extra centres the held-amplitude error over the corners (-0.8..+0.7 mV)
-XMrp zr trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trk=0: zr to vdd at once, so Mar is off (pA) in peak mode and hold
+* --- tracking sinks: a small one while tracking, a large one while vh is above vin ---
+* trk=1 alone enables only tens of nA, so arming (trk falls on a rising vin) releases almost nothing
+* onto Ch; the large sink runs only while trk=1 and pf=1 (Mh off: vh above vin, after a held peak or on
+* a falling vin) and stops as Mh turns back on, so vh catches a full-scale hold up within 0.6 us.
+XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small-sink switch; L=0.5 for low off-leakage onto vh in hold
+XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: 10x I_PF keeps pf low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
+XMbw vh trk bw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ large-sink trk switch, on vh: L=0.5 for low off-leakage in hold (pf is high there)
+XMbp bw pf bk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ large-sink pf switch: short, so the sink stops within a few ns of pf falling
+XMbk bk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large sink 2 uA (2x Mb0): 0.6 V on 2 pF in 0.6 us, so the channel is ready 1 us after a 0.3 us RST
 * --- hold: x to vdd, Mh off ---
 XMhi_n hldb hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hld inverter
 XMhi_p hldb hld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hld inverter

@@ -1,9 +1,11 @@
 """Function bench: judge each event of the whole channel and count those handled in full.
 
 An event counts when, from the waveforms of its own transient:
-  1. the sequencer armed (trk fell) after the charge arrived;
+  1. the sequencer armed (trk fell) after the charge arrived, on a rising disc edge (5 ns before
+     its half-supply crossing to 20 ns after),
+     and stayed armed until RST (the armed flip-flop changes state on its clock or on RST only);
   2. the first rising pf after arming came within 150 ns of the shaper output's maximum, and FLAG
-     rose with it;
+     rose with it (not before it), once, and stayed high until RST;
   3. PK_OUT (read on the readout bus 2 us after pf) rose from its own level before the charge by
      vsh's rise, within the smaller of 5% of full scale and 25% of that event's amplitude;
   4. TAC_OUT rose while the TAC ran, held after STOP, and VALID rose at STOP;
@@ -25,6 +27,12 @@ PF_WINDOW_S = 150e-9      # pf within this of vsh's maximum
 READ_AFTER_PF_S = 2e-6    # PK_OUT read 2 us after pf
 RETURN_TOL_V = 5e-3       # PK_OUT and TAC_OUT back within this after RST
 HOLD_TOL_V = 3e-3         # TAC_OUT may move this much over its hold check
+# A flip-flop's output changes this soon after its clock's rising edge, read at half supply: up to
+# EDGE_AFTER_S later (clock to output, and trk's inverter), or up to EDGE_BEFORE_S earlier (a cell
+# switches below half supply on an edge of a few ns, and the record's step is 2 ns).
+EDGE_BEFORE_S = 5e-9
+ARM_AFTER_DISC_S = 20e-9  # trk falls this soon after disc's rising edge
+FLAG_AFTER_PF_S = 50e-9   # FLAG rises this soon after pf's rising edge
 TAC_MIN_RISE_V = 0.05     # TAC_OUT must rise at least this much while running
 
 
@@ -70,6 +78,16 @@ def judge(w, vdd):
                     (" with pf high" if pf_then else "")
         return False, [why], figs
     t_arm = arm[0]
+    disc_rises = crossings(t, column(w, "disc"), half, "rise", start=t_q,
+                           end=t_arm + EDGE_BEFORE_S)
+    if not disc_rises or not -EDGE_BEFORE_S <= t_arm - disc_rises[-1] <= ARM_AFTER_DISC_S:
+        ok = False
+        notes.append("armed away from a rising disc edge"
+                     + (f" (last one {1e9 * (t_arm - disc_rises[-1]):.0f} ns before)"
+                        if disc_rises else ""))
+    if crossings(t, trk, half, "rise", start=t_arm, end=t_rst):
+        ok = False
+        notes.append("trk rose again before RST (the armed flip-flop cleared)")
     pf_rises = crossings(t, column(w, "pf"), half, "rise", start=t_arm, end=t_stop)
     if not pf_rises:
         return False, ["no pf after arming"], figs
@@ -79,9 +97,14 @@ def judge(w, vdd):
         ok = False
         notes.append(f"pf {1e9 * (t_pf - t_max):.0f} ns from vsh's maximum")
     flag = column(w, "flag")
-    if not crossings(t, flag, half, "rise", start=t_arm, end=t_pf + 50e-9):
+    flag_rises = crossings(t, flag, half, "rise", start=t_q, end=t_rst)
+    if not flag_rises or not -EDGE_BEFORE_S <= flag_rises[0] - t_pf <= FLAG_AFTER_PF_S:
         ok = False
-        notes.append("FLAG did not rise with pf")
+        notes.append("FLAG did not rise with pf" + (
+            f" (rose {1e9 * (flag_rises[0] - t_pf):.0f} ns from it)" if flag_rises else ""))
+    elif len(flag_rises) > 1 or crossings(t, flag, half, "fall", start=flag_rises[0], end=t_rst):
+        ok = False
+        notes.append("FLAG fell or rose again before RST")
 
     pk = column(w, "pk")
     pk0 = value_at(t, pk, t_q)

@@ -37,6 +37,31 @@ def test_unarmed_or_no_pf_is_missed():
     assert not judge(channel_event(pf=False), 1.8)[0]
 
 
+def test_arming_must_follow_a_rising_disc_edge():
+    # 3 ns after disc's edge counts, and 3 ns before its half-supply crossing; 100 ns after it (a
+    # flip-flop that switched late, or on the falling edge) does not; nor does a disc edge that
+    # comes 20 ns after trk fell.
+    assert judge(channel_event(arm_after_disc=3e-9), 1.8)[0]
+    assert judge(channel_event(arm_after_disc=-3e-9), 1.8)[0]
+    ok, notes, _ = judge(channel_event(arm_after_disc=100e-9), 1.8)
+    assert not ok and any("disc edge" in n for n in notes)
+    assert not judge(channel_event(arm_after_disc=-20e-9), 1.8)[0]
+
+
+def test_flip_flops_hold_until_rst():
+    ok, notes, _ = judge(channel_event(disarm_at=5.0e-6), 1.8)
+    assert not ok and any("trk rose" in n for n in notes)
+    ok, notes, _ = judge(channel_event(flag_fall_at=5.0e-6), 1.8)
+    assert not ok and any("FLAG fell" in n for n in notes)
+
+
+def test_flag_must_rise_after_pf_not_before():
+    assert judge(channel_event(flag_after_pf=20e-9), 1.8)[0]
+    assert judge(channel_event(flag_after_pf=-3e-9), 1.8)[0]
+    assert not judge(channel_event(flag_after_pf=-20e-9), 1.8)[0]
+    assert not judge(channel_event(flag_after_pf=80e-9), 1.8)[0]
+
+
 def test_tac_must_rise_and_hold():
     assert not judge(channel_event(tac_slope=0.0), 1.8)[0]
     assert not judge(channel_event(tac_hold_drift=0.01), 1.8)[0]

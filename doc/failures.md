@@ -143,14 +143,24 @@ bench is named.
   trk falls, the 0.5 uA that the tracking sink was taking from the hold node goes into Ch before
   the loop can lower Mh's current; vh overshoots vin, Mh turns off, and pf fires about 260 ns
   before the peak; the event is held 1.3 to 1.5 mV low and timed early. The first cut hid this
-  behind its 2.4 mV tracking shortfall. Fix to build: a tracking sink in two parts, a small one
-  (tens of nA) while trk is high and the 0.5 uA part only while pf is also high (vh above vin,
-  catching up), so that arming releases only tens of nA; the tracking-offset cancel scaled with it.
+  behind its 2.4 mV tracking shortfall. Fix (fourth attempt at the peak detector): the tracking
+  sink in two parts, 33 to 48 nA while trk is high and 2 uA only while trk and pf are both high
+  (Mh off, vh above vin), so arming releases tens of nA (0.1 mV on Ch in 5 ns) and a full-scale
+  hold is brought down within 0.6 us of RST; at tens of nA the adaptive copy's share of the
+  tracking current is small, so the tracking-offset replica was removed. Block bench with the
+  shapes of the channel's records: pf 0 to 5 ns from the peak of a slow 10 mV pulse at every
+  corner (404 ns early before), held amplitude within -0.3 to +0.9 mV of vin's rise; function
+  bench at tt: the 2 fC ramp at 1 us timed 2.9 ns before the peak and held 0.4 mV high.
 - **A clean disc edge with pf low did not arm the sequencer** (ff_hot, 20 fC ramp at 1 us;
   ss_hot, 20 fC fast at 0.5 us); at tt a 20 fC ramp at 0.5 us armed only at disc's falling
-  edge. The kit flip-flops alone, driven by the same edge at ff_hot with Gear integration,
-  capture it. Not yet explained; the next step is a run with the sequencer's internal nodes
-  saved at 0.2 ns steps around the disc edge.
+  edge. Cause: the kit flip-flops' internal nodes were mis-integrated at the channel decks'
+  default reltol of 1e-3 with a 2 ns maximum step (the same event armed on disc's rising edge at
+  reltol 1e-4 or with a 0.2 ns step). Fix: every channel transient deck runs at reltol 1e-4
+  with the KLU solver (one event plus the calibration took 241 s against 239 s at the old
+  settings on the same machine); the function measurement now misses an event whose trk falls
+  away from a rising disc edge (5 ns before its half-supply crossing to 20 ns after), whose
+  FLAG rises away from pf's rising edge, or whose armed or found flip-flop changes state again
+  before RST.
 - **INL 2.7% at ss_hot (first full run)**: the 100 fC event with a 500 ns ramp was held 35 mV
   short of vsh's rise (472.5 against 507.7 mV) although pf came 39 ns after the peak; the fast
   100 fC event at the same corner held within 0.2 mV. Cause not found yet.
