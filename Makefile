@@ -4,6 +4,7 @@
 #   make build     synthesise the sequencer and write its SPICE netlist of kit cells; write the
 #                  loop-break copies of blocks for the stability bench
 #   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
+#   make cpu-table doc/cpu_time.md from the run folders of the last whole signoff run (RUN names it)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -15,7 +16,9 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER     ?= tt
 
-.PHONY: all build event test pytest signoff pending clean tools
+RUN        ?= the last whole signoff run in build/signoff/kazan_anode
+
+.PHONY: all build event test pytest signoff pending clean tools cpu-table
 all: build
 
 tools:
@@ -57,6 +60,10 @@ pending:
 	@echo "== signoff/pending: rows not met and parts not built yet"; cat signoff/pending
 
 test: pytest signoff pending
+
+cpu-table:
+	python3 scripts/cpu_table.py build/signoff/kazan_anode/spec "$(RUN)" > doc/cpu_time.md.new
+	mv doc/cpu_time.md.new doc/cpu_time.md
 
 clean:
 	rm -rf build spec

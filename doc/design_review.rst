@@ -125,8 +125,8 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
      - Two-part tracking sink in the peak detector: 33 to 48 nA while trk is high, 2 uA only
        while trk and pf are both high (vh above vin). Arming releases tens of nA.
      - function bench (pf within 150 ns of vsh's maximum): at tt the 2 fC ramp at 1 us has pf
-       2.9 ns before the peak, held 0.40 mV high (signoff sim function --corner tt of the
-       change that made the fix).
+       2.9 ns before the peak, held 0.40 mV high; 12 of 12 events at tt, ss_hot, ff_cold and
+       ff_hot (whole CI run of commit 9ca7f78; ss_cold is RV-3's).
    * - RV-2
      - The kit flip-flops missed clean disc edges or switched on falling ones in the channel
        transients (Gear, 2 ns step, reltol 1e-3).
@@ -135,7 +135,8 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
        before).
      - function bench: an event counts only if trk falls on a rising disc edge, FLAG rises on
        pf's rising edge, and neither flip-flop changes state again before RST
-       (tests/test_function.py); 12 of 12 at tt in the run named for RV-1.
+       (tests/test_function.py); every event so judged at four corners in the run named for
+       RV-1.
    * - RV-3
      - No operating point of the whole channel at ss_cold; ngspice's pseudo-transient leaves the
        charge amplifier's bias filter unsettled and the TAU calibration finds no pulse.
@@ -172,13 +173,17 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
      - In part: function events 6.3 us (charge 1 us after RST, end 1.5 us after the next RST)
        instead of 9 us; inl and walk charges 1 us after RST; static pins through 1 kOhm instead
        of kit buffers (48 MOSFETs fewer). Still open: one short deck a loop for stability, and
-       the TAU calibration on the front end alone.
-     - doc/cpu_time.md (each bench's CPU time at each corner from the last full run).
+       the TAU calibration on the front end alone. The channel benches' reltol 1e-4 (RV-2)
+       costs about 15%.
+     - doc/cpu_time.md (each bench's CPU time at each corner from the last full run): the
+       whole CI run of commit 9ca7f78 took 68 minutes and 422 CPU-minutes on 8 cores, the
+       stability bench's ss_cold run stopped at signoff's 30-minute limit (signoff/pending,
+       ci_time).
    * - RV-9
      - After a held 100 fC peak and a 0.3 us RST, a 5 fC event 1 to 3 us later is lost: the
        0.5 uA sink needs 2.4 us to bring a full-scale hold down.
      - serious
      - The 2 uA part of the tracking sink (RV-1) runs while vh is above vin: a full-scale hold
        comes down within 0.6 us at tt, ss_cold and ff_hot (block bench).
-     - sequences bench: rearm_lost 0 at tt (signoff sim sequences --corner tt of the change
-       that made the fix); not yet a project row.
+     - sequences bench: rearm_lost 0 at every corner (whole CI run of commit 9ca7f78; it was
+       1 at tt and 3 at ss_cold); not yet a project row.

@@ -10,16 +10,18 @@ import os
 import sys
 
 from . import MeasureError, post_main
-from .event import charge_from_name, charge_time, stop_time
+from .event import charge_from_name, charge_time, pf_time, stop_time
 from .wave import column, read_wrdata, value_at
 
 SETTLE_S = 0.3e-6    # TAC_OUT read this long after STOP, on the readout bus
 
 
 def tac_reading(w, vdd):
-    """(t_charge, t_stop, dV) of one record."""
+    """(t_charge, t_stop, dV) of one record, whose event must have been armed and found (pf
+    before STOP): a TAC that never ran gives no event time."""
     t_q = charge_time(w)
     t_stop = stop_time(w, vdd, t_q)
+    pf_time(w, vdd, t_q, t_stop)
     t, tac = column(w, "time"), column(w, "tac")
     return t_q, t_stop, value_at(t, tac, t_stop + SETTLE_S) - value_at(t, tac, t_q)
 

@@ -46,3 +46,20 @@ def test_run_reads_walk_from_tac(tmp_path):
     (tmp_path / "walk_slope_2.txt").unlink()
     with pytest.raises(MeasureError):
         run(str(tmp_path), 1.8)
+
+
+def test_an_event_never_armed_or_found_gives_no_walk(tmp_path):
+    # A TAC that never ran (no arming, or no pf) drifts by microvolts: that is no event time.
+    for q in (5, 10, 20, 50, 100):
+        for shape in ("ramp", "fast"):
+            write_table(tmp_path / f"walk_{shape}_q{q:03d}.txt", channel_event(amp=0.006 * q))
+    write_table(tmp_path / "walk_slope_1.txt", channel_event(amp=0.12, t_stop=5.5e-6))
+    write_table(tmp_path / "walk_slope_2.txt", channel_event(amp=0.12, t_stop=6.5e-6))
+    assert run(str(tmp_path), 1.8)["walk_ramp_ns"] < 0.5
+    write_table(tmp_path / "walk_ramp_q010.txt", channel_event(amp=0.06, arm=False))
+    with pytest.raises(MeasureError):
+        run(str(tmp_path), 1.8)
+    write_table(tmp_path / "walk_ramp_q010.txt", channel_event(amp=0.06))
+    write_table(tmp_path / "walk_slope_2.txt", channel_event(amp=0.12, t_stop=6.5e-6, pf=False))
+    with pytest.raises(MeasureError):
+        run(str(tmp_path), 1.8)

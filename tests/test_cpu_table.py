@@ -1,0 +1,79 @@
+import importlib.util
+import json
+import os
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+spec = importlib.util.spec_from_file_location(
+    "cpu_table", os.path.join(HERE, "..", "scripts", "cpu_table.py"))
+cpu_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cpu_table)
+
+
+def make_run(folder, start, seconds, files=("run.sp", "run.log")):
+    os.makedirs(folder, exist_ok=True)
+    for k, name in enumerate(files):
+        path = os.path.join(folder, name)
+        with open(path, "w") as f:
+            f.write("x\n")
+        t = start if k == 0 else start + seconds
+        os.utime(path, (t, t))
+
+
+def make_report(top, text=""):
+    with open(os.path.join(top, "report.json"), "w") as f:
+        json.dump({"checks": {"spec": {"items": [{"text": text}]}}}, f)
+
+
+def test_known_times_and_samples_add_up(tmp_path):
+    top = tmp_path / "kazan_anode"
+    s = top / "spec"
+    make_run(str(s / "function" / "tt"), 1000, 600)
+    make_run(str(s / "function" / "ss_cold"), 1000, 900)
+    make_run(str(s / "threshold" / "tt_sample_1"), 1000, 60)
+    make_run(str(s / "threshold" / "tt_sample_2"), 5000, 120)
+    make_report(str(top))
+    table, stopped = cpu_table.bench_table(str(s))
+    assert table["function"] == {"tt": 600, "ss_cold": 900}
+    assert table["threshold"] == {"tt": 180}
+    assert not stopped
+    md = cpu_table.markdown(table, stopped, "a test")
+    assert "| function | 10.0 | 15.0 | - | - | - | 25.0 |" in md
+    assert "| threshold | 3.0 | - |" in md
+
+
+def test_a_run_stopped_at_its_limit_counts_at_the_limit(tmp_path):
+    top = tmp_path / "kazan_anode"
+    s = top / "spec"
+    make_run(str(s / "stab" / "tt"), 1000, 700)
+    make_run(str(s / "stab" / "ss_cold"), 1000, 100)   # killed: its files say nothing
+    make_report(str(top), "1 of 5 runs gave no value: at ss_cold, ngspice had not finished after "
+                "30 minutes (patience = 3 triples every time-out); see "
+                "build/signoff/kazan_anode/spec/stab/ss_cold/run.log")
+    table, stopped = cpu_table.bench_table(str(s))
+    assert table["stab"] == {"tt": 700, "ss_cold": 1800}
+    assert ("stab", "ss_cold") in stopped
+    assert "30.0 (time-out)" in cpu_table.markdown(table, stopped, "a test")
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    top = tmp_path / "kazan_anode"
+    s = top / "spec"
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.bench_table(str(s))                     # no run folder
+    make_run(str(s / "function" / "tt"), 1000, 600)
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.bench_table(str(s))                     # no report
+    (top / "report.json").write_text("{not json")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.bench_table(str(s))                     # garbled report
+    make_report(str(top))
+    make_run(str(s / "inl" / "tt"), 1000, 10, files=("run.sp",))
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.bench_table(str(s))                     # a folder that is not a whole run
+    (s / "inl" / "tt" / "run.sp").unlink()
+    (s / "inl" / "tt").rmdir()
+    make_run(str(s / "inl" / "xx_warm"), 1000, 10)
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.bench_table(str(s))                     # a corner the specification lacks

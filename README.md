@@ -30,26 +30,26 @@ simulated from the kit's transistor-level cell netlists in every channel bench.
 
 ## Results
 
-From the first full `signoff run signoff/kazan_anode.toml` of commit 384b856 (every bench at
-every corner; every figure from the schematic, that is the transistor-level netlists with
-estimated wire loads: no block is drawn yet). The verdict was not a sign-off: the rows not met
-and the parts not built are listed, with their figures, in `signoff/pending`. Rows "not
-measured" had a corner without a value (a bench that failed or ran past the 30-minute limit
+From the whole CI run (`make test` on a clean clone) of commit 9ca7f78: every bench at every
+corner, every figure from the schematic, that is the transistor-level netlists with estimated
+wire loads (no block is drawn yet). The verdict was SIGNOFF OPEN, not a sign-off: the rows not
+met and the parts not built are listed, with their figures, in `signoff/pending`. Rows "not
+measured" had a corner without a value (a bench that failed, or ran past the 30-minute limit
 there); their figures at the other corners are in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel on transistors: of 12 events (2, 20, 100 fC; fast pulse and 500 ns ramp; 0.5 and 1 us), those armed, held and timed | at least 12 | 10 | events | tt | 10 | 10 | missed on the schematic |
-| Whole channel on transistors, every corner: events armed, held and timed, of 12 | at least 12 |  | events |  |  |  | not measured |
+| Whole channel on transistors: of 12 events (2, 20, 100 fC; fast pulse and 500 ns ramp; 0.5 and 1 us), those armed, held and timed | at least 12 | 12 | events | tt | 12 | 12 | met on the schematic |
+| Whole channel on transistors, every corner: events armed, held and timed, of 12 | at least 12 | 0 | events | ss_cold | 0 | 12 | missed on the schematic |
 | Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 |  | % FS |  |  |  | not measured |
 | ENC estimate from .noise at 3 pF, 1 nA, 1 us, worst corner | at most 400 | 405.69 | e rms | ss_hot | 324.02 | 405.69 | missed on the schematic |
-| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 |  | ns |  |  |  | not measured |
-| Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 | 0 | ns | ss_cold | 0 | 533.6 | missed on the schematic |
+| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 47.005 | ns | ff_hot | 1.5886e-05 | 47.005 | missed on the schematic |
+| Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 |  | ns |  |  |  | not measured |
 | Peaking time, 1 us setting, fast charge input | at least 900, at most 1100 | 1029.4 | ns | ss_cold | 974.01 | 1029.4 | met on the schematic |
 | Discriminator threshold at 2 fC after the 4-bit trim: mean -+ 3 sigma over fixed-seed mismatch | at least 1.5, at most 2.5 | 1.6822 | fC | tt, 3sigma of 30 samples | 1.6822 | 2.2933 | met on the schematic |
 | Discriminator threshold spread before trim, 1 sigma (reported) | no limit | 0.6399 | fC | tt, sigma of 30 samples | 0.6399 | 0.6399 | measured on the schematic (stretch) |
-| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 293.04 | uW | tt | 293.04 | 293.04 | met on the schematic |
-| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 293.93 | uW | tt | 293.93 | 293.93 | met on the schematic |
+| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 292.2 | uW | tt | 292.2 | 292.2 | met on the schematic |
+| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 293.09 | uW | tt | 293.09 | 293.09 | met on the schematic |
 | Real-number model held amplitude against the transistors at 50 fC | at most 2 |  | % FS |  |  |  | not measured |
 | Phase margin, charge amplifier loop, 3 pF detector | at least 45 |  | deg |  |  |  | not measured |
 | Phase margin, shaper section 1, both speeds | at least 45 |  | deg |  |  |  | not measured |
@@ -65,14 +65,20 @@ there); their figures at the other corners are in `signoff/pending`.
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | ENC estimate at typical (stretch) | at most 300 | 353.58 | e rms | tt | 353.58 | 353.58 | missed on the schematic (stretch) |
-| Event-time walk (stretch) | at most 10 |  | ns |  |  |  | not measured (stretch) |
+| Event-time walk (stretch) | at most 10 | 47.005 | ns | ff_hot | 1.5886e-05 | 47.005 | missed on the schematic (stretch) |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: runs that leave the channel armed with no FLAG | at most 0 | 0 | runs | tt | 0 | 0 | met on the schematic |
-| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.028194 | mV | ss_cold | 0.00028475 | 0.028194 | met on the schematic |
+| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.0090879 | mV | ss_hot | 0.00050322 | 0.0090879 | met on the schematic |
 | disc or FLAG rising edges after a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 
-Figures at tt from the same run, not rows: TAU code 3, peaking 1009 and 504 ns, G 5.97 mV/fC
-at both speeds (within 0.6% over speeds and codes), |vsh - VBLR| 0.15 mV, vcsa's largest
-excursion 98 mV, INL 0.18%, walk 12.9 ns, TAC slope 0.118 V/us and top 1.10 V.
+The walk rows' least value (1.6e-5 ns, at ss_cold) came from records in which no event armed and
+the TAC never ran; the walk measurement of that commit took the TAC's drift for event times, and
+now refuses such a record (ss_cold gives no walk value until the channel works there).
+
+Figures at tt from the same run, not rows: TAU code 3, peaking 1009 and 504 ns, G 5.97 and
+5.99 mV/fC at 1 and 0.5 us (within 0.6% over speeds and codes), vcsa's largest excursion 98 mV,
+INL 0.20%, walk 13.1 ns, TAC slope 0.118 V/us and top 1.10 V; the sequences bench loses no 5 fC
+event after a held 100 fC peak and a 0.3 us RST at any corner (rearm_lost 0). CPU time of each
+bench at each corner: `doc/cpu_time.md`.
 
 ## Commands
 
@@ -101,9 +107,11 @@ Yosys (with read_slang), ngspice, Python 3 and the SKY130 kit under `PDK_ROOT`.
 ## Layout of the repository
 
 - `cells/` block netlists (hand-written SPICE) and the channel top.
-- `rtl/` the event sequencer; `scripts/` its synthesis script and the SPICE writer for the mapped
-  netlist.
+- `rtl/` the event sequencer; `scripts/` its synthesis script, the SPICE writer for the mapped
+  netlist, the shaper's generator, the loop-break writer of the stability bench, and the CPU
+  table of a whole run (`make cpu-table`, doc/cpu_time.md).
 - `benches/` plain ngspice decks and the fixtures they include; `measure/` the measurements that
   the benches' post scripts make from the waveforms, tested in `tests/`.
 - `signoff/` the configuration, the locked limits (copied unchanged) and the pending list.
-- `doc/` the design review table, the design failures met, and the datasheet notes.
+- `doc/` the design review table, the design failures met, each bench's CPU time at each corner,
+  and the datasheet notes.

@@ -94,8 +94,10 @@ bench is named.
 - **Then 1.1 mV lost at 600 mV** as the pair switched over to the vh-side device after the peak
   and its gate charge came off Ch. Fix: input pair W 8 L 0.3, lvt fold clamps.
 - **Open: pf fires within about 40 ns if trk falls while vin is still flat** (not the channel's
-  case, where trk falls on disc with vin rising); and the held amplitude spreads -1.6 to +1.3 mV
-  over mismatch samples (minimum-size replica pairs).
+  case, where trk falls on disc with vin rising: with Mh carrying no signal current, pf marks
+  its collapse by design); and the held amplitude spread -1.6 to +1.3 mV over mismatch samples
+  with the minimum-size tracking-offset replicas, which the two-part sink has since removed (the
+  spread is not yet rerun).
 - **Output buffer at 47 degrees and 6 to 7 uA** (L 1 sink's output resistance). Fix: L 2
   mirrors, Rz 80 kOhm, Cc 0.58 pF: 68 to 71 degrees.
 
@@ -156,11 +158,16 @@ bench is named.
   edge. Cause: the kit flip-flops' internal nodes were mis-integrated at the channel decks'
   default reltol of 1e-3 with a 2 ns maximum step (the same event armed on disc's rising edge at
   reltol 1e-4 or with a 0.2 ns step). Fix: every channel transient deck runs at reltol 1e-4
-  with the KLU solver (one event plus the calibration took 241 s against 239 s at the old
-  settings on the same machine); the function measurement now misses an event whose trk falls
+  with the KLU solver (one event plus the calibration took 241 and 245 s against 239 and 248 s
+  at the old settings, side by side on the same machine; over a whole CI run the channel benches
+  cost about 15% more CPU a simulated microsecond); the function measurement now misses an event whose trk falls
   away from a rising disc edge (5 ns before its half-supply crossing to 20 ns after), whose
   FLAG rises away from pf's rising edge, or whose armed or found flip-flop changes state again
   before RST.
+- **Walk "met" at ss_cold from a TAC that never ran** (full run of commit 9ca7f78): no event
+  armed there, and the walk measurement read the TAC's drift of about 0.6 mV/us as a slope and
+  gave 1.6e-5 ns. Fix: each walk record must have armed and found a peak (pf after arming,
+  before STOP), or the measurement fails.
 - **INL 2.7% at ss_hot (first full run)**: the 100 fC event with a 500 ns ramp was held 35 mV
   short of vsh's rise (472.5 against 507.7 mV) although pf came 39 ns after the peak; the fast
   100 fC event at the same corner held within 0.2 mV. Cause not found yet.
