@@ -3,8 +3,9 @@
 * 500 ns ramp (iramp), pulled out of IN (electrons arriving) through a 0 V probe vqm; ifast2 is
 * a second fast charge for sequence runs. References through their source impedances; static
 * configuration pins through 1 kOhm; RST and STOP through kit buffers fed from sources with 1 ns
-* edges; PK_OUT and TAC_OUT into the readout bus (5 kOhm switch, 2 pF). The decks set every source by `alter` before each run
-* (no reset: one parse, one mismatch draw); vdd_c is the corner's supply for them.
+* edges; PK_OUT and TAC_OUT into the readout bus (5 kOhm switch, 2 pF). The decks set every
+* source by `alter` before each run (no reset: one parse, one mismatch draw); vdd_c is the
+* corner's supply for them.
 * Defaults: no charge, TP = 1, TAU code 0, TRIM code 8, RST held high, STOP low.
 * The decks integrate with Gear at reltol 1e-4 with the KLU solver: trapezoidal integration at
 * the 2 ns step rang on the kit flip-flops' internal nodes, and at the default reltol 1e-3 they

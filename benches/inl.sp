@@ -1,8 +1,8 @@
 Kazan-Anode INL bench: held amplitude over 2 to 100 fC at 1 us, fast pulse and 500 ns ramp
 * 8 charges x 2 shapes, each in its own transient from its own operating point (DR-8), 1 nA
 * leakage, TAU code from the calibration. RST high at the operating point and until 0.1 us,
-* charge 1 us after RST falls (1.1 us), STOP at 4.6 us. measure/inl.py reads PK_OUT on the readout bus 2 us after
-* pf, fits the line, and gives vcsa's largest excursion.
+* charge 1 us after RST falls (1.1 us), STOP at 4.6 us. measure/inl.py reads PK_OUT on the
+* readout bus 2 us after pf, fits the line, and gives vcsa's largest excursion.
 .options num_threads=1 method=gear reltol=1e-4 klu
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice

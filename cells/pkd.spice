@@ -44,11 +44,11 @@ Cw_pf pf vss 5f $ estimated wire load
 * --- tracking sinks: a small one while tracking, a large one while vh is above vin ---
 * trk=1 alone enables only tens of nA, so arming (trk falls on a rising vin) releases almost nothing
 * onto Ch; the large sink runs only while trk=1 and pf=1 (Mh off: vh above vin, after a held peak or on
-* a falling vin) and stops as Mh turns back on, so vh catches a full-scale hold up within 0.6 us.
+* a falling vin) and stops as Mh turns back on, so a full-scale hold comes down to vin within 0.6 us.
 XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small-sink switch; L=0.5 for low off-leakage onto vh in hold
-XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: 10x I_PF keeps pf low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
+XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: about 10x I_PF keeps pf low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
 XMbw vh trk bw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ large-sink trk switch, on vh: L=0.5 for low off-leakage in hold (pf is high there)
-XMbp bw pf bk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ large-sink pf switch: short, so the sink stops within a few ns of pf falling
+XMbp bw pf bk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ large-sink pf switch: minimum L for little gate load on pf and a low on-resistance in series with the sink
 XMbk bk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large sink 2 uA (2x Mb0): 0.6 V on 2 pF in 0.6 us, so the channel is ready 1 us after a 0.3 us RST
 * --- hold: x to vdd, Mh off ---
 XMhi_n hldb hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hld inverter

@@ -2,8 +2,8 @@
 
 An event counts when, from the waveforms of its own transient:
   1. the sequencer armed (trk fell) after the charge arrived, on a rising disc edge (5 ns before
-     its half-supply crossing to 20 ns after),
-     and stayed armed until RST (the armed flip-flop changes state on its clock or on RST only);
+     its half-supply crossing to 20 ns after), and stayed armed until RST (the armed flip-flop
+     changes state on its clock or on RST only);
   2. the first rising pf after arming came within 150 ns of the shaper output's maximum, and FLAG
      rose with it (not before it), once, and stayed high until RST;
   3. PK_OUT (read on the readout bus 2 us after pf) rose from its own level before the charge by
@@ -27,9 +27,10 @@ PF_WINDOW_S = 150e-9      # pf within this of vsh's maximum
 READ_AFTER_PF_S = 2e-6    # PK_OUT read 2 us after pf
 RETURN_TOL_V = 5e-3       # PK_OUT and TAC_OUT back within this after RST
 HOLD_TOL_V = 3e-3         # TAC_OUT may move this much over its hold check
-# A flip-flop's output changes this soon after its clock's rising edge, read at half supply: up to
-# EDGE_AFTER_S later (clock to output, and trk's inverter), or up to EDGE_BEFORE_S earlier (a cell
-# switches below half supply on an edge of a few ns, and the record's step is 2 ns).
+# A flip-flop's output changes near its clock's rising edge, both read at half supply: up to
+# ARM_AFTER_DISC_S or FLAG_AFTER_PF_S later (clock to output, and trk's inverter), or up to
+# EDGE_BEFORE_S earlier (a cell switches below half supply on an edge of a few ns, and the
+# record's step is 2 ns).
 EDGE_BEFORE_S = 5e-9
 ARM_AFTER_DISC_S = 20e-9  # trk falls this soon after disc's rising edge
 FLAG_AFTER_PF_S = 50e-9   # FLAG rises this soon after pf's rising edge
