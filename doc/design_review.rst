@@ -176,7 +176,7 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
        the TAU calibration on the front end alone. The channel benches' reltol 1e-4 (RV-2)
        costs about 15%.
      - doc/cpu_time.md (each bench's CPU time at each corner from the last full run): the
-       whole CI run of commit 9ca7f78 took 68 minutes and 422 CPU-minutes on 8 cores, the
+       whole CI run of commit 2b02682 took 64 minutes and 382 CPU-minutes on 8 cores, the
        stability bench's ss_cold run stopped at signoff's 30-minute limit (signoff/pending,
        ci_time).
    * - RV-9
