@@ -131,8 +131,9 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
      - The kit flip-flops missed clean disc edges or switched on falling ones in the channel
        transients (Gear, 2 ns step, reltol 1e-3).
      - blocker
-     - Every channel transient deck at reltol 1e-4 with the KLU solver (same CPU time as
-       before).
+     - Every channel transient deck at reltol 1e-4 with the KLU solver (one event took the
+       same time as before side by side; over a whole CI run the channel benches cost about 15%
+       more a simulated microsecond, see RV-8).
      - function bench: an event counts only if trk falls on a rising disc edge, FLAG rises on
        pf's rising edge, and neither flip-flop changes state again before RST
        (tests/test_function.py); every event so judged at four corners in the run named for
@@ -184,6 +185,7 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
        0.5 uA sink needs 2.4 us to bring a full-scale hold down.
      - serious
      - The 2 uA part of the tracking sink (RV-1) runs while vh is above vin: a full-scale hold
-       comes down within 0.6 us at tt, ss_cold and ff_hot (block bench).
+       comes down within 0.6 us at tt, ss_cold and ff_hot (a design-time bench of the peak
+       detector alone, not kept in the repository).
      - sequences bench: rearm_lost 0 at every corner (whole CI run of commit 9ca7f78; it was
        1 at tt and 3 at ss_cold); not yet a project row.

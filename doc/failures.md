@@ -149,17 +149,18 @@ bench is named.
   sink in two parts, 33 to 48 nA while trk is high and 2 uA only while trk and pf are both high
   (Mh off, vh above vin), so arming releases tens of nA (0.1 mV on Ch in 5 ns) and a full-scale
   hold is brought down within 0.6 us of RST; at tens of nA the adaptive copy's share of the
-  tracking current is small, so the tracking-offset replica was removed. Block bench with the
-  shapes of the channel's records: pf 0 to 5 ns from the peak of a slow 10 mV pulse at every
-  corner (404 ns early before), held amplitude within -0.3 to +0.9 mV of vin's rise; function
-  bench at tt: the 2 fC ramp at 1 us timed 2.9 ns before the peak and held 0.4 mV high.
+  tracking current is small, so the tracking-offset replica was removed. A design-time bench of
+  the peak detector alone (not kept in the repository; shaped pulses like the channel's): pf 0
+  to 5 ns from the peak of a slow 10 mV pulse at every corner (404 ns early before), held
+  amplitude within -0.3 to +0.9 mV of vin's rise. Function bench at tt (whole CI run of commit
+  9ca7f78): the 2 fC ramp at 1 us timed 2.9 ns before the peak and held 0.4 mV high.
 - **A clean disc edge with pf low did not arm the sequencer** (ff_hot, 20 fC ramp at 1 us;
   ss_hot, 20 fC fast at 0.5 us); at tt a 20 fC ramp at 0.5 us armed only at disc's falling
   edge. Cause: the kit flip-flops' internal nodes were mis-integrated at the channel decks'
   default reltol of 1e-3 with a 2 ns maximum step (the same event armed on disc's rising edge at
   reltol 1e-4 or with a 0.2 ns step). Fix: every channel transient deck runs at reltol 1e-4
-  with the KLU solver (one event plus the calibration took 241 and 245 s against 239 and 248 s
-  at the old settings, side by side on the same machine; over a whole CI run the channel benches
+  with the KLU solver (in single-event design runs, one event plus the calibration took 241
+  and 245 s against 239 and 248 s at the old settings, side by side on the same machine; over a whole CI run the channel benches
   cost about 15% more CPU a simulated microsecond); the function measurement now misses an event whose trk falls
   away from a rising disc edge (5 ns before its half-supply crossing to 20 ns after), whose
   FLAG rises away from pf's rising edge, or whose armed or found flip-flop changes state again
