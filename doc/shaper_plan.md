@@ -19,7 +19,7 @@ Noise of the first cut by part, from ngspice's per-device noise spectra (`noise 
 20 1k 100meg 1`, whose noise1 plot holds one spectrum a noise generator), the noise bench's circuit
 and TAU code, integrated over 1 kHz to 100 MHz and divided by the bench's gain per electron.
 Runs made for this plan: `signoff sim signoff/kazan_anode.toml noise --corner tt` (and ss_hot),
-then the same deck with the summary points; the parts sum in quadrature to the bench's enc_e
+then the same circuit at the bench's TAU code (3 at tt, 0 at ss_hot) with the summary points; the parts sum in quadrature to the bench's enc_e
 (353.9 e at tt, 404.5 e at ss_hot against the bench's 353.6 and 405.7).
 
 | part (e rms, 1 us, 3 pF, 1 nA) | tt | ss_hot |
@@ -40,14 +40,15 @@ then the same deck with the summary points; the parts sum in quadrature to the b
 Three findings fix the plan:
 
 - The shaper is 255 e of the 354 at tt (316 of 405 at ss_hot) behind a front end of 1 mV/fC.
-  Its worst part is the last amplifier's white noise, which reaches vsh over that amplifier's
-  whole closed-loop bandwidth (the 5 kOhm / 4 pF output filter sits at 8 MHz, ten times the
-  shaping band).
+  Its largest group is the last section: its amplifier's and divider's white noise reaches vsh
+  over the amplifier's whole closed-loop bandwidth (the 5 kOhm / 4 pF output filter sits at
+  8 MHz, ten times the shaping band).
 - Mf in its linear region is 130 e against the leakage's 74 e at tt: its noise power is 3.1 times
   the leakage's, as the weak-inversion relation 2q(If + Ir) predicts at 15 to 20 mV.
 - The cascode gate of the charge amplifier carries the bias chain's noise: the same tt run with
   1 nF added on `vcas` (a test only) took the csa group from 127 to 105 e and the bias block from
-  58 to 31 e (total 343 e). A 1 nF on `vmf` or on `nbp` changed nothing.
+  58 to 31 e (total 343 e); 1 nF on `nbp` took the csa group to 112 e, on `vmf` it changed
+  nothing.
 
 A white voltage noise e (V/sqrt(Hz)) at a node where a charge makes a step of A (V per electron),
 ahead of the whole shaping, gives ENC = e · sqrt(Fv/(2 tp)) / A, with Fv the shape's series index
@@ -82,8 +83,9 @@ today, since every later gain is a ratio):
 | §1 (pair 1) | K1 = 1 + Rb1/Ra1 = 1.746 | o1 peak +650 mV |
 | §2 (pair 2) | 1 at y2 | vsh peak +600 mV |
 
-G = 2 x 1.5 x 5.0 x 1.746 x 0.229 = 6.00 mV/fC, with 0.229 the peak of the whole shape for a unit
-step into the CR, per unit of the CR's time constant (section 3). Why these splits: v1 may fall at
+G = 2 x 1.5 x 5.0 x 1.746 x 0.229 = 6.00 mV/fC, with 0.229 the peak of the whole shape's response
+to a unit step at the CR's input, with the CR's gain and the sections' DC gains taken as 1
+(section 3; checked by summing the poles' residues). Why these splits: v1 may fall at
 most about 0.3 V at ss_cold (section 5), so A1's gain is 1.5; a2 may rise at most about 0.55 V
 above VBLR at 1.7 V, so Cd/Cfb is 5; the rest is §1's gain, whose noise §2 then filters.
 
@@ -107,7 +109,7 @@ For comparison, an ideal CR-RC4 of the same peaking time: Fv 2.05, Fi 0.90, defi
 0.5 us; a five-pole complex set (real pole and two pairs of Q 0.54 and 0.74): Fv 2.26, Fi 0.78,
 17.7%. Two complex sections give a narrower pulse than CR-RC4 at the same peaking time; the
 19.6% is that set's own deficit. The target on transistors is at most 2 points more (21.6%) at
-0.5 us, where the first cut lost 23% against its own ideal of about 14%.
+0.5 us, where the first cut lost 23% (an ideal CR-RC4: 14%).
 
 Element values at 1 us, time-constant factor 1.00 (TAU sets 0.63 to 1.33, below):
 
@@ -154,8 +156,7 @@ The TGs' junctions (about 20 fF) sit on summing nodes, bottom plates or low-impe
 Room: RC of res_high_po and MIM spans 0.74 (ff_cold) to 1.31 (ss_hot) of nominal; with d/1000 ns
 of about 8%, the code needed at 1 us lies at a factor 0.70 (ss_hot) to 1.24 (ff_cold), so ss_hot
 uses code 1 (0.706; code 0 below it), tt code 3 or 4, and ff_cold code 6 (1.216; code 7
-above it). Today's linear
-0.70 + 0.101c left neither room. Calibration residue: at most half a step, 6%, so the 1 us
+above it). Today's linear 0.70 + 0.101c left neither room. Calibration residue: at most half a step, 6%, so the 1 us
 peaking time lands in 940 to 1060 ns and the 0.5 us one in 460 to 545 ns (TAU residue and the d
 spread together).
 
@@ -179,9 +180,8 @@ Sallen-Key banks 31, PZ legs, C1, bias filters) and 25 pF in the csa: about 0.07
   them): Vsg at 1 nA = 0.541 V tt, 0.724 V ss_cold, 0.337 V ff_hot; 153 to 163 mV per decade
   from 0.1 to 1 nA and 258 to 308 mV per decade above: past weak inversion at 1 nA. Saturated, its
   drain noise is at most the 2qI of weak inversion and less the deeper it is in inversion; the
-  budget takes 2qI (the leakage's own share), not less. The regular
-  pfet_01v8 stack needs 0.95 V (tt) and 1.00 V (ss_cold), which would put the gate below VSS at
-  ss_cold.
+  budget takes 2qI (the leakage's own share), not less. The regular pfet_01v8 stack needs
+  0.95 V (tt) and 1.00 V (ss_cold), which would put the gate below VSS at ss_cold.
   Gate (port vmf): a diode-connected replica stack at I_ref = 1 nA whose source sits at
   rep + V_off, rep being the existing M1 replica diode (IN's level) and V_off = 0.22 V from 1 uA
   in 220 kOhm of res_high_po (0.16 to 0.29 V over the resistor corners). At a leakage equal to
