@@ -180,7 +180,9 @@ Sallen-Key banks 31, PZ legs, C1, bias filters) and 25 pF in the csa: about 0.07
   them): Vsg at 1 nA = 0.541 V tt, 0.724 V ss_cold, 0.337 V ff_hot; 153 to 163 mV per decade
   from 0.1 to 1 nA and 258 to 308 mV per decade above: past weak inversion at 1 nA. Saturated, its
   drain noise is at most the 2qI of weak inversion and less the deeper it is in inversion; the
-  budget takes 2qI (the leakage's own share), not less. The regular pfet_01v8 stack needs
+  budget takes 2qI (the leakage's own share), not less. An ngspice .noise of that stack alone
+  at 1 nA and Vsd 0.25 V gave a drain noise current of 0.42 to 0.53 (tt) and 0.50 to 0.66
+  (ss_hot) of 2qI over 100 to 300 kHz: about 0.7 to 0.8 of the leakage's share in ENC. The regular pfet_01v8 stack needs
   0.95 V (tt) and 1.00 V (ss_cold), which would put the gate below VSS at ss_cold.
   Gate (port vmf): a diode-connected replica stack at I_ref = 1 nA whose source sits at
   rep + V_off, rep being the existing M1 replica diode (IN's level) and V_off = 0.22 V from 1 uA
