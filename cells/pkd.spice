@@ -38,9 +38,7 @@ XMn1 n1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 XMh vh x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mh regular Vt: pA at Vsg = 0 (ff_hot); 6 uA with x about 0.4 V at ss_cold; 1 um2 gate keeps x's capacitance low
 XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive diode copy of Mh at minimum width: its conductance follows gm(Mh) (stability over Mh's range); L=0.65 (not 0.5): a faster loop at the peak (walk, held error), pm >= 49 deg at ss_cold
 XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero with Ch near 25 MHz (a few degrees at Mh 2 nA); longer costs walk, shorter costs phase at 2 nA
-XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node
-Cw_vh vh vss 5f $ estimated wire load
-Cw_pf pf vss 5f $ estimated wire load
+XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node; four units (the generator's largest is 30 um), 2.02 pF with their perimeter like one 31.6 um plate
 * --- tracking sinks: a small one while tracking, a large one while vh is above vin ---
 * trk=1 alone enables only tens of nA, so arming (trk falls on a rising vin) releases almost nothing
 * onto Ch; the large sink runs only while trk=1 and pf=1 (Mh off: vh above vin, after a held peak or on

@@ -491,15 +491,22 @@ foreach {p ch} {vin B trk B hld B vh B pf B bias B vdd A vss C} {
 # ================================================================================================
 # Check and write
 # ================================================================================================
+puts "block: [g $XRAILEND] x [g $YTOP] um"
 select top cell
-puts "block: [g [expr {$XRAILEND}]] x [g $YTOP] um"
+save $OUT
+gds write $OUT.gds
+# Magic's full rules on the result (the signoff run repeats them with the kit's KLayout deck); run
+# after the GDS is written, since loading the DRC style changes the GDS output (no RPM layer)
 drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
 set n [drc list count total]
 puts "magic drc: $n"
-if {[info exists ::env(PKD_DRC_WHY)]} { foreach {why boxes} [drc listall why] { puts "DRC: $why: [llength $boxes]"; foreach b [lrange $boxes 0 11] { puts "   [lmap v $b {expr {$v * 0.005}}]" } } }
-save $OUT
-gds write $OUT.gds
+if {[info exists ::env(PKD_DRC_WHY)]} {
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why: [llength $boxes]"
+        foreach b [lrange $boxes 0 11] { puts "   [lmap v $b {expr {$v * 0.005}}]" }
+    }
+}
 quit -noprompt
