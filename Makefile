@@ -2,7 +2,9 @@
 #   make event     the main job: the whole channel at typical on one event
 #   make test      the tests: measurement unit tests, then signoff run on every configuration
 #   make build     synthesise the sequencer and write its SPICE netlist of kit cells; write the
-#                  loop-break copies of blocks for the stability bench
+#                  loop-break copies of blocks for the stability bench; draw the peak detector
+#   make layout    the peak detector's layout, build/layout/pkd.gds, from layout/pkd.tcl (Magic)
+#   make layout-png doc/pkd_layout.png from build/layout/pkd.gds (KLayout)
 #   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
 #   make cpu-table doc/cpu_time.md from the run folders of the last whole signoff run (RUN names it)
 
@@ -17,12 +19,14 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER     ?= tt
 
 RUN        ?= the last whole signoff run in build/signoff/kazan_anode
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all build event test pytest signoff pending clean tools cpu-table
+.PHONY: all build event test pytest signoff pending clean tools cpu-table layout layout-png
 all: build
 
 tools:
-	@for t in yosys ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in yosys ngspice magic signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -f "$(LIB_TT)" || { echo "missing kit Liberty $(LIB_TT)"; exit 1; }
 	@test -f "$(KIT_SPICE)" || { echo "missing kit SPICE $(KIT_SPICE)"; exit 1; }
 
@@ -31,7 +35,21 @@ $(VENV)/.ok: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-build: tools build/rtl/sequencer.spice build/stab/breaks.spice
+build: tools build/rtl/sequencer.spice build/stab/breaks.spice build/layout/pkd.gds
+
+layout: build/layout/pkd.gds
+
+# Magic in batch from build/layout, where the generated device cells are written too; the script
+# stops with an error on a wiring clash it finds, and prints Magic's DRC count.
+build/layout/pkd.gds: layout/pkd.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pkd.tcl > pkd.log 2>&1 \
+		|| { tail -20 pkd.log; exit 1; }
+	@grep -q '^magic drc: 0$$' build/layout/pkd.log || { grep -A3 'magic drc' build/layout/pkd.log; exit 1; }
+	@test -s $@
+
+layout-png: build/layout/pkd.gds scripts/pkd_png.py
+	$(PYTHON_EXE) scripts/pkd_png.py build/layout/pkd.gds doc/pkd_layout.png
 
 build/stab/breaks.spice: benches/loop_breaks.txt scripts/loop_break.py $(wildcard cells/*.spice)
 	@mkdir -p build/stab

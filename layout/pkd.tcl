@@ -2,7 +2,7 @@
 # pkd: the peak detector of cells/pkd.spice with its hold capacitor Ch, drawn from the kit's device
 # generators. Magic in batch, from build/layout (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/pkd.tcl
-# writes pkd.gds (and pkd.mag) into the working folder.
+# writes pkd.gds into the working folder (make layout).
 #
 # Floor plan (y grows upwards):
 #   channel A   m2 tracks: vdd rail on top, then the top row's source/drain nets
@@ -493,7 +493,6 @@ foreach {p ch} {vin B trk B hld B vh B pf B bias B vdd A vss C} {
 # ================================================================================================
 puts "block: [g $XRAILEND] x [g $YTOP] um"
 select top cell
-save $OUT
 gds write $OUT.gds
 # Magic's full rules on the result (the signoff run repeats them with the kit's KLayout deck); run
 # after the GDS is written, since loading the DRC style changes the GDS output (no RPM layer)

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.pkd_inl import held_point, inl_percent, run
+from measure.wave import read_wrdata
+from helpers import semi_gauss, step, write_table
+
+HEIGHTS = [0.012, 0.06, 0.15, 0.3, 0.45, 0.6]
+VDD = 1.8
+
+
+def pkd_record(height, held_err=0.0, t0=1.5e-6, t_arm=1.7e-6, pf_delay=80e-9, dt=2e-9,
+               t_end=5.2e-6, arm=True, pf=True, base=0.70, offset=0.0005):
+    """One pkd_inl record of an ideal peak detector: vh follows vin, holds its peak at pf."""
+    t = np.arange(0, t_end + dt / 2, dt)
+    vs = base + semi_gauss(t, t0, 1e-6, height)
+    t_pk = t0 + 1e-6
+    t_pf = t_pk + pf_delay
+    vh = np.where(t < t_pk, vs, base + height) + offset
+    vh = np.where(t >= t_pf, base + height + offset + held_err, vh)
+    trk = VDD * (1 - step(t, t_arm, 0, 1)) if arm else np.full_like(t, VDD)
+    pfv = step(t, t_pf, 0, VDD) if pf else np.zeros_like(t)
+    hld = step(t, t_pf + 1e-9, 0, VDD)
+    return {"time": t, "vs": vs, "vin": vs, "vh": vh, "pf": pfv, "trk": trk, "hld": hld}
+
+
+def write_set(folder, bend_shape=None, bend=0.006, k_bent=3):
+    for shape in ("fast", "ramp"):
+        for k, h in enumerate(HEIGHTS):
+            err = bend if (shape == bend_shape and k == k_bent) else 0.0
+            write_table(folder / f"pkd_{shape}_{k}.txt", pkd_record(h, held_err=err))
+
+
+def test_held_point_reads_height_and_held_value(tmp_path):
+    write_table(tmp_path / "r.txt", pkd_record(0.3, held_err=-0.002))
+    h, held = held_point(read_wrdata(str(tmp_path / "r.txt")), VDD)
+    assert h == pytest.approx(0.3, abs=2e-4)
+    assert held == pytest.approx(0.298, abs=2e-4)
+
+
+def test_straight_line_has_no_inl(tmp_path):
+    write_set(tmp_path)
+    res = run(str(tmp_path), VDD)
+    for s in ("fast", "ramp"):
+        assert res[s][0] < 0.01
+        assert res[s][1] == pytest.approx(1.0, abs=0.002)
+
+
+def test_one_bent_point_gives_known_inl():
+    h = np.array(HEIGHTS)
+    a = h.copy()
+    a[3] += 0.006          # 6 mV at 300 mV: 1% of 600 mV before the refit
+    inl, _ = inl_percent(h, a)
+    assert 0.75 < inl < 1.0
+    a2 = h.copy()
+    a2[3] += 0.012
+    assert inl_percent(h, a2)[0] == pytest.approx(2 * inl, rel=0.02)
+    a3 = h.copy()
+    a3[3] -= 0.006         # the same bend downwards
+    assert inl_percent(h, a3)[0] == pytest.approx(inl, rel=1e-3)
+
+
+def test_full_scale_is_600_mv_not_the_fitted_span():
+    h = np.array(HEIGHTS)
+    a = 0.5 * h            # half the gain: the same bend is the same share of 600 mV
+    a[3] += 0.006
+    b = h.copy()
+    b[3] += 0.006
+    assert inl_percent(h, a)[0] == pytest.approx(inl_percent(h, b)[0], rel=0.02)
+
+
+def test_worst_shape_is_reported_in_both_orders(tmp_path):
+    write_set(tmp_path, bend_shape="ramp")
+    res = run(str(tmp_path), VDD)
+    assert res["ramp"][0] > 0.7 and res["fast"][0] < 0.01
+    for f in tmp_path.iterdir():
+        f.unlink()
+    write_set(tmp_path, bend_shape="fast")
+    res = run(str(tmp_path), VDD)
+    assert res["fast"][0] > 0.7 and res["ramp"][0] < 0.01
+
+
+def test_held_value_is_read_after_pf_not_before(tmp_path):
+    # a record whose vh drops 10 mV at pf: the value after pf counts
+    write_table(tmp_path / "r.txt", pkd_record(0.3, held_err=-0.010))
+    _, held = held_point(read_wrdata(str(tmp_path / "r.txt")), VDD)
+    assert held == pytest.approx(0.290, abs=2e-4)
+
+
+def test_missing_shape_fails(tmp_path):
+    write_set(tmp_path)
+    for f in tmp_path.glob("pkd_ramp_*"):
+        f.unlink()
+    with pytest.raises(MeasureError):
+        run(str(tmp_path), VDD)
+
+
+def test_no_records_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        run(str(tmp_path), VDD)
+
+
+def test_no_arming_or_no_pf_fails(tmp_path):
+    write_table(tmp_path / "a.txt", pkd_record(0.3, arm=False))
+    with pytest.raises(MeasureError):
+        held_point(read_wrdata(str(tmp_path / "a.txt")), VDD)
+    write_table(tmp_path / "b.txt", pkd_record(0.3, pf=False))
+    with pytest.raises(MeasureError):
+        held_point(read_wrdata(str(tmp_path / "b.txt")), VDD)
+
+
+def test_flat_source_fails(tmp_path):
+    write_table(tmp_path / "f.txt", pkd_record(0.0))
+    with pytest.raises(MeasureError):
+        held_point(read_wrdata(str(tmp_path / "f.txt")), VDD)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_set(tmp_path)
+    (tmp_path / "pkd_fast_2.txt").write_text("time vs vin vh pf trk hld\n0 0.7 0.7\n")
+    with pytest.raises(MeasureError):
+        run(str(tmp_path), VDD)
+    (tmp_path / "pkd_fast_2.txt").unlink()
+    (tmp_path / "pkd_odd_2.txt").write_text("time vs\n")
+    with pytest.raises(MeasureError):
+        run(str(tmp_path), VDD)
+
+
+def test_bad_sets_fail():
+    with pytest.raises(MeasureError):
+        inl_percent([0.1, 0.2], [0.1, 0.2])
+    with pytest.raises(MeasureError):
+        inl_percent([0.1, 0.1, 0.2], [0.1, 0.1, 0.2])
+    with pytest.raises(MeasureError):
+        inl_percent([0.1, 0.2, 0.3], [0.3, 0.2, 0.1])
