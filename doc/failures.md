@@ -178,3 +178,28 @@ bench is named.
   at its baseline for a 10 fC charge, while codes 0, 2 and 3 at the same corner and speed
   worked; an operating point of the shaper with an amplifier stuck is the likely cause (not yet
   examined). The shape measurement now refuses a record with no pulse instead of reading 0 ns.
+
+## Peak detector layout
+
+Figures from `signoff run signoff/pkd.toml` and `signoff sim signoff/pkd.toml pkd_inl --corner tt`
+(with and without `--schematic`) on the drawn block (layout/pkd.tcl).
+
+- **Ch not drawable as one 31.6 um plate**: the kit's MIM generator stops at 30 um a side. Fix:
+  four units of 15.7 um (w = l = 15.7, m = 4 in cells/pkd.spice), 2.02 pF with the perimeter
+  term like the single plate.
+- **Magic DRC: a layer overlapping between subcells** where two generated devices shared a guard
+  ring side. Fix: 0.6 um between neighbouring guard rings (DEVGAP).
+- **Gate straps drawn 0.5 um off** for devices of integral width: Tcl's integer division of w by 2.
+  Fix: divide by 2.0.
+- **Rh extracted as res_generic_po** (LVS): the GDS had no RPM layer when it was written after
+  Magic's DRC had loaded its own output style. Fix: the GDS is written before the DRC check.
+- **capm.11 (MIM to unrelated metal 3, 1.34 um)** from the rail's via stack under Ch. Fix: the
+  plates 1.6 um above the vss rail.
+- **Open: the drawn block fires pf later than the schematic.** At tt, pf comes 68 to 93 ns after
+  the input's peak (600 to 12 mV) against -2 to +33 ns on the schematic, and the held value is
+  1.3 to 2.4 mV below the input's height against +0.5 to -0.7 mV (INL 0.04% on both). Moving the
+  comparator pair and Msg beside Mh cut x's wiring from 26.5 to 19.8 fF but made pf later still
+  (109 ns at 12 mV) and the held value 0.25 mV lower, so x's capacitance is not the cause; that
+  placement was not kept. The fold nodes f1 and f2 carry about 29 fF of wiring each (the top
+  sources' common centroid spans 41 um); coupling into x, vpf and the fold nodes is not yet
+  examined. The channel's walk row will show the effect once the channel simulates this layout.
