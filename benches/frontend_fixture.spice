@@ -27,8 +27,10 @@ vtp tp_s 0 {vdd}
 vtau2 tau2_s 0 0
 vtau1 tau1_s 0 0
 vtau0 tau0_s 0 0
-xbtp tp_s 0 0 vddb vddb tp sky130_fd_sc_hd__buf_2
-xbt2 tau2_s 0 0 vddb vddb tau2 sky130_fd_sc_hd__buf_2
-xbt1 tau1_s 0 0 vddb vddb tau1 sky130_fd_sc_hd__buf_2
-xbt0 tau0_s 0 0 vddb vddb tau0 sky130_fd_sc_hd__buf_2
+* static configuration pins (TP, TAU): DC levels through 1 kOhm, as from the chip's
+* configuration register (as in channel_fixture.spice)
+Rtp tp_s tp 1k
+Rt2 tau2_s tau2 1k
+Rt1 tau1_s tau1 1k
+Rt0 tau0_s tau0 1k
 xdut in vsh vblr tp tau2 tau1 tau0 b_disc vdd 0 frontend

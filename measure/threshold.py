@@ -72,7 +72,7 @@ def firing_charge(fires, guess, step):
 DECK = """threshold probes: front end and discriminator, VTH at VBLR + 2 fC x 6 mV/fC
 .include {header}
 .include {netlist}
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear klu
 {fixture}
 vth0 vth0 0 0.712
 Rvth vth0 vth 10k
@@ -81,10 +81,10 @@ vtr3 trim3_s 0 {{vdd}}
 vtr2 trim2_s 0 0
 vtr1 trim1_s 0 0
 vtr0 trim0_s 0 0
-xbtr3 trim3_s 0 0 vddb vddb trim3 sky130_fd_sc_hd__buf_2
-xbtr2 trim2_s 0 0 vddb vddb trim2 sky130_fd_sc_hd__buf_2
-xbtr1 trim1_s 0 0 vddb vddb trim1 sky130_fd_sc_hd__buf_2
-xbtr0 trim0_s 0 0 vddb vddb trim0 sky130_fd_sc_hd__buf_2
+Rtr3 trim3_s trim3 1k
+Rtr2 trim2_s trim2 1k
+Rtr1 trim1_s trim1 1k
+Rtr0 trim0_s trim0 1k
 xdisc vsh vth trim3 trim2 trim1 trim0 disc b_disc vdd 0 disc
 .save v(disc)
 .end
