@@ -3,6 +3,9 @@ Kazan-Anode noise bench: ENC estimate at 3 pF, 1 nA and 1 us
 * a 1 MOhm resistor's noise current (held at 27 C) copied into IN with gain sqrt(2qI R / 4kT).
 * A 10 fC fast transient of the same circuit, at the calibrated TAU code, gives the gain per
 * electron; measure/enc.py integrates and divides. Default (sparse) solver: KLU breaks .noise.
+* `noise ... 1` also integrates each noise generator (plot noise2, written as noise_parts.raw):
+* measure/enc.py groups them into the parts (M1, the reset Mf, the csa's fold and load, the
+* shaper, the BLH, the bias block, the leakage, the bench's sources) and prints each in e.
 .options num_threads=1 method=gear
 .include frontend_fixture.spice
 .control
@@ -21,8 +24,11 @@ tran 2n 2.4u 0 2n
 let iq = i(vqm)
 wrdata noise_cal_q010.txt vsh iq
 destroy all
-noise v(vsh) Ifast dec 50 1k 100meg
+noise v(vsh) Ifast dec 50 1k 100meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+setplot noise2
+set filetype=ascii
+write noise_parts.raw
 .endc
 .end

@@ -8,22 +8,21 @@
 *   PZ1 (4 x (0.5 pF || Mf copy)) -> A1 (C1 1.33 pF || R1 15 MOhm): x1.5, inverting -> v1
 *   -> Rd into Cd (real pole) || Rz (PZ2 cancels R1*C1) -> A2 (Cfb || Rf, the CR): Cd/Cfb = 5,
 *   inverting -> a2 -> section 1, Sallen-Key pair, K1 = 1.746 -> o1 -> section 2, unity
-*   Sallen-Key pair -> vsh.  G = 2 x 1.5 x 5.26 x 1.746 x 0.229 = 6.3 mV/fC (0.229: the peak of
-*   the whole shape's step response), less what the amplifiers' delay costs: 6.0 at tt.
+*   Sallen-Key pair -> vsh.  G = 2 x 1.5 x 5 x 1.746 x 0.229 = 6.0 mV/fC (0.229: the peak of
+*   the whole shape's step response; the amplifiers' delay takes ~1% at tt, 1 us).
 * Poles in units of 1/tp (doc/shaper_plan.md, sections 3 and 10): CR 4.170, real pole 4.170,
 *   section 1 w0 4.795 Q 0.53, section 2 w0 5.421 Q 0.66: no undershoot, FWHM 0.98 tp.
 * Element values at time-constant factor 1 and TP=1 are the plan's with every impedance after A1
 * doubled (half the capacitance, twice the resistance): half the peak current at v1, at a2 and
-* in the sections' amplifiers, for sqrt(2) on the kT/C parts; then every resistor x0.874, so
-* that the csa's and the four amplifiers' delay (about 210 ns at tt) lands code 3 on 1 us; Cfb
-* 1.9 pF (gain).
+* in the sections' amplifiers, for sqrt(2) on the kT/C parts; then every resistor x0.956, so
+* that with the csa's and the four amplifiers' delay (about 180 ns at tt) code 3 lands on 1 us.
 * TAU code c: factor 0.63 (1 + 0.12 b0 + 0.2544 b1)(1 + 0.5393 b2) = 0.630 .. 1.333, steps of
 *   9.6 to 12% (geometric, ~11%): b0 and b1 are series segments of every resistor of the real
 *   pole, the CR and both sections, shorted by lvt transmission gates; b2 adds a 0.5393 part to
 *   every capacitor (Cd and Cfb together, so the gain holds) and a branch on Rz (PZ2 holds).
-* TP=0: every time constant x k = 0.38 (not 0.5: the csa and the four amplifiers add a fixed
-*   delay, ~210 ns at tt): parallel resistor branches on Rd and Rf, capacitor parts in both
-*   sections; Cfb falls by 1/1.12 at TP=0, which makes up the gain the fixed delay costs the
+* TP=0: every time constant x k = 0.385 (not 0.5: the csa and the four amplifiers add a fixed
+*   delay, ~180 ns at tt): parallel resistor branches on Rd and Rf, capacitor parts in both
+*   sections; Cfb falls by 1/1.06 at TP=0, which makes up the gain the fixed delay costs the
 *   faster shape.
 * Every switched capacitor part has a tie that shorts it while deselected (no floating plate).
 * Gains are capacitor ratios and one resistor ratio (K1); TAU scales every time constant alike.
@@ -38,8 +37,10 @@ XMp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=
 * PMOS half, 40 um
 .ends shaper_tgl
 .subckt shaper_tgc a b en enb vdd vss
-* lvt transmission gate for the Sallen-Key C1 parts (at the amplifier's output side): at most
-* ~0.8 kOhm at ss_cold, so Ron*C stays under 1.5 ns for the largest part (1.7 pF)
+* lvt transmission gate for the Sallen-Key C1 parts (at the amplifier's output side) and the
+* Sallen-Key resistor segments: at most ~0.8 kOhm at ss_cold (Ron*C under 1.5 ns for the
+* largest part, 1.7 pF; under 2% of the smallest segmented resistor); a fifth of the 20/40 gate's
+* capacitance on the sections' nodes
 XMn a en b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS half, 8 um
 XMp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -88,14 +89,14 @@ XM5 out o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32
 * output 6 uA at rest, sinks the real pole's peak current on the falling edge
 XM6 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * output source 6 uA (the slow rising direction only)
-XCc out cz sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* Miller 0.25 pF
-XRz cz o1 vss sky130_fd_pr__res_high_po w=0.5 l=14.33
-* 10 kOhm: Miller zero into the left half plane
+XCc out cz sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* Miller 0.4 pF: loop crossover ~7 MHz with C1's feedback factor ~0.37
+XRz cz o1 vss sky130_fd_pr__res_high_po w=0.5 l=22.02
+* 15 kOhm: Miller zero into the left half plane
 .ends shaper_a1
 
 .subckt shaper_a2 inm inp out nb pb vdd vss
-* A2: the CR amplifier; compensated for unity feedback (at its crossover Rd, not Cd, loads the summing node: feedback factor ~0.9)
+* A2: the CR amplifier, noise gain ~6 in the band (Cd+Cfb+Cn2 over Cfb): a fast amplifier
 * lvt NMOS pair (inputs 0.7 to 1.35 V), degenerated lvt PMOS mirror, lvt PMOS common-source
 * output (sources the rising signal's current by gate drive), NMOS sink
 XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -116,8 +117,8 @@ XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=
 * output 10 uA at rest, short L: its gm over the output load is the second pole
 XM6 out nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * output sink 10 uA
-XCc out cz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* Miller 1.0 pF: GBW ~12 MHz
+XCc out cz sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10
+* Miller 0.3 pF: GBW ~45 MHz, crossover ~7 MHz with the summing node's 8 pF
 XRz cz o1 vss sky130_fd_pr__res_high_po w=0.5 l=11.46
 * Miller zero into the left half plane
 .ends shaper_a2
@@ -254,22 +255,22 @@ XR1 v1 s1 vss sky130_fd_pr__res_high_po w=0.5 l=23075.86
 Xa1 s1 rpf v1 nbf pbf vdd vss shaper_a1
 * v1 falls with the signal; A1's NMOS output sinks the real pole's peak current
 * ---- real pole Rd*Cd and PZ2 (Rz): v1 -> d -> Cd -> n2 (port blh, A2's summing node)
-XRd0 v1 Rd_1 vss sky130_fd_pr__res_high_po w=0.5 l=19.27
+XRd0 v1 Rd_1 vss sky130_fd_pr__res_high_po w=0.5 l=21.18
 * Rd 24 kOhm nominal: 0.63 x 24k base + TAU segments (time-constant factor 0.63 to 1.33 with TAU2's capacitors)
-XRd1 Rd_1 Rd_2 vss sky130_fd_pr__res_high_po w=0.5 l=1.38
+XRd1 Rd_1 Rd_2 vss sky130_fd_pr__res_high_po w=0.5 l=1.61
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRd1 Rd_1 Rd_2 tau0b tau0 vdd vss shaper_tgl
-XRd2 Rd_2 d vss sky130_fd_pr__res_high_po w=0.5 l=4.11
+XRd2 Rd_2 d vss sky130_fd_pr__res_high_po w=0.5 l=4.60
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRd2 Rd_2 d tau1b tau1 vdd vss shaper_tgl
 XTRdptp v1 Rdp_0 tpb tp vdd vss shaper_tgl
 * the TP=0 branch's switch, at the end with the lower swing
-XRdp0 Rdp_0 Rdp_1 vss sky130_fd_pr__res_high_po w=0.5 l=11.40
-* TP=0 branch Rd*k/(1-k) = 20.2 kOhm nominal (k = 0.38: 0.5 us less the amplifiers' fixed delay)
-XRdp1 Rdp_1 Rdp_2 vss sky130_fd_pr__res_high_po w=0.5 l=0.43
+XRdp0 Rdp_0 Rdp_1 vss sky130_fd_pr__res_high_po w=0.5 l=12.86
+* TP=0 branch Rd*k/(1-k) = 20.2 kOhm nominal (k = 0.385: 0.5 us less the amplifiers' fixed delay)
+XRdp1 Rdp_1 Rdp_2 vss sky130_fd_pr__res_high_po w=0.5 l=0.61
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRdp1 Rdp_1 Rdp_2 tau0b tau0 vdd vss shaper_tgl
-XRdp2 Rdp_2 d vss sky130_fd_pr__res_high_po w=0.5 l=2.11
+XRdp2 Rdp_2 d vss sky130_fd_pr__res_high_po w=0.5 l=2.48
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRdp2 Rdp_2 d tau1b tau1 vdd vss shaper_tgl
 XCd d blh sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6
@@ -278,83 +279,85 @@ XCdb2 d cdb2 sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=3
 * TAU2 part of Cd (x0.5393), switched at the summing node's fixed level
 XTcdb2 cdb2 blh tau2 tau2b vdd vss shaper_tgl
 XKcdb2 cdb2 d tau2b tau2 vdd vss shaper_tie
-XRz v1 blh vss sky130_fd_pr__res_high_po w=0.5 l=3043.59
+XRz v1 blh vss sky130_fd_pr__res_high_po w=0.5 l=3040.56
 * PZ2: (Rz + Rd)*Cd = R1*C1 = 20 us; its DC current (v1 - VBLR)/Rz is the BLH's at this node
-XRzb2 v1 rzb2 vss sky130_fd_pr__res_high_po w=0.5 l=5644.50
+XRzb2 v1 rzb2 vss sky130_fd_pr__res_high_po w=0.5 l=5638.89
 * TAU2 branch on Rz (Rz/0.5393), so PZ2 holds with Cd's TAU2 part
 XTrzb2 rzb2 blh tau2 tau2b vdd vss shaper_tgl
 * ---- A2: the CR, Cfb || Rf, summing node blh at VBLR
-* Cfb 1.9 pF at TP=1 and Cfb/1.12 at TP=0: +12% of gain at 0.5 us makes up what the
+* Cfb 2.0 pF at TP=1 and Cfb/1.06 at TP=0: +6% of gain at 0.5 us makes up what the
 * amplifiers' fixed delay costs the faster shape; each part has its TAU2 part (x0.5393)
-XCfb a2 blh sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
-XCfbtp a2 cfbtp sky130_fd_pr__cap_mim_m3_1 w=9.94 l=9.94
+XCfb a2 blh sky130_fd_pr__cap_mim_m3_1 w=21.57 l=21.57 m=2
+XCfbtp a2 cfbtp sky130_fd_pr__cap_mim_m3_1 w=7.37 l=7.37
 XTcfbtp cfbtp blh tp tpb vdd vss shaper_tgl
 XKcfbtp cfbtp a2 tpb tp vdd vss shaper_tie
-XCfbb2 a2 cfbb2 sky130_fd_pr__cap_mim_m3_1 w=21.24 l=21.24
+XCfbb2 a2 cfbb2 sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
 XTcfbb2 cfbb2 blh tau2 tau2b vdd vss shaper_tgl
 XKcfbb2 cfbb2 a2 tau2b tau2 vdd vss shaper_tie
-XCfbtpb2 a2 cfbtpb2 sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
+XCfbtpb2 a2 cfbtpb2 sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
 XTcfbtpb2 cfbtpb2 blh tb2 tb2b vdd vss shaper_tgl
 XKcfbtpb2 cfbtpb2 a2 tb2b tb2 vdd vss shaper_tie
-XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=105.94
+XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=110.13
 * Rf 120 kOhm nominal (CR pole Rf*Cfb = 240 ns at factor 1, 1 us)
-XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=11.78
+XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=12.28
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRf1 Rf_1 Rf_2 tau0b tau0 vdd vss shaper_tgl
-XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=26.16
+XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=27.23
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRf2 Rf_2 blh tau1b tau1 vdd vss shaper_tgl
-XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=78.22
-* TP=0 branch Rf*kg/(1-kg), kg = k x 1.12 (Cfb is 1.12 times smaller at TP=0)
-XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=8.45
+XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=75.60
+* TP=0 branch Rf*kg/(1-kg), kg = k x 1.06 (Cfb is 1.06 times smaller at TP=0)
+XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=8.14
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRfp1 Rfp_1 Rfp_2 tau0b tau0 vdd vss shaper_tgl
-XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=19.11
+XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=18.44
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRfp2 Rfp_2 Rfp_4 tau1b tau1 vdd vss shaper_tgl
 XTRfptp Rfp_4 blh tpb tp vdd vss shaper_tgl
 * the TP=0 branch's switch, at the summing node (fixed level)
+XCn2 blh vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 m=5
+* 8 pF on the summing node: above Rd*Cd's corner Rd, not Cd, loads the node and A2's feedback factor would rise from ~0.16 to ~0.9; this cap holds it near 0.16 at every frequency, so A2 runs at 5x the GBW with the same margin and its in-band loop gain holds the virtual ground (noise-free; A2's own noise gain rises above ~1 MHz)
 Xa2 blh vblr a2 nbf pbf vdd vss shaper_a2
 * a2 rises with the signal (v1 falls)
 * ---- section 1: Sallen-Key pair (w0 4.795/tp, Q 0.53), gain K1 = 1 + Rb1/Ra1 = 1.746,
 *      equal resistors 80 kOhm nominal, C1s 2.095 pF (x1 to o1), C2s 3.24 pF (y1 to vss),
-*      each capacitor in parts: k = 0.38 always, (1-k) with TP, 0.5393 k with TAU2,
+*      each capacitor in parts: k = 0.385 always, (1-k) with TP, 0.5393 k with TAU2,
 *      0.5393 (1-k) with TP and TAU2; C1s parts switched at o1 (low impedance), C2s parts by
 *      NMOS at their bottom plates
-XRs1a0 a2 Rs1a_1 vss sky130_fd_pr__res_high_po w=0.5 l=66.71
+XRs1a0 a2 Rs1a_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
 * R1s 80 kOhm nominal
-XRs1a1 Rs1a_1 Rs1a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.07
+XRs1a1 Rs1a_1 Rs1a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
-XTRs1a1 Rs1a_1 Rs1a_2 tau0b tau0 vdd vss shaper_tgl
-XRs1a2 Rs1a_2 x1 vss sky130_fd_pr__res_high_po w=0.5 l=16.18
+XTRs1a1 Rs1a_1 Rs1a_2 tau0b tau0 vdd vss shaper_tgc
+XRs1a2 Rs1a_2 x1 vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
-XTRs1a2 Rs1a_2 x1 tau1b tau1 vdd vss shaper_tgl
-XRs1b0 x1 Rs1b_1 vss sky130_fd_pr__res_high_po w=0.5 l=66.71
+XTRs1a2 Rs1a_2 x1 tau1b tau1 vdd vss shaper_tgc
+XRs1b0 x1 Rs1b_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
 * R2s 80 kOhm nominal
-XRs1b1 Rs1b_1 Rs1b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.07
+XRs1b1 Rs1b_1 Rs1b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
-XTRs1b1 Rs1b_1 Rs1b_2 tau0b tau0 vdd vss shaper_tgl
-XRs1b2 Rs1b_2 y1 vss sky130_fd_pr__res_high_po w=0.5 l=16.18
+XTRs1b1 Rs1b_1 Rs1b_2 tau0b tau0 vdd vss shaper_tgc
+XRs1b2 Rs1b_2 y1 vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
-XTRs1b2 Rs1b_2 y1 tau1b tau1 vdd vss shaper_tgl
-XCs1ak x1 o1 sky130_fd_pr__cap_mim_m3_1 w=19.80 l=19.80
-XCs1atp x1 Cs1atp_p sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+XTRs1b2 Rs1b_2 y1 tau1b tau1 vdd vss shaper_tgc
+XCs1ak x1 o1 sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+XCs1atp x1 Cs1atp_p sky130_fd_pr__cap_mim_m3_1 w=25.23 l=25.23
 XTCs1atp Cs1atp_p o1 tp tpb vdd vss shaper_tgc
 XKCs1atp Cs1atp_p x1 tpb tp vdd vss shaper_tie
-XCs1ab2 x1 Cs1ab2_p sky130_fd_pr__cap_mim_m3_1 w=14.50 l=14.50
+XCs1ab2 x1 Cs1ab2_p sky130_fd_pr__cap_mim_m3_1 w=14.60 l=14.60
 XTCs1ab2 Cs1ab2_p o1 tau2 tau2b vdd vss shaper_tgc
 XKCs1ab2 Cs1ab2_p x1 tau2b tau2 vdd vss shaper_tie
-XCs1atpb2 x1 Cs1atpb2_p sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+XCs1atpb2 x1 Cs1atpb2_p sky130_fd_pr__cap_mim_m3_1 w=18.49 l=18.49
 XTCs1atpb2 Cs1atpb2_p o1 tb2 tb2b vdd vss shaper_tgc
 XKCs1atpb2 Cs1atpb2_p x1 tb2b tb2 vdd vss shaper_tie
-XCs1bk y1 vss sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66
-XCs1btp y1 Cs1btp_p sky130_fd_pr__cap_mim_m3_1 w=22.26 l=22.26 m=2
+XCs1bk y1 vss sky130_fd_pr__cap_mim_m3_1 w=24.82 l=24.82
+XCs1btp y1 Cs1btp_p sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17 m=2
 XMCs1btp Cs1btp_p tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1btp Cs1btp_p y1 tpb tp vdd vss shaper_tie
-XCs1bb2 y1 Cs1bb2_p sky130_fd_pr__cap_mim_m3_1 w=18.07 l=18.07
+XCs1bb2 y1 Cs1bb2_p sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 XMCs1bb2 Cs1bb2_p tau2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1bb2 Cs1bb2_p y1 tau2b tau2 vdd vss shaper_tie
-XCs1btpb2 y1 Cs1btpb2_p sky130_fd_pr__cap_mim_m3_1 w=23.12 l=23.12
+XCs1btpb2 y1 Cs1btpb2_p sky130_fd_pr__cap_mim_m3_1 w=23.03 l=23.03
 XMCs1btpb2 Cs1btpb2_p tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1btpb2 Cs1btpb2_p y1 tb2b tb2 vdd vss shaper_tie
 XRa1 fb1 vblr vss sky130_fd_pr__res_high_po w=0.5 l=75.86
@@ -366,40 +369,40 @@ Xa3 fb1 y1 o1 nbf pbf vdd vss shaper_a3
 * ---- section 2: unity Sallen-Key pair (w0 5.421/tp, Q 0.66); vsh (port out) is its grounded
 *      capacitor's node y2, where A4's own noise arrives through the section's roll-off.
 *      C1s 3.045 pF (x2 to o2), C2s 1.6 pF MIM + ~0.1 pF of vsh's load (disc, pkd, blh, wire)
-XRs2a0 o1 Rs2a_1 vss sky130_fd_pr__res_high_po w=0.5 l=66.71
+XRs2a0 o1 Rs2a_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
 * R1s 80 kOhm nominal
-XRs2a1 Rs2a_1 Rs2a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.07
+XRs2a1 Rs2a_1 Rs2a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
-XTRs2a1 Rs2a_1 Rs2a_2 tau0b tau0 vdd vss shaper_tgl
-XRs2a2 Rs2a_2 x2 vss sky130_fd_pr__res_high_po w=0.5 l=16.18
+XTRs2a1 Rs2a_1 Rs2a_2 tau0b tau0 vdd vss shaper_tgc
+XRs2a2 Rs2a_2 x2 vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
-XTRs2a2 Rs2a_2 x2 tau1b tau1 vdd vss shaper_tgl
-XRs2b0 x2 Rs2b_1 vss sky130_fd_pr__res_high_po w=0.5 l=66.71
+XTRs2a2 Rs2a_2 x2 tau1b tau1 vdd vss shaper_tgc
+XRs2b0 x2 Rs2b_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
 * R2s 80 kOhm nominal
-XRs2b1 Rs2b_1 Rs2b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.07
+XRs2b1 Rs2b_1 Rs2b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
-XTRs2b1 Rs2b_1 Rs2b_2 tau0b tau0 vdd vss shaper_tgl
-XRs2b2 Rs2b_2 out vss sky130_fd_pr__res_high_po w=0.5 l=16.18
+XTRs2b1 Rs2b_1 Rs2b_2 tau0b tau0 vdd vss shaper_tgc
+XRs2b2 Rs2b_2 out vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
-XTRs2b2 Rs2b_2 out tau1b tau1 vdd vss shaper_tgl
-XCs2ak x2 o2 sky130_fd_pr__cap_mim_m3_1 w=23.90 l=23.90
-XCs2atp x2 Cs2atp_p sky130_fd_pr__cap_mim_m3_1 w=21.57 l=21.57 m=2
+XTRs2b2 Rs2b_2 out tau1b tau1 vdd vss shaper_tgc
+XCs2ak x2 o2 sky130_fd_pr__cap_mim_m3_1 w=24.06 l=24.06
+XCs2atp x2 Cs2atp_p sky130_fd_pr__cap_mim_m3_1 w=21.49 l=21.49 m=2
 XTCs2atp Cs2atp_p o2 tp tpb vdd vss shaper_tgc
 XKCs2atp Cs2atp_p x2 tpb tp vdd vss shaper_tie
-XCs2ab2 x2 Cs2ab2_p sky130_fd_pr__cap_mim_m3_1 w=17.51 l=17.51
+XCs2ab2 x2 Cs2ab2_p sky130_fd_pr__cap_mim_m3_1 w=17.63 l=17.63
 XTCs2ab2 Cs2ab2_p o2 tau2 tau2b vdd vss shaper_tgc
 XKCs2ab2 Cs2ab2_p x2 tau2b tau2 vdd vss shaper_tie
-XCs2atpb2 x2 Cs2atpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
+XCs2atpb2 x2 Cs2atpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32
 XTCs2atpb2 Cs2atpb2_p o2 tb2 tb2b vdd vss shaper_tgc
 XKCs2atpb2 Cs2atpb2_p x2 tb2b tb2 vdd vss shaper_tie
-XCs2bk out vss sky130_fd_pr__cap_mim_m3_1 w=17.29 l=17.29
-XCs2btp out Cs2btp_p sky130_fd_pr__cap_mim_m3_1 w=22.12 l=22.12
+XCs2bk out vss sky130_fd_pr__cap_mim_m3_1 w=17.40 l=17.40
+XCs2btp out Cs2btp_p sky130_fd_pr__cap_mim_m3_1 w=22.03 l=22.03
 XMCs2btp Cs2btp_p tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2btp Cs2btp_p out tpb tp vdd vss shaper_tie
-XCs2bb2 out Cs2bb2_p sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+XCs2bb2 out Cs2bb2_p sky130_fd_pr__cap_mim_m3_1 w=12.74 l=12.74
 XMCs2bb2 Cs2bb2_p tau2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2bb2 Cs2bb2_p out tau2b tau2 vdd vss shaper_tie
-XCs2btpb2 out Cs2btpb2_p sky130_fd_pr__cap_mim_m3_1 w=16.21 l=16.21
+XCs2btpb2 out Cs2btpb2_p sky130_fd_pr__cap_mim_m3_1 w=16.14 l=16.14
 XMCs2btpb2 Cs2btpb2_p tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2btpb2 Cs2btpb2_p out tb2b tb2 vdd vss shaper_tie
 XRfb2 o2 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=2.02

@@ -4,9 +4,16 @@ The output noise density at vsh (V/sqrt(Hz)) is integrated in power over 1 kHz t
 (trapezoids in frequency); the gain per electron is vsh's rise for a known fast charge over that
 charge in electrons. ENC = output rms / gain per electron. It is an estimate: ngspice's .noise is
 small-signal at the operating point.
+
+The shares: ngspice's integrated noise per generator (the noise2 plot of `noise ... 1`, written
+as an ASCII raw file) is grouped by instance path into the parts below, summed in power, and each
+part is given in electrons as enc_e x sqrt(part / total), so that the parts add in quadrature to
+enc_e. The parts must add up to ngspice's own total within 1%, and the named parts must be there.
 Usage (post script): python3 -m measure.enc [DIR]
 """
+import bisect
 import os
+import re
 import sys
 
 import numpy as np
@@ -18,6 +25,19 @@ from .wave import column, read_wrdata
 
 Q_E = 1.602176634e-19
 F_LO, F_HI = 1e3, 100e6
+
+# part name: instance-path test on a generator's name (after onoise_total), first match wins
+PARTS = [
+    ("enc_m1_e", lambda n: ".xcsa.xm1." in n),                  # the csa's input device
+    ("enc_reset_e", lambda n: re.search(r"\.xcsa\.xmf\d+\.", n) is not None),  # Mf
+    ("enc_fold_e", lambda n: ".xcsa." in n),                    # fold, load, cascode, gate bias
+    ("enc_shaper_e", lambda n: ".xshp." in n),
+    ("enc_blh_e", lambda n: ".xblh." in n),
+    ("enc_bias_e", lambda n: ".xbias." in n),
+    ("enc_leak_e", lambda n: re.fullmatch(r"[._]rsh(_thermal)?", n) is not None),  # 2qI
+    ("enc_bench_e", lambda n: True),                            # VBLR's source, pin resistors
+]
+NEEDED = ("enc_m1_e", "enc_reset_e", "enc_fold_e", "enc_shaper_e", "enc_leak_e")
 
 
 def integrated_rms(freq, density):
@@ -40,6 +60,64 @@ def enc_electrons(v_rms, rise_v, charge_fc):
     return v_rms / gain_per_e
 
 
+def read_ascii_raw(path):
+    """{vector name: first value} of an ngspice ASCII raw file."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"no noise parts file: {e}") from e
+    try:
+        n = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        i0 = lines.index("Variables:")
+        names = [lines[i0 + 1 + k].split()[1] for k in range(n)]
+        iv = lines.index("Values:")
+        toks = " ".join(lines[iv + 1:]).split()
+        vals = [float(x) for x in toks[1:1 + n]]
+    except (StopIteration, ValueError, IndexError) as e:
+        raise MeasureError(f"unreadable raw file {path}") from e
+    if len(vals) != n:
+        raise MeasureError(f"raw file {path} holds {len(vals)} of {n} values")
+    return dict(zip(names, vals))
+
+
+def noise_parts(vectors):
+    """{part: rms} from the integrated noise vectors onoise_total and onoise_total<gen>; only
+    leaf generators (a name that no other name extends) count."""
+    tot_key = "v(onoise_total)"
+    if tot_key not in vectors:
+        raise MeasureError("no onoise_total in the noise parts")
+    total = vectors[tot_key]
+    gens = {}
+    for k, v in vectors.items():
+        m = re.fullmatch(r"v\(onoise_total([._].+)\)", k)
+        if m:
+            gens[m.group(1)] = v
+    if not gens:
+        raise MeasureError("no per-generator noise in the noise parts")
+    names = sorted(gens)
+
+    def has_child(a):
+        for sep in (".", "_"):
+            i = bisect.bisect_left(names, a + sep)
+            if i < len(names) and names[i].startswith(a + sep):
+                return True
+        return False
+    leaves = [a for a in names if not has_child(a)]
+    power = {p: 0.0 for p, _ in PARTS}
+    for g in leaves:
+        if gens[g] < 0:
+            raise MeasureError(f"negative noise for {g}")
+        part = next(p for p, test in PARTS if test(g))
+        power[part] += gens[g] ** 2
+    total_p = sum(power.values())
+    if total <= 0 or abs(total_p / total ** 2 - 1) > 0.01:
+        raise MeasureError(f"the parts add to {total_p:.4g} V^2, ngspice's total is {total ** 2:.4g}")
+    for p in NEEDED:
+        if power[p] <= 0:
+            raise MeasureError(f"no generator in part {p}")
+    return {p: (v / total ** 2) ** 0.5 for p, v in power.items()}
+
+
 def run(folder):
     spec = read_wrdata(os.path.join(folder, "noise_spectrum.txt"), scale="frequency")
     f = column(spec, "frequency")
@@ -51,8 +129,12 @@ def run(folder):
     w = read_wrdata(os.path.join(folder, tran_name[0]))
     tpk, rise = peaking(w)
     q = charge_from_name(os.path.splitext(tran_name[0])[0])
-    return {"vnoise_uv": v_rms * 1e6, "cal_tpeak_ns": tpk,
-            "cal_gain_mv_per_fc": rise / q * 1e3, "enc_e": enc_electrons(v_rms, rise, q)}
+    enc = enc_electrons(v_rms, rise, q)
+    out = {"vnoise_uv": v_rms * 1e6, "cal_tpeak_ns": tpk,
+           "cal_gain_mv_per_fc": rise / q * 1e3, "enc_e": enc}
+    shares = noise_parts(read_ascii_raw(os.path.join(folder, "noise_parts.raw")))
+    out.update({p: enc * f for p, f in shares.items()})
+    return out
 
 
 def main(argv):

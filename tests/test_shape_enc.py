@@ -79,9 +79,14 @@ def test_enc_run_on_records(tmp_path):
     write_table(tmp_path / "noise_spectrum.txt",
                 {"frequency": f, "onoise_spectrum": np.full_like(f, 1e-8)})
     write_table(tmp_path / "noise_cal_q010.txt", _rec(1e-6, 0.06, t_end=3e-6))
+    with pytest.raises(MeasureError):                    # no parts file: no figures
+        run(str(tmp_path))
+    import shutil
+    shutil.copy(f"{CASES}/noise_parts.raw", tmp_path / "noise_parts.raw")
     out = run(str(tmp_path))
     expect = 1e-8 * np.sqrt(1e8 - 1e3) / (0.006e15 * Q_E)
     assert out["enc_e"] == pytest.approx(expect, rel=1e-3)
+    assert out["enc_shaper_e"] == pytest.approx(expect * 6e-5 / np.sqrt(72e-10), rel=1e-3)
     (tmp_path / "noise_spectrum.txt").write_text("time onoise_spectrum\n1 2\n2 3\n3 4\n")
     with pytest.raises(MeasureError):
         run(str(tmp_path))
@@ -96,3 +101,57 @@ def test_a_flat_record_leaves_out_only_what_needs_it(tmp_path):
     out = run(str(tmp_path))
     assert out["tau_code"] == 3 and "tpeak_10_ns" in out
     assert "tpeak_05_ns" not in out and "gain_spread_pct" not in out
+
+
+CASES = __import__("os").path.join(__import__("os").path.dirname(__file__), "cases")
+
+
+def test_noise_parts_known_answer():
+    from measure.enc import noise_parts, read_ascii_raw
+    p = noise_parts(read_ascii_raw(f"{CASES}/noise_parts.raw"))
+    tot = np.sqrt(72e-10)
+    assert p["enc_m1_e"] == pytest.approx(5e-5 / tot, rel=1e-6)          # id and 1/f, not the parent
+    assert p["enc_reset_e"] == pytest.approx(np.sqrt(2e-10) / tot, rel=1e-6)
+    assert p["enc_fold_e"] == pytest.approx(2e-5 / tot, rel=1e-6)
+    assert p["enc_shaper_e"] == pytest.approx(6e-5 / tot, rel=1e-6)
+    assert p["enc_leak_e"] == pytest.approx(2e-5 / tot, rel=1e-6)
+    assert p["enc_bench_e"] == pytest.approx(1e-5 / tot, rel=1e-6)
+    assert p["enc_blh_e"] == 0 and p["enc_bias_e"] == 0
+    assert sum(v ** 2 for v in p.values()) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_noise_parts_follow_their_generators(tmp_path):
+    # the input device's and the shaper's values swapped: the parts swap with them
+    from measure.enc import noise_parts, read_ascii_raw
+    text = open(f"{CASES}/noise_parts.raw").read()
+    text = text.replace("3.000000000e-05", "X").replace("6.000000000e-05", "3.000000000e-05")
+    text = text.replace("X", "6.000000000e-05").replace("5.000000000e-05", "6.708203932e-05")
+    (tmp_path / "p.raw").write_text(text)
+    p = noise_parts(read_ascii_raw(str(tmp_path / "p.raw")))
+    tot = np.sqrt(72e-10)
+    assert p["enc_m1_e"] == pytest.approx(np.sqrt(52e-10) / tot, rel=1e-6)
+    assert p["enc_shaper_e"] == pytest.approx(3e-5 / tot, rel=1e-6)
+
+
+def test_noise_parts_bad_inputs(tmp_path):
+    from measure.enc import noise_parts, read_ascii_raw
+    with pytest.raises(MeasureError):
+        read_ascii_raw(str(tmp_path / "missing.raw"))
+    text = open(f"{CASES}/noise_parts.raw").read()
+    (tmp_path / "cut.raw").write_text(text[: text.index("Values:") + 20])
+    with pytest.raises(MeasureError):
+        read_ascii_raw(str(tmp_path / "cut.raw"))
+    (tmp_path / "garbled.raw").write_text(text.replace("No. Variables: 12", "No. Variables: x"))
+    with pytest.raises(MeasureError):
+        read_ascii_raw(str(tmp_path / "garbled.raw"))
+    v = read_ascii_raw(f"{CASES}/noise_parts.raw")
+    bad = dict(v)
+    bad["v(onoise_total)"] *= 1.05                       # parts no longer add up to the total
+    with pytest.raises(MeasureError):
+        noise_parts(bad)
+    no_mf = {k: x for k, x in v.items() if ".xmf" not in k}
+    no_mf["v(onoise_total)"] = np.sqrt(70e-10)
+    with pytest.raises(MeasureError):                    # a named part with no generator
+        noise_parts(no_mf)
+    with pytest.raises(MeasureError):
+        noise_parts({"v(onoise_total)": 1e-5})
