@@ -357,3 +357,51 @@ Expected effort: two to three days of design runs for the csa and the shaper blo
 the amplifiers' loops at five corners and both speeds), one day for the banks, TAU and the
 benches' new figures, one for a whole CI run and the notes. CPU: noise and shape benches stay
 under 1.5 minutes a corner (about 600 more MOSFET-level elements: switches and class-AB stages).
+
+## 11. Findings of the review and their fixes
+
+The plan was reviewed before the build (transistor checks of single devices and of the ideal
+chain with the planned switches). Its five faults, the fix taken in the build, and the figure that
+shows each fixed (runs named; `q` is the deck that signoff writes for one bench and corner):
+
+1. **Switch dead zone at ss_cold.** Regular-Vt transmission gates reach 4.7 kOhm (20/40 um) and
+   12 kOhm (8/16 um) at 0.9 to 1.0 V at ss_cold, where the signal passes; the ideal chain with
+   them bent 50 fC by 3% of full scale. Fix: every switch in the signal path is lvt
+   (nfet/pfet_01v8_lvt, L 0.35): 20/40 um for Rd's and Rf's segments, the TP branches and the
+   Cd/Cfb parts, 8/16 um for the Sallen-Key segments and C1 parts (at most 0.32 and 0.81 kOhm at
+   ss_cold in the review's Ron table). Shown by: the shape bench's gain at every code and both
+   speeds (figures below) and the inl row at tt in the function-bench family.
+2. **A2's feedback factor near 0.9 at its crossover** (Rd, not Cd, loads the summing node above
+   Rd·Cd's corner). Fix, different from the review's (a slower A2 would have cost delay and, with
+   a noise gain of ~6 in the band, in-band loop gain: the first build showed a2 undershooting by
+   6.6% at 0.5 us from the summing node's error): 8 pF from the summing node to vss holds the
+   feedback factor near Cfb/(Cd + Cfb + 8 pF) at every frequency, and A2 runs at ~45 MHz GBW
+   (Cc 0.45 pF, 14 uA tail). Loop gain at tt (own loop-break run of the four shaper loops, the
+   break list's a1 a2 sk1 sk2): A2 crosses at 7.0 MHz with 58 deg (1 us) and 6.7 MHz with 57 deg
+   (0.5 us); A1 69/77 deg, A3 69/63 deg, A4 80/72 deg.
+3. **Peak currents at v1 and a2 1.5 to 3.5 times the plan's.** Fix: every impedance after A1 is
+   doubled (half the capacitance: Rd 24 kOhm, Cd 10 pF, Rf 120 kOhm, Cfb 2 pF, the sections'
+   resistors 80 kOhm), which halves them (about 50 uA at v1 at ff_hot, 0.5 us, code 6), and the
+   output stages meet the signal's direction by gate drive: A1's is an NMOS common-source stage
+   that sinks the falling v1, A2's to A4's are PMOS common-source stages that source the rising
+   a2, o1, o2. Cost: sqrt(2) on the kT/C parts (the noise bench's shares, below).
+4. **A1's follower headroom at ff_hot.** Fix: no follower. A1 is a two-stage amplifier with an
+   lvt PMOS input pair, s1 against a filtered replica of in's level (a PMOS diode at M1's
+   density), whose tail keeps 0.3 to 0.45 V at every corner because the lvt pair's Vsg sits
+   ~0.5 V under the replica's; the output is the NMOS common-source stage of item 3.
+5. **lvt pairs' gm/Id low when hot: delay at ss_hot.** The fixed delay of the csa and the four
+   amplifiers is ~180 ns at tt (the shape bench at tt: 1008 ns at code 3 against 828 ns for the
+   ideal shape of that code), so k is 0.385, not 0.457; TP=0 keeps 1.06 of the gain with a TP
+   part of Cfb. The spread of the delay over the corners is read from the shape bench's
+   tpeak_05 at each corner (below).
+
+Minor points: every deselected capacitor part has a small lvt gate that shorts it (its plate to
+its other plate: no charge, no load, a DC path), and the TP=0 and TAU2 resistor branches end in
+their switch; the BLH's output resistor is 0.8 MOhm (range +-560 nA against the 0.33 uA that
+PZ2 needs at ff_hot with the halved Rz current); the V_off branch (1 uA) is in the power figure.
+
+Changes met while building (each in doc/failures.md under "csa and shaper, second cut"):
+N = 4 pole-zero legs, not 6 (six loaded vcsa with 3 pF and halved the csa's speed at Cf
+0.5 pF); C1 1.33 pF and R1 15 MOhm keep A1's gain 1.5 and R1·C1 20 us; the Mf gate replica is
+four stacks wide, so that vmf's node is well conditioned and the operating point converges at
+ss_cold; Mf is eight lvt PMOS W 0.42 L 16 (the kit's lvt PMOS models stop at L 20).
