@@ -4,6 +4,8 @@ Records shape_tp<S>_c<CODE>_q<Q>.txt, one per speed S (1: 1 us, 0: 0.5 us) and T
 fast charge Q. Peaking time is the time from the charge's arrival to vsh's maximum; gain is
 vsh's rise over the charge. The TAU code is the one whose 1 us peaking time lies nearest
 1000 ns, as a user calibrates with a test pulse; the 0.5 us setting keeps that code.
+Ballistic deficit: records ramp_tp<S>_fast_q100.txt and ramp_tp<S>_ramp_q100.txt (100 fC fast
+and as a 500 ns ramp, at that code): deficit_10_pct and deficit_05_pct = 1 - ramp rise / fast rise.
 Usage (post script): python3 -m measure.shape [DIR]
 """
 import glob
@@ -41,6 +43,25 @@ def pick_code(tpeaks_ns, target=TARGET_10_NS):
     return min(sorted(tpeaks_ns), key=lambda c: abs(tpeaks_ns[c] - target))
 
 
+def deficit(fast, ramp):
+    """Ballistic deficit in % of the fast pulse's rise: 1 - ramp rise / fast rise."""
+    _, r_fast = peaking(fast)
+    _, r_ramp = peaking(ramp)
+    return (1.0 - r_ramp / r_fast) * 100.0
+
+
+def deficits(folder):
+    """deficit_10_pct and deficit_05_pct from the ramp records; both must be there."""
+    out = {}
+    for tp, name in ((1, "deficit_10_pct"), (0, "deficit_05_pct")):
+        paths = [os.path.join(folder, f"ramp_tp{tp}_{kind}_q100.txt") for kind in ("fast", "ramp")]
+        for p in paths:
+            if not os.path.exists(p):
+                raise MeasureError(f"missing ballistic-deficit record {os.path.basename(p)}")
+        out[name] = deficit(read_wrdata(paths[0]), read_wrdata(paths[1]))
+    return out
+
+
 def run(folder):
     """Figures of the shape bench. A record with no pulse leaves out the figures that need it
     (a row that reads one then fails as not measured) and is named on stderr."""
@@ -71,6 +92,7 @@ def run(folder):
     if not missing:
         mean = float(np.mean(gains))
         out["gain_spread_pct"] = (max(gains) - min(gains)) / mean * 100.0
+    out.update(deficits(folder))
     for (tp, c), (tpk, g) in sorted(res.items()):
         out[f"g_tp{tp}_c{c}_mv_per_fc"] = g * 1e3
         out[f"tpk_tp{tp}_c{c}_ns"] = tpk

@@ -36,12 +36,39 @@ def test_pick_code_nearest_in_both_directions():
         pick_code({})
 
 
+def _ramps(folder, r10=0.57, r05=0.48):
+    """Ballistic-deficit records: fast rises 0.60 V at both speeds, ramps r10 and r05."""
+    for tp, r in ((1, r10), (0, r05)):
+        write_table(folder / f"ramp_tp{tp}_fast_q100.txt", _rec(1e-6 / (2 - tp), 0.60))
+        write_table(folder / f"ramp_tp{tp}_ramp_q100.txt", _rec(1.2e-6 / (2 - tp), r))
+
+
+def test_deficits_known_answer_and_order(tmp_path):
+    from measure.shape import deficits
+    _ramps(tmp_path)
+    out = deficits(str(tmp_path))
+    assert out["deficit_10_pct"] == pytest.approx(5.0, abs=0.01)
+    assert out["deficit_05_pct"] == pytest.approx(20.0, abs=0.01)
+    _ramps(tmp_path, r10=0.48, r05=0.57)            # the speeds swapped: the figures swap
+    out = deficits(str(tmp_path))
+    assert out["deficit_10_pct"] == pytest.approx(20.0, abs=0.01)
+    assert out["deficit_05_pct"] == pytest.approx(5.0, abs=0.01)
+    (tmp_path / "ramp_tp0_ramp_q100.txt").unlink()
+    with pytest.raises(MeasureError):
+        deficits(str(tmp_path))
+    (tmp_path / "ramp_tp0_ramp_q100.txt").write_text("time vsh iq\n0 0.7 0\n")
+    with pytest.raises(MeasureError):
+        deficits(str(tmp_path))
+
+
 def test_run_reports_code_and_times(tmp_path):
+    _ramps(tmp_path)
     for code in range(8):
         f = 0.7 * 1.105 ** code
         write_table(tmp_path / f"shape_tp1_c{code}_q10.txt", _rec(0.98e-6 * f / 0.95, 0.06))
         write_table(tmp_path / f"shape_tp0_c{code}_q10.txt", _rec(0.49e-6 * f / 0.95, 0.06))
     out = run(str(tmp_path))
+    assert out["deficit_05_pct"] == pytest.approx(20.0, abs=0.01)
     assert out["tpeak_10_ns"] == pytest.approx(1000, abs=60)
     assert out["tpeak_05_ns"] == pytest.approx(out["tpeak_10_ns"] / 2, abs=2)
     assert out["g_tp1_c3_mv_per_fc"] == pytest.approx(6.0, rel=1e-3)
@@ -93,6 +120,7 @@ def test_enc_run_on_records(tmp_path):
 
 
 def test_a_flat_record_leaves_out_only_what_needs_it(tmp_path):
+    _ramps(tmp_path)
     for code in range(8):
         f = 0.7 * 1.105 ** code
         write_table(tmp_path / f"shape_tp1_c{code}_q10.txt", _rec(0.98e-6 * f / 0.95, 0.06))
