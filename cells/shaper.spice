@@ -20,7 +20,7 @@
 *   9.6 to 12% (geometric, ~11%): b0 and b1 are series segments of every resistor of the real
 *   pole, the CR and both sections, shorted by lvt transmission gates; b2 adds a 0.5393 part to
 *   every capacitor (Cd and Cfb together, so the gain holds) and a branch on Rz (PZ2 holds).
-* TP=0: every time constant x k = 0.385 (not 0.5: the csa and the four amplifiers add a fixed
+* TP=0: every time constant x k = 0.40 (not 0.5: the csa and the four amplifiers add a fixed
 *   delay, ~180 ns at tt): parallel resistor branches on Rd and Rf, capacitor parts in both
 *   sections; Cfb falls by 1/1.06 at TP=0, which makes up the gain the fixed delay costs the
 *   faster shape.
@@ -262,7 +262,7 @@ Xa1 s1 rpf v1 nbf pbf vdd vss shaper_a1
 * v1 falls with the signal; A1's NMOS output sinks the real pole's peak current
 * ---- real pole Rd*Cd and PZ2 (Rz): v1 -> d -> Cd -> n2 (port blh, A2's summing node)
 XRd0 v1 Rd_1 vss sky130_fd_pr__res_high_po w=0.5 l=21.18
-* Rd 24 kOhm nominal: 0.63 x 24k base + TAU segments (time-constant factor 0.63 to 1.33 with TAU2's capacitors)
+* Rd 22.9 kOhm nominal: 0.63 x Rd base + TAU segments (time-constant factor 0.63 to 1.33 with TAU2's capacitors)
 XRd1 Rd_1 Rd_2 vss sky130_fd_pr__res_high_po w=0.5 l=1.61
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRd1 Rd_1 Rd_2 tau0b tau0 vdd vss shaper_tgl
@@ -271,12 +271,12 @@ XRd2 Rd_2 d vss sky130_fd_pr__res_high_po w=0.5 l=4.60
 XTRd2 Rd_2 d tau1b tau1 vdd vss shaper_tgl
 XTRdptp v1 Rdp_0 tpb tp vdd vss shaper_tgl
 * the TP=0 branch's switch, at the end with the lower swing
-XRdp0 Rdp_0 Rdp_1 vss sky130_fd_pr__res_high_po w=0.5 l=12.86
-* TP=0 branch Rd*k/(1-k) = 20.2 kOhm nominal (k = 0.385: 0.5 us less the amplifiers' fixed delay)
-XRdp1 Rdp_1 Rdp_2 vss sky130_fd_pr__res_high_po w=0.5 l=0.61
+XRdp0 Rdp_0 Rdp_1 vss sky130_fd_pr__res_high_po w=0.5 l=13.76
+* TP=0 branch Rd*k/(1-k) = 15.3 kOhm nominal (k = 0.4: 0.5 us less the amplifiers' fixed delay)
+XRdp1 Rdp_1 Rdp_2 vss sky130_fd_pr__res_high_po w=0.5 l=0.72
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRdp1 Rdp_1 Rdp_2 tau0b tau0 vdd vss shaper_tgl
-XRdp2 Rdp_2 d vss sky130_fd_pr__res_high_po w=0.5 l=2.48
+XRdp2 Rdp_2 d vss sky130_fd_pr__res_high_po w=0.5 l=2.71
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRdp2 Rdp_2 d tau1b tau1 vdd vss shaper_tgl
 XCd d blh sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6
@@ -304,19 +304,19 @@ XCfbtpb2 a2 cfbtpb2 sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
 XTcfbtpb2 cfbtpb2 blh tb2 tb2b vdd vss shaper_tgl
 XKcfbtpb2 cfbtpb2 a2 tb2b tb2 vdd vss shaper_tie
 XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=110.13
-* Rf 120 kOhm nominal (CR pole Rf*Cfb = 240 ns at factor 1, 1 us)
+* Rf 114.7 kOhm nominal (CR pole Rf*Cfb = 229 ns at factor 1, 1 us)
 XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=12.28
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRf1 Rf_1 Rf_2 tau0b tau0 vdd vss shaper_tgl
 XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=27.23
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRf2 Rf_2 blh tau1b tau1 vdd vss shaper_tgl
-XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=75.60
+XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=80.79
 * TP=0 branch Rf*kg/(1-kg), kg = k x 1.06 (Cfb is 1.06 times smaller at TP=0)
-XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=8.14
+XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=8.76
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRfp1 Rfp_1 Rfp_2 tau0b tau0 vdd vss shaper_tgl
-XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=18.44
+XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=19.76
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRfp2 Rfp_2 Rfp_4 tau1b tau1 vdd vss shaper_tgl
 XTRfptp Rfp_4 blh tpb tp vdd vss shaper_tgl
@@ -326,12 +326,12 @@ XCn2 blh vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 m=5
 Xa2 blh vblr a2 nbf pbf vdd vss shaper_a2
 * a2 rises with the signal (v1 falls)
 * ---- section 1: Sallen-Key pair (w0 4.795/tp, Q 0.53), gain K1 = 1 + Rb1/Ra1 = 1.746,
-*      equal resistors 80 kOhm nominal, C1s 2.095 pF (x1 to o1), C2s 3.24 pF (y1 to vss),
-*      each capacitor in parts: k = 0.385 always, (1-k) with TP, 0.5393 k with TAU2,
+*      equal resistors 76.5 kOhm nominal, C1s 2.095 pF (x1 to o1), C2s 3.24 pF (y1 to vss),
+*      each capacitor in parts: k = 0.4 always, (1-k) with TP, 0.5393 k with TAU2,
 *      0.5393 (1-k) with TP and TAU2; C1s parts switched at o1 (low impedance), C2s parts by
 *      NMOS at their bottom plates
 XRs1a0 a2 Rs1a_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
-* R1s 80 kOhm nominal
+* R1s 76.5 kOhm nominal
 XRs1a1 Rs1a_1 Rs1a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs1a1 Rs1a_1 Rs1a_2 tau0b tau0 vdd vss shaper_tgc
@@ -339,31 +339,31 @@ XRs1a2 Rs1a_2 x1 vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs1a2 Rs1a_2 x1 tau1b tau1 vdd vss shaper_tgc
 XRs1b0 x1 Rs1b_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
-* R2s 80 kOhm nominal
+* R2s 76.5 kOhm nominal
 XRs1b1 Rs1b_1 Rs1b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs1b1 Rs1b_1 Rs1b_2 tau0b tau0 vdd vss shaper_tgc
 XRs1b2 Rs1b_2 y1 vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs1b2 Rs1b_2 y1 tau1b tau1 vdd vss shaper_tgc
-XCs1ak x1 o1 sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XCs1atp x1 Cs1atp_p sky130_fd_pr__cap_mim_m3_1 w=25.23 l=25.23
+XCs1ak x1 o1 sky130_fd_pr__cap_mim_m3_1 w=20.32 l=20.32
+XCs1atp x1 Cs1atp_p sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
 XTCs1atp Cs1atp_p o1 tp tpb vdd vss shaper_tgc
 XKCs1atp Cs1atp_p x1 tpb tp vdd vss shaper_tie
-XCs1ab2 x1 Cs1ab2_p sky130_fd_pr__cap_mim_m3_1 w=14.60 l=14.60
+XCs1ab2 x1 Cs1ab2_p sky130_fd_pr__cap_mim_m3_1 w=14.88 l=14.88
 XTCs1ab2 Cs1ab2_p o1 tau2 tau2b vdd vss shaper_tgc
 XKCs1ab2 Cs1ab2_p x1 tau2b tau2 vdd vss shaper_tie
-XCs1atpb2 x1 Cs1atpb2_p sky130_fd_pr__cap_mim_m3_1 w=18.49 l=18.49
+XCs1atpb2 x1 Cs1atpb2_p sky130_fd_pr__cap_mim_m3_1 w=18.26 l=18.26
 XTCs1atpb2 Cs1atpb2_p o1 tb2 tb2b vdd vss shaper_tgc
 XKCs1atpb2 Cs1atpb2_p x1 tb2b tb2 vdd vss shaper_tie
-XCs1bk y1 vss sky130_fd_pr__cap_mim_m3_1 w=24.82 l=24.82
-XCs1btp y1 Cs1btp_p sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17 m=2
+XCs1bk y1 vss sky130_fd_pr__cap_mim_m3_1 w=25.31 l=25.31
+XCs1btp y1 Cs1btp_p sky130_fd_pr__cap_mim_m3_1 w=21.90 l=21.90 m=2
 XMCs1btp Cs1btp_p tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1btp Cs1btp_p y1 tpb tp vdd vss shaper_tie
-XCs1bb2 y1 Cs1bb2_p sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
+XCs1bb2 y1 Cs1bb2_p sky130_fd_pr__cap_mim_m3_1 w=18.54 l=18.54
 XMCs1bb2 Cs1bb2_p tau2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1bb2 Cs1bb2_p y1 tau2b tau2 vdd vss shaper_tie
-XCs1btpb2 y1 Cs1btpb2_p sky130_fd_pr__cap_mim_m3_1 w=23.03 l=23.03
+XCs1btpb2 y1 Cs1btpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XMCs1btpb2 Cs1btpb2_p tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1btpb2 Cs1btpb2_p y1 tb2b tb2 vdd vss shaper_tie
 XRa1 fb1 vblr vss sky130_fd_pr__res_high_po w=0.5 l=75.86
@@ -376,7 +376,7 @@ Xa3 fb1 y1 o1 nbf pbf vdd vss shaper_a3
 *      capacitor's node y2, where A4's own noise arrives through the section's roll-off.
 *      C1s 3.045 pF (x2 to o2), C2s 1.6 pF MIM + ~0.1 pF of vsh's load (disc, pkd, blh, wire)
 XRs2a0 o1 Rs2a_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
-* R1s 80 kOhm nominal
+* R1s 76.5 kOhm nominal
 XRs2a1 Rs2a_1 Rs2a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs2a1 Rs2a_1 Rs2a_2 tau0b tau0 vdd vss shaper_tgc
@@ -384,31 +384,31 @@ XRs2a2 Rs2a_2 x2 vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs2a2 Rs2a_2 x2 tau1b tau1 vdd vss shaper_tgc
 XRs2b0 x2 Rs2b_1 vss sky130_fd_pr__res_high_po w=0.5 l=73.07
-* R2s 80 kOhm nominal
+* R2s 76.5 kOhm nominal
 XRs2b1 Rs2b_1 Rs2b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.83
 * TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs2b1 Rs2b_1 Rs2b_2 tau0b tau0 vdd vss shaper_tgc
 XRs2b2 Rs2b_2 out vss sky130_fd_pr__res_high_po w=0.5 l=17.80
 * TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs2b2 Rs2b_2 out tau1b tau1 vdd vss shaper_tgc
-XCs2ak x2 o2 sky130_fd_pr__cap_mim_m3_1 w=24.06 l=24.06
-XCs2atp x2 Cs2atp_p sky130_fd_pr__cap_mim_m3_1 w=21.49 l=21.49 m=2
+XCs2ak x2 o2 sky130_fd_pr__cap_mim_m3_1 w=24.53 l=24.53
+XCs2atp x2 Cs2atp_p sky130_fd_pr__cap_mim_m3_1 w=21.22 l=21.22 m=2
 XTCs2atp Cs2atp_p o2 tp tpb vdd vss shaper_tgc
 XKCs2atp Cs2atp_p x2 tpb tp vdd vss shaper_tie
-XCs2ab2 x2 Cs2ab2_p sky130_fd_pr__cap_mim_m3_1 w=17.63 l=17.63
+XCs2ab2 x2 Cs2ab2_p sky130_fd_pr__cap_mim_m3_1 w=17.97 l=17.97
 XTCs2ab2 Cs2ab2_p o2 tau2 tau2b vdd vss shaper_tgc
 XKCs2ab2 Cs2ab2_p x2 tau2b tau2 vdd vss shaper_tie
-XCs2atpb2 x2 Cs2atpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32
+XCs2atpb2 x2 Cs2atpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.05 l=22.05
 XTCs2atpb2 Cs2atpb2_p o2 tb2 tb2b vdd vss shaper_tgc
 XKCs2atpb2 Cs2atpb2_p x2 tb2b tb2 vdd vss shaper_tie
-XCs2bk out vss sky130_fd_pr__cap_mim_m3_1 w=17.40 l=17.40
-XCs2btp out Cs2btp_p sky130_fd_pr__cap_mim_m3_1 w=22.03 l=22.03
+XCs2bk out vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+XCs2btp out Cs2btp_p sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
 XMCs2btp Cs2btp_p tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2btp Cs2btp_p out tpb tp vdd vss shaper_tie
-XCs2bb2 out Cs2bb2_p sky130_fd_pr__cap_mim_m3_1 w=12.74 l=12.74
+XCs2bb2 out Cs2bb2_p sky130_fd_pr__cap_mim_m3_1 w=12.99 l=12.99
 XMCs2bb2 Cs2bb2_p tau2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2bb2 Cs2bb2_p out tau2b tau2 vdd vss shaper_tie
-XCs2btpb2 out Cs2btpb2_p sky130_fd_pr__cap_mim_m3_1 w=16.14 l=16.14
+XCs2btpb2 out Cs2btpb2_p sky130_fd_pr__cap_mim_m3_1 w=15.94 l=15.94
 XMCs2btpb2 Cs2btpb2_p tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2btpb2 Cs2btpb2_p out tb2b tb2 vdd vss shaper_tie
 XRfb2 o2 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=2.02
