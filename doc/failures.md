@@ -236,3 +236,8 @@ kit's corner files for single checks).
   M1 (noise bench shares).
 - **Fold sink at 6 kOhm left M3 0.08 V at ss_cold.** Fix: 5 kOhm and the cascode gate +0.4 V
   (M3 0.2 V, M2 0.18 V at no leakage).
+- **The operating point failed again at ss_cold after A1's pair went to W 120 L 1** (gmin and
+  source stepping failed, with vcsa and vmf held by sources too; W 60 L 0.5 converged). Fix:
+  W 100 L 0.5; the four PZ copies are one stack of four Mf widths (a quarter of the internal
+  nodes, each four times the conductance). The front end at ss_cold now converges after gmin
+  stepping, by source stepping.
