@@ -11,7 +11,7 @@
 * --- core
 XMN1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x diode; L=4 for output resistance and matching
 XMN2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 4x MN1 (K=4): the Vgs difference appears across RS
-XRS rs vss vss sky130_fd_pr__res_high_po w=1 l=226 $ ~75 kOhm sets ~1 uA at tt (constant gm: I ~ 1/(mu*R^2))
+XRS rs vss vss sky130_fd_pr__res_high_po w=1 l=242 $ ~80 kOhm sets ~1 uA at tt with the start-up leak (constant gm: I ~ 1/(mu*R^2))
 XMP1 p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core mirror top, same as each output top
 XMC1 vn vpc p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode: gives MP1 the outputs' Vsd
 XMP2 p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror reference (wide-swing diode: gate on MC2's drain)
@@ -26,6 +26,12 @@ XMPU1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 
 XMPU2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up of su
 XMPU3 su3 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up of su
 XMPU4 su vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up of su
+XMLK1 lk1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up leak into vn, always on: six long PMOS in series, gate at vss (~40 nA at tt); with no zero-current operating point left, Newton finds the running one at ss_cold
+XMLK2 lk2 vss lk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up leak, series device
+XMLK3 lk3 vss lk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up leak, series device
+XMLK4 lk4 vss lk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up leak, series device
+XMLK5 lk5 vss lk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up leak, series device
+XMLK6 vn vss lk5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up leak, series device
 * --- outputs: cascoded copies of MP2/MC2, 1 uA each
 XMPO0 po0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output top for o_csa, matches MP2
 XMCO0 o_csa vpc po0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output cascode for o_csa: flat over 0.4..1.0 V

@@ -2,15 +2,16 @@
 * Ports: in out vblr blh tp tau2 tau1 tau0 bias vmf vdd vss
 *   in = vcsa; out = vsh (section 2's grounded capacitor node); blh = A2's summing node (the
 *   baseline holder's correction current, which also cancels PZ2's DC current); vmf = the csa's
-*   reset gate (the six PZ copies of Mf share it); tp 1: 1 us, 0: 0.5 us; tau2..0 the
+*   reset gate (the PZ copy of Mf shares it); tp 1: 1 us, 0: 0.5 us; tau2..0 the
 *   time-constant code.
 * Chain (gains for a charge at the input, csa 2 mV/fC with Cf 0.5 pF):
-*   PZ1 (4 x (0.5 pF || Mf copy)) -> A1 (C1 1.33 pF || R1 15 MOhm): x1.5, inverting -> v1
-*   -> Rd into Cd (real pole) || Rz (PZ2 cancels R1*C1) -> A2 (Cfb || Rf, the CR): Cd/Cfb = 5,
+*   PZ1 (4 x 0.5 pF || 4 Mf widths) -> A1 (C1 1.33 pF || R1 15 MOhm): x1.5, inverting -> v1
+*   -> Rd into Cd (real pole) || Rz (PZ2 cancels R1*C1) -> A2 (Cfb || Rf, the CR; 8 pF on its
+*   summing node): Cd/Cfb = 5,
 *   inverting -> a2 -> section 1, Sallen-Key pair, K1 = 1.746 -> o1 -> section 2, unity
 *   Sallen-Key pair -> vsh.  G = 2 x 1.5 x 5 x 1.746 x 0.229 = 6.0 mV/fC (0.229: the peak of
 *   the whole shape's step response; the amplifiers' delay takes ~1% at tt, 1 us).
-* Poles in units of 1/tp (doc/shaper_plan.md, sections 3 and 10): CR 4.170, real pole 4.170,
+* Poles in units of 1/tp (doc/shaper_plan.md, section 3): CR 4.170, real pole 4.170,
 *   section 1 w0 4.795 Q 0.53, section 2 w0 5.421 Q 0.66: no undershoot, FWHM 0.98 tp.
 * Element values at time-constant factor 1 and TP=1 are the plan's with every impedance after A1
 * doubled (half the capacitance, twice the resistance): half the peak current at v1, at a2 and

@@ -241,3 +241,11 @@ kit's corner files for single checks).
   W 100 L 0.5; the four PZ copies are one stack of four Mf widths (a quarter of the internal
   nodes, each four times the conductance). The front end at ss_cold now converges after gmin
   stepping, by source stepping.
+- **Some TAU codes at ss_cold still fell back to the transient operating point** (shape bench:
+  codes 1 and 2 at 1 us, code 4 at 0.5 us, gain 2.6 to 3.1 mV/fC and 1.5 to 1.9 us). Cause: the
+  bias block, whose self-biased loop also has a zero-current solution: with ideal 1 uA sources in
+  its place the front end converged at once at every failing code. Fix: an always-on start-up
+  leak into the core's diode (six long PMOS in series, 64 nA at ss_cold, 89 nA at tt), and RS
+  from l 226 to 242 so that the outputs stay at their former current (bias supply 11.44 against
+  11.31 uA at tt, 9.09 against 9.10 uA at ss_cold); the front end now converges by gmin stepping
+  at those codes.
