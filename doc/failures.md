@@ -226,7 +226,7 @@ kit's corner files for single checks).
 - **TAU steps and peaking times off the plan's** (code 3 at 1181 ns, half-size steps): the csa's
   and amplifiers' fixed delay (~180 to 210 ns) and the 20/40 um gates' capacitance on the
   sections' resistor nodes. Fix: 8/16 um lvt gates on the sections' segments, all resistors
-  x0.956 of the plan's (doubled) values, k 0.40, and the calibration predicts with an 8% step.
+  x0.92 of the plan's (doubled) values, k 0.395, and the calibration predicts with an 8% step.
 - **a2 undershot by 6.6% at 0.5 us** with an ideal step at vcsa: A2's summing node moved by
   -10 / +3 mV (A2's in-band loop gain ~2.6 with a noise gain of ~6). Fix: 8 pF on the summing
   node and A2 at ~45 MHz GBW (finding 2 of the review): vsh's undershoot 1.0%, a2's 1.7%.

@@ -391,7 +391,7 @@ shows each fixed (runs named; `q` is the deck that signoff writes for one bench 
    ~0.5 V under the replica's; the output is the NMOS common-source stage of item 3.
 5. **lvt pairs' gm/Id low when hot: delay at ss_hot.** The fixed delay of the csa and the four
    amplifiers is ~180 ns at tt (the shape bench at tt: 1008 ns at code 3 against 828 ns for the
-   ideal shape of that code), so k is 0.40, not 0.457; TP=0 keeps 1.06 of the gain with a TP
+   ideal shape of that code), so k is 0.395, not 0.457; TP=0 keeps 1.06 of the gain with a TP
    part of Cfb. The spread of the delay over the corners is read from the shape bench's
    tpeak_05 at each corner (below).
 
