@@ -390,10 +390,11 @@ shows each fixed (runs named; `q` is the deck that signoff writes for one bench 
    density), whose tail keeps 0.3 to 0.45 V at every corner because the lvt pair's Vsg sits
    ~0.5 V under the replica's; the output is the NMOS common-source stage of item 3.
 5. **lvt pairs' gm/Id low when hot: delay at ss_hot.** The fixed delay of the csa and the four
-   amplifiers is ~180 ns at tt (the shape bench at tt: 1008 ns at code 3 against 828 ns for the
+   amplifiers is ~180 ns at tt (the shape bench at tt: 978 ns at code 3 against 797 ns for the
    ideal shape of that code), so k is 0.395, not 0.457; TP=0 keeps 1.06 of the gain with a TP
-   part of Cfb. The spread of the delay over the corners is read from the shape bench's
-   tpeak_05 at each corner (below).
+   part of Cfb. The delay is largest at ss_hot: there the 0.5 us peaking time is 534 ns at the
+   calibrated code against 485 ns at tt (table below); all resistors are x0.92 of the doubled
+   plan values so that ss_hot's code 0 lands on 1011 ns at 1 us.
 
 Minor points: every deselected capacitor part has a small lvt gate that shorts it (its plate to
 its other plate: no charge, no load, a DC path), and the TP=0 and TAU2 resistor branches end in
@@ -405,3 +406,30 @@ N = 4 pole-zero legs, not 6 (six loaded vcsa with 3 pF and halved the csa's spee
 0.5 pF); C1 1.33 pF and R1 15 MOhm keep A1's gain 1.5 and R1·C1 20 us; the Mf gate replica is
 four stacks wide, so that vmf's node is well conditioned and the operating point converges at
 ss_cold; Mf is eight lvt PMOS W 0.42 L 16 (the kit's lvt PMOS models stop at L 20).
+
+### Figures of the build
+
+`signoff sim signoff/kazan_anode.toml shape --corner C` and `... noise --corner C` at the five
+corners, `... function --corner tt` and `--corner ss_cold`, `... power --corner tt`, on commit
+477c230's cells. Gains in mV/fC at the calibrated code; deficit: 1 - (peak of a 100 fC 500 ns
+ramp) / (peak of 100 fC fast), at that code.
+
+| corner | code | tpeak 1 us / 0.5 us (ns) | G 1 us / 0.5 us | deficit 1 us / 0.5 us (%) | enc_e (e) | M1 / Mf / fold / shaper / leak (e) |
+|---|---:|---|---|---|---:|---|
+| tt | 3 | 978 / 485 | 5.98 / 5.80 | 7.1 / 29.1 | 283 | 126 / 45 / 85 / 221 / 66 |
+| ss_cold | 1 | 1005 / 511 | 5.23 / 5.01 | 6.4 / 25.5 | 285 | 119 / 41 / 79 / 230 / 67 |
+| ss_hot | 0 | 1011 / 534 | 4.94 / 4.55 | 7.1 / 27.2 | 352 | 150 / 50 / 101 / 286 / 66 |
+| ff_cold | 6 | 1006 / 481 | 6.77 / 6.50 | 6.2 / 26.0 | 220 | 102 / 42 / 69 / 160 / 68 |
+| ff_hot | 5 | 1034 / 522 | 6.12 / 5.55 | 6.8 / 27.7 | 276 | 126 / 51 / 87 / 209 / 68 |
+
+The whole channel: 12 events of 12 at tt and at ss_cold (the function bench; ss_cold gave 0
+before, from the transient operating point). Power at tt: 353.3 uW (0.5 us), 354.3 uW (1 us).
+Every run's operating point converged by Newton (gmin stepping at ss_cold; no source-stepping
+failure, no transient operating point).
+
+Not met: the 0.5 us ballistic deficit is 25 to 29%, against this plan's target of at most 21.6%
+(19.6% ideal): the fixed delay of the csa and the four amplifiers (~180 ns) forces k to 0.395, so
+the shape at 0.5 us is narrower than the ideal set's. The gain at the slow corners falls below
+the MIM corners' x0.90 (4.94 at ss_hot, code 0, against 5.4) for the same reason; the
+shaper's share of the noise (221 e at tt) is larger than section 7's 113 e, mostly A1's pair
+(a differential input, where the plan had one device) and the doubled impedances.
