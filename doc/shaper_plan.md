@@ -369,16 +369,18 @@ shows each fixed (runs named; `q` is the deck that signoff writes for one bench 
    them bent 50 fC by 3% of full scale. Fix: every switch in the signal path is lvt
    (nfet/pfet_01v8_lvt, L 0.35): 20/40 um for Rd's and Rf's segments, the TP branches and the
    Cd/Cfb parts, 8/16 um for the Sallen-Key segments and C1 parts (at most 0.32 and 0.81 kOhm at
-   ss_cold in the review's Ron table). Shown by: the shape bench's gain at every code and both
-   speeds (figures below) and the inl row at tt in the function-bench family.
+   ss_cold in the review's Ron table). Shown by that table only: the inl bench was not run on
+   the second cut, and the shape bench measures one amplitude (10 fC) at each code.
 2. **A2's feedback factor near 0.9 at its crossover** (Rd, not Cd, loads the summing node above
    Rd·Cd's corner). Fix, different from the review's (a slower A2 would have cost delay and, with
    a noise gain of ~6 in the band, in-band loop gain: the first build showed a2 undershooting by
    6.6% at 0.5 us from the summing node's error): 8 pF from the summing node to vss holds the
    feedback factor near Cfb/(Cd + Cfb + 8 pF) at every frequency, and A2 runs at ~45 MHz GBW
-   (Cc 0.45 pF, 14 uA tail). Loop gain at tt (own loop-break run of the four shaper loops, the
-   break list's a1 a2 sk1 sk2): A2 crosses at 7.0 MHz with 58 deg (1 us) and 6.7 MHz with 57 deg
-   (0.5 us); A1 69/77 deg, A3 69/63 deg, A4 80/72 deg.
+   (Cc 0.45 pF, 14 uA tail). Loop gain at TAU code 3 (a plain ngspice .ac deck on the break
+   copies that scripts/loop_break.py writes from the break list's a1 a2 sk1 sk2, not the stab
+   bench): A2 crosses at 6.9 MHz with 59 deg (1 us) and 6.6 MHz with 58 deg (0.5 us) at tt, at
+   4.7 and 4.5 MHz with 65 deg at ss_hot; at tt A1 has 72/82 deg, A3 69/63 deg, A4 80/72 deg
+   (1 us / 0.5 us), and the csa's loop 104/101 deg.
 3. **Peak currents at v1 and a2 1.5 to 3.5 times the plan's.** Fix: every impedance after A1 is
    doubled (half the capacitance: Rd 24 kOhm, Cd 10 pF, Rf 120 kOhm, Cfb 2 pF, the sections'
    resistors 80 kOhm), which halves them (about 50 uA at v1 at ff_hot, 0.5 us, code 6), and the
