@@ -4,6 +4,9 @@ Records shape_tp<S>_c<CODE>_q<Q>.txt, one per speed S (1: 1 us, 0: 0.5 us) and T
 fast charge Q. Peaking time is the time from the charge's arrival to vsh's maximum; gain is
 vsh's rise over the charge. The TAU code is the one whose 1 us peaking time lies nearest
 1000 ns, as a user calibrates with a test pulse; the 0.5 us setting keeps that code.
+Undershoot: at that code, vsh's lowest point after its peak, within the record (2.3 us after
+the charge), below the baseline, in % of the rise (undershoot_10_pct, undershoot_05_pct; 0 if
+it stays above).
 Ballistic deficit: records ramp_tp<S>_fast_q100.txt and ramp_tp<S>_ramp_q100.txt (100 fC fast
 and as a 500 ns ramp, at that code): deficit_10_pct and deficit_05_pct = 1 - ramp rise / fast rise.
 Usage (post script): python3 -m measure.shape [DIR]
@@ -41,6 +44,23 @@ def pick_code(tpeaks_ns, target=TARGET_10_NS):
     if not tpeaks_ns:
         raise MeasureError("no peaking times to pick a code from")
     return min(sorted(tpeaks_ns), key=lambda c: abs(tpeaks_ns[c] - target))
+
+
+def undershoot(w):
+    """vsh's lowest point after its peak, below the baseline before the charge, in % of the rise
+    (0 when it stays above the baseline)."""
+    t, vsh = column(w, "time"), column(w, "vsh")
+    t_q = charge_time(w)
+    _, base = window(t, vsh, t_q - 200e-9, t_q)
+    t_max, v_max = peak(t, vsh, t_q, t[-1])
+    b = float(np.mean(base))
+    rise = v_max - b
+    if rise <= 1e-3:
+        raise MeasureError("no pulse on vsh")
+    after = vsh[t > t_max]
+    if len(after) < 10:
+        raise MeasureError("no record after the peak")
+    return max(0.0, (b - float(np.min(after))) / rise * 100.0)
 
 
 def deficit(fast, ramp):
@@ -88,6 +108,10 @@ def run(folder):
     out = {"tau_code": code, "tpeak_10_ns": res[(1, code)][0]}
     if (0, code) in res:
         out["tpeak_05_ns"] = res[(0, code)][0]
+    for tp, name in ((1, "undershoot_10_pct"), (0, "undershoot_05_pct")):
+        if (tp, code) in res:
+            out[name] = undershoot(read_wrdata(
+                os.path.join(folder, f"shape_tp{tp}_c{code}_q10.txt")))
     gains = [g for (_, g) in res.values()]
     if not missing:
         mean = float(np.mean(gains))

@@ -43,6 +43,20 @@ def _ramps(folder, r10=0.57, r05=0.48):
         write_table(folder / f"ramp_tp{tp}_ramp_q100.txt", _rec(1.2e-6 / (2 - tp), r))
 
 
+def test_undershoot_known_answer():
+    from measure.shape import undershoot
+    w = _rec(0.5e-6, 0.06, t_end=4e-6)
+    assert undershoot(w) == pytest.approx(0.0, abs=1e-9)          # a pulse that stays above
+    t = w["time"]
+    dip = np.where(t > 3.2e-6, -0.003 * np.exp(-(t - 3.2e-6) / 0.3e-6), 0.0)
+    w2 = dict(w, vsh=w["vsh"] + dip)
+    assert undershoot(w2) == pytest.approx(5.0, rel=0.02)         # 3 mV under a 60 mV pulse
+    w3 = dict(w, vsh=w["vsh"] - dip)                               # the same bump above: none
+    assert undershoot(w3) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        undershoot(_rec(0.5e-6, 0.0, t_end=3e-6))
+
+
 def test_deficits_known_answer_and_order(tmp_path):
     from measure.shape import deficits
     _ramps(tmp_path)
@@ -69,6 +83,7 @@ def test_run_reports_code_and_times(tmp_path):
         write_table(tmp_path / f"shape_tp0_c{code}_q10.txt", _rec(0.49e-6 * f / 0.95, 0.06))
     out = run(str(tmp_path))
     assert out["deficit_05_pct"] == pytest.approx(20.0, abs=0.01)
+    assert out["undershoot_10_pct"] == pytest.approx(0.0, abs=1e-6)
     assert out["tpeak_10_ns"] == pytest.approx(1000, abs=60)
     assert out["tpeak_05_ns"] == pytest.approx(out["tpeak_10_ns"] / 2, abs=2)
     assert out["g_tp1_c3_mv_per_fc"] == pytest.approx(6.0, rel=1e-3)

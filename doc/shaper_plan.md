@@ -424,6 +424,10 @@ ramp) / (peak of 100 fC fast), at that code.
 | ff_cold | 6 | 1006 / 481 | 6.77 / 6.50 | 6.2 / 26.0 | 220 | 102 / 42 / 69 / 160 / 68 |
 | ff_hot | 5 | 1034 / 522 | 6.12 / 5.55 | 6.8 / 27.7 | 276 | 126 / 51 / 87 / 209 / 68 |
 
+Undershoot at the calibrated code, within 2.3 us of the charge (measure/shape.py on the same
+runs' records), 1 us / 0.5 us: tt 0.8 / 2.8%, ss_cold 0 / 2.7%, ss_hot 0.5 / 3.1%, ff_cold
+0 / 1.8%, ff_hot 0 / 2.4%.
+
 The whole channel: 12 events of 12 at tt and at ss_cold (the function bench; ss_cold gave 0
 before, from the transient operating point). Power at tt: 353.3 uW (0.5 us), 354.3 uW (1 us).
 Every run's operating point converged by Newton (gmin stepping at ss_cold; no source-stepping
