@@ -1,8 +1,7 @@
 # Kazan-Anode: build, main job, tests and benches.
 #   make event     the main job: the whole channel at typical on one event
 #   make test      the tests: measurement unit tests, then signoff run on every configuration
-#   make build     synthesise the sequencer and write its SPICE netlist of kit cells; write the
-#                  loop-break copies of blocks for the stability bench
+#   make build     synthesise the sequencer and write its SPICE netlist of kit cells
 #   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
 #   make cpu-table doc/cpu_time.md from the run folders of the last whole signoff run (RUN names it)
 
@@ -31,11 +30,7 @@ $(VENV)/.ok: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-build: tools build/rtl/sequencer.spice build/stab/breaks.spice
-
-build/stab/breaks.spice: benches/loop_breaks.txt scripts/loop_break.py $(wildcard cells/*.spice)
-	@mkdir -p build/stab
-	python3 scripts/loop_break.py benches/loop_breaks.txt cells $@
+build: tools build/rtl/sequencer.spice
 
 build/rtl/sequencer_mapped.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/rtl

@@ -178,3 +178,28 @@ bench is named.
   at its baseline for a 10 fC charge, while codes 0, 2 and 3 at the same corner and speed
   worked; an operating point of the shaper with an amplifier stuck is the likely cause (not yet
   examined). The shape measurement now refuses a record with no pulse instead of reading 0 ns.
+
+## Stability bench
+
+- **pm_csa read 0 degrees at tt, TP = 0, at a crossing near 0.9 kHz (first full run, commit
+  384b856).** Not a second loop: the record was numerical noise above about 250 Hz (exactly
+  0 dB and -180 degrees at 1 kHz, phase jumps of 360 degrees between neighbouring points). Cause:
+  the loop break fed the amplifier side through 1 kF (and held a follower's input with 1 F);
+  with six front ends and the peak detector in one .ac matrix, admittances up to 6e12 S beside
+  pA-level devices left the solve ill-conditioned, and which record broke depended on the rest
+  of the matrix (the same front ends gave 113 degrees in the run of commit 9ca7f78, whose peak
+  detector differed). The same deck of commit 384b856 with 1 uF and 1 mF (and nothing else
+  changed) read 113.3 degrees at 5.9 MHz at TP = 0, every other loop unchanged. Fix: 1 uF (160 kOhm
+  at 1 Hz against a gate's hundreds of GOhm) and 1 mF, and one front end a deck.
+- **Stability bench past signoff's 30-minute limit at ss_cold.** The six-front-end deck with the
+  peak detector found no operating point at ss_cold (Newton, gmin and source stepping all failed;
+  3 minutes in a run that stopped there), and ngspice then fell back to its transient operating
+  point before each .ac, integrating an unsettled state for a time set by the sweep's 1 Hz start.
+  Fix: one short deck a loop with only that loop's blocks; every deck disables the transient
+  fallback (optran 1 1 1 0 0 0), so an operating point not found stops the deck with an error
+  and the bench fails in about a minute, printing no margin from it.
+- **Open: operating points at ss_cold.** With one deck a loop, the front-end decks find their
+  operating points at ss_cold by gmin stepping, except section 1's charge-amplifier deck at its
+  second speed (each speed alone converges: the second operating point of a run depends on the
+  first); the peak detector alone in peak mode (trk = hld = 0, DC sink on vh) converges for 3 of
+  its 15 cases, alone or in sequence, with Sparse or KLU.
