@@ -179,7 +179,7 @@ bench is named.
   worked; an operating point of the shaper with an amplifier stuck is the likely cause (not yet
   examined). The shape measurement now refuses a record with no pulse instead of reading 0 ns.
 
-## Stability bench
+## Stability bench and mismatch benches
 
 - **pm_csa read 0 degrees at tt, TP = 0, at a crossing near 0.9 kHz (first full run, commit
   384b856).** Not a second loop: the record was numerical noise above about 250 Hz (exactly
@@ -198,8 +198,18 @@ bench is named.
   Fix: one short deck a loop with only that loop's blocks; every deck disables the transient
   fallback (optran 1 1 1 0 0 0), so an operating point not found stops the deck with an error
   and the bench fails in about a minute, printing no margin from it.
-- **Open: operating points at ss_cold.** With one deck a loop, the front-end decks find their
-  operating points at ss_cold by gmin stepping, except section 1's charge-amplifier deck at its
-  second speed (each speed alone converges: the second operating point of a run depends on the
-  first); the peak detector alone in peak mode (trk = hld = 0, DC sink on vh) converges for 3 of
-  its 15 cases, alone or in sequence, with Sparse or KLU.
+- **Section 1's charge-amplifier deck lost its second operating point at ss_cold**: with both
+  speeds in one run, the operating point at TP = 0 was not found after the one at TP = 1; each
+  speed alone was. Fix: one run a speed for every front-end loop.
+- **Open: the peak detector's operating point at ss_cold.** Alone in peak mode (trk = hld = 0,
+  a DC sink on vh), Newton, gmin and source stepping find it for 3 of the stability bench's 15
+  cases (vin 0.7 V at 2 nA and 0.1 uA, 1.0 V at 2 nA), each case alone, with Sparse or KLU;
+  the other cases stop the deck, so pm_pkd has no value at ss_cold. Related to RV-3 (the whole
+  channel's operating point at ss_cold is lost where the peak detector is).
+- **Mismatch bench of the peak detector held its input at 0 V from the start**: hld driven from
+  pf through a buffer made a latch (pf high, Mh off, vh pulled to 0 by the tracking sinks, pf
+  stays high). Fix: hld is pf while trk is low (a kit nor2b), as the sequencer sets it while armed.
+- **pf delay of small pulses read from the detector's own kick**: at 2 and 5 fC the maximum of
+  vsh was the kick that the pf and hld edges send back through the shaper's 5 kOhm output
+  resistance, so pf read 2 ns before "the peak" where the pulse itself peaked 18 and 37 ns before
+  pf (tt). Fix: the true peak is read on an unloaded copy of the same RC.
