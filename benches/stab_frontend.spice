@@ -4,10 +4,9 @@
 * discriminator's and peak detector's inputs and its wire (lumped 60 fF), vcsa's wire 10 fF.
 * Static pins (TP, TAU) through 1 kOhm; TAU code 3 (0.70 + 3 x 0.101 = 1.00 of nominal).
 * The bias block's other outputs end in NMOS diodes, as in the blocks they feed.
-* measure/stab.py writes two decks a loop of benches/loop_breaks.txt: this fixture, with the
+* measure/stab.py writes one deck a loop of benches/loop_breaks.txt: this fixture, with the
 * instance of the loop's block pointed at that block's copy with the loop broken, and a control
-* section that reads the loop gain at one speed (vtp), 1 for one deck and 0 for the other.
-* vdd_c is the corner's supply.
+* section that reads the loop gain at both speeds (vtp). vdd_c is the corner's supply.
 .csparam vdd_c={vdd}
 vdd vdd 0 {vdd}
 xbias vdd 0 b_csa b_shp b_blh b_disc b_pkd b_pkbuf b_tacbuf b_tac bias

@@ -2,10 +2,10 @@
 
 Run by signoff once a corner (`python3 -m measure.stab`, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST
 and $SIGNOFF_DIR). Decks, each its own ngspice run in $SIGNOFF_DIR, one after another:
-- two a line of benches/loop_breaks.txt, one at each speed (TP = 1, 0): the front end
-  (benches/stab_frontend.spice) with the loop's block replaced by its copy with that loop broken
-  (measure/loop_break.py, made from the netlist that signoff supplies); the loop gain
-  -v(NODE)/v(NODE__amp), 1 Hz to 1 GHz; records stab_<row>_<loop>tp<1|0>.txt;
+- one a line of benches/loop_breaks.txt: the front end (benches/stab_frontend.spice) with the
+  loop's block replaced by its copy with that loop broken (measure/loop_break.py, made from the
+  netlist that signoff supplies); the loop gain -v(NODE)/v(NODE__amp) at TP = 1 and 0, 1 Hz to
+  1 GHz; records stab_<row>_<loop>tp<1|0>.txt;
 - the peak-detector loop and the two output buffers (benches/stab_pkd.spice, stab_pkbuf.spice,
   stab_tacbuf.spice), each alone with its bias block and loads.
 Each deck disables ngspice's transient operating point (optran 1 1 1 0 0 0): when Newton, gmin
@@ -39,9 +39,7 @@ from .wave import column, figure_line, read_wrdata
 ROWS = ("csa", "shaper1", "shaper2", "blh", "pkd", "pkbuf", "tacbuf")
 # decks that are not a loop break, with the number of records each writes
 FIXED_DECKS = {"pkd": 15, "pkbuf": 3, "tacbuf": 3}
-# front-end decks: one a speed (TP = 1, 0), each its own run: at ss_cold the second operating
-# point of a run failed where each alone was found
-SPEEDS = (1, 0)
+SPEEDS = 2   # records of a front-end deck: TP = 1 and 0
 
 
 def phase_margin(freq, mag_db, phase_deg):
@@ -116,12 +114,12 @@ def point_at_copy(fixture, cell, loop, ports):
     return "\n".join(lines) + "\n", toks[0].lower(), nets
 
 
-def frontend_control(row, loop, num, den, tp):
+def frontend_control(row, loop, num, den):
     return f""".control
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-foreach tpv {tp}
+foreach tpv 1 0
   let vtpv = $tpv * vdd_c
   alter vtp = $&vtpv
   ac dec 20 1 1g
@@ -141,8 +139,8 @@ def deck_head(title, header, netlist):
             ".options num_threads=1\n")
 
 
-def frontend_deck(brk, netlist_text, fixture, header, netlist, breaks_file, tp):
-    """(deck text, broken copy text) for one line of the break list at one speed (tp 1 or 0)."""
+def frontend_deck(brk, netlist_text, fixture, header, netlist, breaks_file):
+    """(deck text, broken copy text) for one line of the break list."""
     try:
         copy = break_copy(netlist_text, brk["cell"], brk["loop"], brk["instance"], brk["node"],
                           brk["acground"])
@@ -153,10 +151,10 @@ def frontend_deck(brk, netlist_text, fixture, header, netlist, breaks_file, tp):
     node = brk["node"]
     num = nets[node] if node in nets else f"{inst}.{node}"
     den = f"{inst}.{node}__amp"
-    deck = (deck_head(f"Kazan-Anode stability: loop {brk['loop']} (row pm_{brk['row']}), "
-                      f"TP = {tp}", header, netlist)
+    deck = (deck_head(f"Kazan-Anode stability: loop {brk['loop']} (row pm_{brk['row']})",
+                      header, netlist)
             + f".include {breaks_file}\n" + text
-            + frontend_control(brk["row"], brk["loop"], num, den, tp) + ".end\n")
+            + frontend_control(brk["row"], brk["loop"], num, den) + ".end\n")
     return deck, copy
 
 
@@ -203,16 +201,15 @@ def command(root, folder, header, netlist):
         fixture = f.read()
     failures = []
     for brk in breaks:
-        for tp in SPEEDS:
-            name = f"stab_{brk['loop']}_tp{tp}"
-            try:
-                bfile = os.path.join(folder, f"stab_{brk['loop']}_break.spice")
-                deck, copy = frontend_deck(brk, netlist_text, fixture, header, netlist, bfile, tp)
-                with open(bfile, "w") as f:
-                    f.write(copy)
-                run_deck(folder, name, deck, 1)
-            except MeasureError as e:
-                failures.append(f"{name}: {e}")
+        name = f"stab_{brk['loop']}"
+        try:
+            bfile = os.path.join(folder, f"{name}_break.spice")
+            deck, copy = frontend_deck(brk, netlist_text, fixture, header, netlist, bfile)
+            with open(bfile, "w") as f:
+                f.write(copy)
+            run_deck(folder, name, deck, SPEEDS)
+        except MeasureError as e:
+            failures.append(f"{name}: {e}")
     for name, expect in FIXED_DECKS.items():
         try:
             with open(os.path.join(root, "benches", f"stab_{name}.spice")) as f:

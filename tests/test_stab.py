@@ -106,18 +106,17 @@ def test_fixture_points_its_one_instance_at_the_copy():
 def test_frontend_deck_reads_port_and_inner_nets():
     brk = {"row": "csa", "loop": "lp", "cell": "amp", "instance": "Xg", "node": "in",
            "acground": None}
-    deck, copy = frontend_deck(brk, NETLIST, FIXTURE, "H", "N", "B", 0)
+    deck, copy = frontend_deck(brk, NETLIST, FIXTURE, "H", "N", "B")
     assert "let lg = -v(in) / v(xc.in__amp)" in deck           # a port: the fixture's net
     assert "stab_csa_lptp{$tpv}.txt" in deck and "optran 1 1 1 0 0 0" in deck
-    assert "foreach tpv 0\n" in deck
     assert ".include H" in deck and ".include B" in deck and "amp__lp" in deck
     assert ".subckt stage__lp" in copy and "bias__lp" not in copy
     brk["node"] = "out"
-    deck, _ = frontend_deck(brk, NETLIST, FIXTURE, "H", "N", "B", 1)
+    deck, _ = frontend_deck(brk, NETLIST, FIXTURE, "H", "N", "B")
     assert "let lg = -v(vcsa) / v(xc.out__amp)" in deck
     brk.update(instance="Cf", node="in")                       # not an X instance
     with pytest.raises(MeasureError):
-        frontend_deck(brk, NETLIST, FIXTURE, "H", "N", "B", 1)
+        frontend_deck(brk, NETLIST, FIXTURE, "H", "N", "B")
 
 
 def test_log_with_transient_op_or_error_fails():

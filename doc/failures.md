@@ -189,8 +189,8 @@ bench is named.
   pA-level devices left the solve ill-conditioned, and which record broke depended on the rest
   of the matrix (the same front ends gave 113 degrees in the run of commit 9ca7f78, whose peak
   detector differed). The same deck of commit 384b856 with 1 uF and 1 mF (and nothing else
-  changed) read 113.3 degrees at 5.9 MHz at TP = 0, every other loop unchanged. Fix: 1 uF (160 kOhm
-  at 1 Hz against a gate's hundreds of GOhm) and 1 mF, and one front end a deck.
+  changed) read 113.3 degrees at 5.9 MHz at TP = 0, every other loop unchanged. Fix: 1 uF
+  (160 kOhm at 1 Hz against a gate's hundreds of GOhm) and 1 mF, and one front end a deck.
 - **Stability bench past signoff's 30-minute limit at ss_cold.** The six-front-end deck with the
   peak detector found no operating point at ss_cold (Newton, gmin and source stepping all failed;
   3 minutes in a run that stopped there), and ngspice then fell back to its transient operating
@@ -198,14 +198,15 @@ bench is named.
   Fix: one short deck a loop with only that loop's blocks; every deck disables the transient
   fallback (optran 1 1 1 0 0 0), so an operating point not found stops the deck with an error
   and the bench fails in about a minute, printing no margin from it.
-- **Section 1's charge-amplifier deck lost its second operating point at ss_cold**: with both
-  speeds in one run, the operating point at TP = 0 was not found after the one at TP = 1; each
-  speed alone was. Fix: one run a speed for every front-end loop.
+- **Open: section 1's charge amplifier's operating point at ss_cold, TP = 1.** In the front end
+  with that loop broken (a 1 GH inductor, the same circuit at DC) Newton, gmin and source
+  stepping fail at TP = 1 and succeed at TP = 0; the other five front-end decks find both.
+  Run by ngspice directly, without signoff's start-up settings, the same deck converges.
 - **Open: the peak detector's operating point at ss_cold.** Alone in peak mode (trk = hld = 0,
-  a DC sink on vh), Newton, gmin and source stepping find it for 3 of the stability bench's 15
-  cases (vin 0.7 V at 2 nA and 0.1 uA, 1.0 V at 2 nA), each case alone, with Sparse or KLU;
-  the other cases stop the deck, so pm_pkd has no value at ss_cold. Related to RV-3 (the whole
-  channel's operating point at ss_cold is lost where the peak detector is).
+  a DC sink on vh), Newton, gmin and source stepping find it for none of the stability bench's
+  15 cases in signoff's runs (run directly, without signoff's start-up settings, for 3 of them,
+  Sparse or KLU), so pm_pkd has no value at ss_cold. Related to RV-3 (the whole channel's
+  operating point at ss_cold is lost where the peak detector is).
 - **Mismatch bench of the peak detector held its input at 0 V from the start**: hld driven from
   pf through a buffer made a latch (pf high, Mh off, vh pulled to 0 by the tracking sinks, pf
   stays high). Fix: hld is pf while trk is low (a kit nor2b), as the sequencer sets it while armed.
