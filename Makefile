@@ -1,8 +1,8 @@
 # Kazan-Anode: build, main job, tests and benches.
 #   make event     the main job: the whole channel at typical on one event
 #   make test      the tests: measurement unit tests, then signoff run on every configuration
-#   make build     synthesise the sequencer and write its SPICE netlist of kit cells; write the
-#                  loop-break copies of blocks for the stability bench; draw the peak detector
+#   make build     synthesise the sequencer and write its SPICE netlist of kit cells; draw the
+#                  peak detector
 #   make layout    the peak detector's layout, build/layout/pkd.gds, from layout/pkd.tcl (Magic)
 #   make layout-png doc/pkd_layout.png from build/layout/pkd.gds (KLayout)
 #   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
@@ -35,7 +35,7 @@ $(VENV)/.ok: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-build: tools build/rtl/sequencer.spice build/stab/breaks.spice build/layout/pkd.gds
+build: tools build/rtl/sequencer.spice build/layout/pkd.gds
 
 layout: build/layout/pkd.gds
 
@@ -50,10 +50,6 @@ build/layout/pkd.gds: layout/pkd.tcl
 
 layout-png: build/layout/pkd.gds scripts/pkd_png.py
 	$(PYTHON_EXE) scripts/pkd_png.py build/layout/pkd.gds doc/pkd_layout.png
-
-build/stab/breaks.spice: benches/loop_breaks.txt scripts/loop_break.py $(wildcard cells/*.spice)
-	@mkdir -p build/stab
-	python3 scripts/loop_break.py benches/loop_breaks.txt cells $@
 
 build/rtl/sequencer_mapped.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/rtl

@@ -203,3 +203,39 @@ Figures from `signoff run signoff/pkd.toml` and `signoff sim signoff/pkd.toml pk
   placement was not kept. The fold nodes f1 and f2 carry about 29 fF of wiring each (the top
   sources' common centroid spans 41 um); coupling into x, vpf and the fold nodes is not yet
   examined. The channel's walk row will show the effect once the channel simulates this layout.
+
+## Stability bench and mismatch benches
+
+- **pm_csa read 0 degrees at tt, TP = 0, at a crossing near 0.9 kHz (first full run, commit
+  384b856).** Not a second loop: the record was numerical noise above about 250 Hz (exactly
+  0 dB and -180 degrees at 1 kHz, phase jumps of 360 degrees between neighbouring points). Cause:
+  the loop break fed the amplifier side through 1 kF (and held a follower's input with 1 F);
+  with six front ends and the peak detector in one .ac matrix, admittances up to 6e12 S beside
+  pA-level devices left the solve ill-conditioned, and which record broke depended on the rest
+  of the matrix (the same front ends gave 113 degrees in the run of commit 9ca7f78, whose peak
+  detector differed). The same deck of commit 384b856 with 1 uF and 1 mF (and nothing else
+  changed) read 113.3 degrees at 5.9 MHz at TP = 0, every other loop unchanged. Fix: 1 uF
+  (160 kOhm at 1 Hz against a gate's hundreds of GOhm) and 1 mF, and one front end a deck.
+- **Stability bench past signoff's 30-minute limit at ss_cold.** The six-front-end deck with the
+  peak detector found no operating point at ss_cold (Newton, gmin and source stepping all failed;
+  3 minutes in a run that stopped there), and ngspice then fell back to its transient operating
+  point before each .ac, integrating an unsettled state for a time set by the sweep's 1 Hz start.
+  Fix: one short deck a loop with only that loop's blocks; every deck disables the transient
+  fallback (optran 1 1 1 0 0 0), so an operating point not found stops the deck with an error
+  and the bench fails in about a minute, printing no margin from it.
+- **Open: section 1's charge amplifier's operating point at ss_cold, TP = 1.** In the front end
+  with that loop broken (a 1 GH inductor, the same circuit at DC) Newton, gmin and source
+  stepping fail at TP = 1 and succeed at TP = 0; the other five front-end decks find both.
+  Run by ngspice directly, without signoff's start-up settings, the same deck converges.
+- **Open: the peak detector's operating point at ss_cold.** Alone in peak mode (trk = hld = 0,
+  a DC sink on vh), Newton, gmin and source stepping find it for none of the stability bench's
+  15 cases in signoff's runs (run directly, without signoff's start-up settings, for 3 of them,
+  Sparse or KLU), so pm_pkd has no value at ss_cold. Related to RV-3 (the whole channel's
+  operating point at ss_cold is lost where the peak detector is).
+- **Mismatch bench of the peak detector held its input at 0 V from the start**: hld driven from
+  pf through a buffer made a latch (pf high, Mh off, vh pulled to 0 by the tracking sinks, pf
+  stays high). Fix: hld is pf while trk is low (a kit nor2b), as the sequencer sets it while armed.
+- **pf delay of small pulses read from the detector's own kick**: at 2 and 5 fC the maximum of
+  vsh was the kick that the pf and hld edges send back through the shaper's 5 kOhm output
+  resistance, so pf read 2 ns before "the peak" where the pulse itself peaked 18 and 37 ns before
+  pf (tt). Fix: the true peak is read on an unloaded copy of the same RC.
