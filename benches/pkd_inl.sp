@@ -5,13 +5,15 @@ Kazan-Anode peak detector alone, drawn and extracted: held-peak INL over 12 to 6
 * block (cells/bias.spice), pf into a kit flip-flop.
 * Pulses: CR-RC^4 with 1 us peaking (fast charge) and the same shaper's response to a 500 ns charge
 * ramp (peak 1.27 us after the start), as PWL of unit height scaled by af or ar; 20 ns steps within
-* 0.4 us of the peak. Six heights for each shape: 12, 60, 150, 300, 450, 600 mV.
+* 0.4 us of the peak. Heights: 12, 30, 60, 150, 300, 450, 600 mV fast (30 mV is 5 fC, for the
+* review DR-5's t_pf - t_peak at 5 and 100 fC) and the same without 30 mV for the ramp.
 * Sequencing as in the channel: trk falls (armed) when vin has risen 6 mV (the discriminator's 1 fC
 * threshold); its time for each shape and height is known from the pulse and the 20 ns network and
 * set by tarm. trk and the hold flip-flop's reset come from sources with 1 ns edges through kit
 * buffers (as the channel's RST); hld is the kit flip-flop sky130_fd_sc_hd__dfrtp_1 clocked by pf with
 * D high, held in reset until arming: it rises at the first pf after arming, as the channel's found.
-* One transient per pulse (5.2 us, 2 ns step, Gear); measure/pkd_inl.py reads vh 2 us after pf.
+* One transient per pulse (5.2 us, 2 ns step, Gear); measure/pkd_inl.py reads vh 2 us after pf
+* and pf's delay after vin's peak.
 .options num_threads=1 method=gear reltol=1e-4
 .include ../cells/bias.spice
 .include ../cells/outbuf.spice
@@ -83,11 +85,12 @@ set wr_singlescale
 set wr_vecnames
 * heights (V), and for each the arming delay after the pulse start: vin 6 mV above baseline
 setplot const
+compose hts_fast values 0.012 0.03 0.06 0.15 0.3 0.45 0.6
+compose arm_fast values 541e-9 365e-9 284e-9 214e-9 165e-9 145e-9 134e-9
 compose hts values 0.012 0.06 0.15 0.3 0.45 0.6
-compose arm_fast values 541e-9 284e-9 214e-9 165e-9 145e-9 134e-9
 compose arm_ramp values 779e-9 467e-9 364e-9 311e-9 275e-9 255e-9
-foreach k 0 1 2 3 4 5
-  let h = const.hts[$k]
+foreach k 0 1 2 3 4 5 6
+  let h = const.hts_fast[$k]
     let ta = 1.5e-6 + const.arm_fast[$k]
     alterparam af = $&h
     alterparam ar = 0

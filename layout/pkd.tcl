@@ -45,8 +45,8 @@ set DEVGAP 0.6         ;# between neighbouring guard rings: Magic keeps the gene
 # row's gates alone, so a gate stub from above never passes one from below. Among the shared nets
 # the order keeps stubs apart where gates of both rows stand one above the other (fb over x).
 set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw bk ct c1 c2 e fb pf hldb vcp pref}
-set TRACKS(B) {pref vcp c1 c2 hldb hc fb e hld vpf x pf trk vh y vin vcn bias c3}
-set TRACKS(A) {f1 f2 x y vh vpf hldb e c3 fb pf vcn ipm vss}
+set TRACKS(B) {hc pref vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3}
+set TRACKS(A) {f1 f2 x y vh hldb e c3 fb pf vcn vpf ipm vss}
 
 # Channel C: vss rail at y 0, tracks above it.
 set yC_rail [expr {$RAIL / 2}]
@@ -187,8 +187,10 @@ proc dummy {name} {
 }
 
 # ================================================================================================
-# Bottom row (NMOS, gates up). Left to right: bias, replica-stack partners, comparator, tail,
-# input pair, clamps, mirror cascodes, mirror, tracking sinks, logic.
+# Bottom row (NMOS, gates up). Left to right: bias, replica-stack partners, tail, input pair,
+# clamps, mirror cascodes, mirror; then the PF comparator's pair and tail, its NMOS mirror and
+# inverters under the comparator's loads in the top row (its nodes c1, c2, c3, ct, e, fb and pf
+# stay within about 25 um); then the tracking sinks.
 # ================================================================================================
 set x 2.0
 # bias diode and mirrors (lvt, L=2)
@@ -196,7 +198,6 @@ set x [mos Mb0  nfet_01v8_lvt 4 2 1 $x dn];      sd Mb0 {vss -};   gate Mb0 bias
 set x [mos Mpr  nfet_01v8_lvt 2 2 1 $x dn];      sd Mpr {vss pref}; gate Mpr bias; bulk Mpr
 set x [mos Mcpn nfet_01v8_lvt 2 2 1 $x dn];      sd Mcpn {vss vcp}; gate Mcpn bias; bulk Mcpn
 set x [mos Mcn  nfet_01v8_lvt 0.42 8 1 $x dn];   sd Mcn {vss -};   gate Mcn vcn; diode Mcn 1; bulk Mcn
-set x [mos Mct  nfet_01v8_lvt 4 2 2 $x dn];      sd Mct {vss ct vss}; gate Mct bias; bulk Mct
 # tail: 8 fingers of 5.5 um
 set x [mos Mt   nfet_01v8_lvt 5.5 2 8 $x dn];    sd Mt {vss tail vss tail vss tail vss tail vss}; gate Mt bias 3; bulk Mt
 # input pair M1/M2: two 4 um units each, common centroid A B B A between dummies
@@ -223,21 +224,24 @@ set x [mos Mn2a nfet_01v8_lvt 2 2 1 $x dn];      sd Mn2a {vss n2}; gate Mn2a y; 
 set x [mos Mn2b nfet_01v8_lvt 2 2 1 $x dn];      sd Mn2b {vss n2}; gate Mn2b y; bulk Mn2b
 set x [mos Mn1b nfet_01v8_lvt 2 2 1 $x dn];      sd Mn1b {vss n1}; gate Mn1b y; bulk Mn1b
 set x [mos Dn2  nfet_01v8_lvt 2 2 1 $x dn];      dummy Dn2
-# comparator pair Mc1/Mc2 side by side, its sink and the sinks' lvt devices
+# PF comparator: pair Mc1/Mc2 side by side and its tail, under the loads Mcl1/Mcl2
 set x [mos Mc1  nfet_01v8_lvt 1 0.5 1 $x dn];    sd Mc1 {ct c1}; gate Mc1 x;   bulk Mc1
 set x [mos Mc2  nfet_01v8_lvt 1 0.5 1 $x dn];    sd Mc2 {ct c2}; gate Mc2 vpf; bulk Mc2
-set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
-set x [mos Mbk  nfet_01v8_lvt 4 2 2 $x dn];      sd Mbk {vss bk vss}; gate Mbk bias; bulk Mbk
-# regular-Vt NMOS, apart from the lvt group
+set x [mos Mct  nfet_01v8_lvt 4 2 2 $x dn];      sd Mct {vss ct vss}; gate Mct bias; bulk Mct
+# regular-Vt NMOS, apart from the lvt group: the comparator's mirror and inverters, then logic
 set x [expr {$x + 1.0}]
 set x [mos Mcn3 nfet_01v8 1 0.5 1 $x dn];        sd Mcn3 {vss -}; gate Mcn3 c3; diode Mcn3 1; bulk Mcn3
 set x [mos Mcn4 nfet_01v8 1 0.5 1 $x dn];        sd Mcn4 {vss e}; gate Mcn4 c3; bulk Mcn4
-set x [mos Msw  nfet_01v8 0.42 0.5 1 $x dn];     sd Msw {sk vh}; gate Msw trk; bulk Msw
-set x [mos Mbw  nfet_01v8 0.42 0.5 1 $x dn];     sd Mbw {bw vh}; gate Mbw trk; bulk Mbw
-set x [mos Mbp  nfet_01v8 1 0.15 1 $x dn];       sd Mbp {bk bw}; gate Mbp pf;  bulk Mbp
-set x [mos Mhi_n nfet_01v8 0.42 0.15 1 $x dn];   sd Mhi_n {vss hldb}; gate Mhi_n hld; bulk Mhi_n
 set x [mos Mi1n nfet_01v8 0.42 0.15 1 $x dn];    sd Mi1n {vss fb}; gate Mi1n e;  bulk Mi1n
 set x [mos Mi2n nfet_01v8 0.42 0.15 1 $x dn];    sd Mi2n {vss pf}; gate Mi2n fb; bulk Mi2n
+set x [mos Mbp  nfet_01v8 1 0.15 1 $x dn];       sd Mbp {bk bw}; gate Mbp pf;  bulk Mbp
+set x [mos Mhi_n nfet_01v8 0.42 0.15 1 $x dn];   sd Mhi_n {vss hldb}; gate Mhi_n hld; bulk Mhi_n
+set x [mos Mbw  nfet_01v8 0.42 0.5 1 $x dn];     sd Mbw {bw vh}; gate Mbw trk; bulk Mbw
+set x [mos Msw  nfet_01v8 0.42 0.5 1 $x dn];     sd Msw {sk vh}; gate Msw trk; bulk Msw
+# the tracking sinks' lvt devices
+set x [expr {$x + 1.0}]
+set x [mos Mbk  nfet_01v8_lvt 4 2 2 $x dn];      sd Mbk {vss bk vss}; gate Mbk bias; bulk Mbk
+set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
 set XBOT $x
 
 # top of the bottom row, channel B above it
@@ -278,18 +282,23 @@ set x [mos Mpc2a pfet_01v8_lvt 4 0.5 1 $x up];   sd Mpc2a {f2 y}; gate Mpc2a vcp
 set x [mos Mpc2b pfet_01v8_lvt 4 0.5 1 $x up];   sd Mpc2b {y f2}; gate Mpc2b vcp; bulk Mpc2b
 set x [mos Mpc1b pfet_01v8_lvt 4 0.5 1 $x up];   sd Mpc1b {x f1}; gate Mpc1b vcp; bulk Mpc1b
 set x [mos Dq2  pfet_01v8_lvt 4 0.5 1 $x up];    dummy Dq2
-# comparator loads and copies: Mcm1 Mcl1 | Mcl2 Mcm2, each mirror mirrored about the centre
+# regular-Vt PMOS: Mh between its replicas Ma (adaptive diode) and Mr. Mr is one 6 um finger as in
+# the schematic, never 3 fingers of Mh's 2 um: the model's narrow-width terms make one 6 um device
+# carry 1.35x Mh's current at equal Vgs, three 2 um fingers 3x, which would halve I_PF.
+set x [expr {$x + 1.0}]
+set x [mos Ma   pfet_01v8 0.42 0.65 1 $x up];    sd Ma {vdd x};   gate Ma x;  bulk Ma
+set x [mos Mh   pfet_01v8 2 0.5 1 $x up];        sd Mh {vdd vh};  gate Mh x;  bulk Mh
+set x [mos Mr   pfet_01v8 6 0.5 1 $x up];        sd Mr {vdd vpf}; gate Mr vpf; bulk Mr
+set x [mos Msg  pfet_01v8 1 0.15 1 $x up];       sd Msg {vdd x};  gate Msg hldb; bulk Msg
+set x [mos Mhi_p pfet_01v8 0.84 0.15 1 $x up];   sd Mhi_p {vdd hldb}; gate Mhi_p hld; bulk Mhi_p
+# PF comparator loads and copies (lvt), over the comparator's pair: Mcm1 Mcl1 | Mcl2 Mcm2, each
+# mirror mirrored about the centre; then its inverters (regular Vt) over their NMOS halves
+set x [expr {$x + 1.0}]
 set x [mos Mcm1 pfet_01v8_lvt 2 0.5 1 $x up];    sd Mcm1 {e vdd};  gate Mcm1 c1; bulk Mcm1
 set x [mos Mcl1 pfet_01v8_lvt 2 0.5 1 $x up];    sd Mcl1 {vdd -};  gate Mcl1 c1; diode Mcl1 1; bulk Mcl1
 set x [mos Mcl2 pfet_01v8_lvt 2 0.5 1 $x up];    sd Mcl2 {- vdd};  gate Mcl2 c2; diode Mcl2 0; bulk Mcl2
 set x [mos Mcm2 pfet_01v8_lvt 2 0.5 1 $x up];    sd Mcm2 {vdd c3}; gate Mcm2 c2; bulk Mcm2
-# regular-Vt PMOS: Mh between its replicas Ma (adaptive diode) and Mr (3 fingers of Mh's size)
 set x [expr {$x + 1.0}]
-set x [mos Ma   pfet_01v8 0.42 0.65 1 $x up];    sd Ma {vdd x};   gate Ma x;  bulk Ma
-set x [mos Mh   pfet_01v8 2 0.5 1 $x up];        sd Mh {vdd vh};  gate Mh x;  bulk Mh
-set x [mos Mr   pfet_01v8 2 0.5 3 $x up];        sd Mr {vdd vpf vdd vpf}; gate Mr vpf 1; bulk Mr
-set x [mos Msg  pfet_01v8 1 0.15 1 $x up];       sd Msg {vdd x};  gate Msg hldb; bulk Msg
-set x [mos Mhi_p pfet_01v8 0.84 0.15 1 $x up];   sd Mhi_p {vdd hldb}; gate Mhi_p hld; bulk Mhi_p
 set x [mos Mi1p pfet_01v8 0.84 0.15 1 $x up];    sd Mi1p {vdd fb}; gate Mi1p e;  bulk Mi1p
 set x [mos Mi2p pfet_01v8 0.84 0.15 1 $x up];    sd Mi2p {vdd pf}; gate Mi2p fb; bulk Mi2p
 set NW1 [expr {$x + 0.5}]
@@ -393,12 +402,12 @@ riser pf   Mi2p  {A B C}
 riser e    Mcm1  {A B C}
 riser vss  Mip2  {A C}
 riser vpf  Mr    {A B}
-riser c3   Mcm2  {A B}
+riser c3   Mcm2  {A B} 0.2
 riser vcn  Mcs   {A B} 0.8
 riser pref Mpr   {B C} -0.8
 riser vcp  Mcpn  {B C}
-riser c1   Mc1   {B C} 0.7
-riser c2   Mc2   {B C} 0.7
+riser c1   Mc1   {B C} -0.15
+riser c2   Mc2   {B C}
 
 # ================================================================================================
 # Drawing: stubs (m1 with via1 on the track), tracks (m2), risers (m3 with via2 on each track)

@@ -1,10 +1,19 @@
-"""Peak detector alone (drawn and extracted): held-peak INL over 12 to 600 mV.
+"""Peak detector alone (drawn and extracted): held-peak INL over 12 to 600 mV, and the time from
+the input's peak to peak-found (pf).
 
 Each record pkd_<shape>_<k>.txt holds one pulse: vs (the shaped source before the shaper's output
-network), vh, pf and trk. The input height is the largest vs less vs before the pulse; the held
-value is vh 2 us after pf (its first rise after trk falls) less vh before the pulse. For each shape
-(fast, ramp) a least-squares line through (input, held) gives the gain; the INL is the largest
-residual as a percentage of the 600 mV full scale. The figure is the worse of the two shapes.
+network), vin (the block's input), vh, pf and trk. The input height is the largest vs less vs
+before the pulse; the held value is vh 2 us after pf (its first rise after trk falls) less vh
+before the pulse. For each shape (fast, ramp) a least-squares line through (input, held) gives the
+gain; the INL is the largest residual as a percentage of the 600 mV full scale. The figure is the
+worse of the two shapes.
+t_pf - t_peak: pf's first rise after arming less the time of vin's peak (the top of a cubic
+fitted to vin within 100 ns of its largest sample; a parabola's vertex would sit 2 ns late on the
+shaped pulse's uneven top). The architecture's review DR-5 reads it on the
+fast shape at 5 and 100 fC (30 and 600 mV at 6 mV/fC): tpf_5fc_ns, tpf_100fc_ns and their
+difference tpf_diff_ns (5 fC less 100 fC), the peak detector's part of the channel's walk. Also
+printed: the least and greatest t_pf - t_peak over every record, and the least and greatest held
+error (held value less input height).
 Usage (post script): python3 -m measure.pkd_inl [DIR]
 """
 import glob
@@ -20,6 +29,8 @@ from .wave import column, crossings, read_wrdata, value_at
 FULL_SCALE_V = 0.600
 READ_AFTER_PF_S = 2e-6
 SHAPES = ("fast", "ramp")
+PEAK_FIT_S = 100e-9             # half-width of the parabola fitted around vin's largest sample
+TPF_HEIGHTS_V = {"5fc": 0.030, "100fc": 0.600}   # DR-5's two charges at 6 mV/fC, fast shape
 
 
 def pulse_start(t, vs):
@@ -33,8 +44,25 @@ def pulse_start(t, vs):
     return float(t[moved[0] - 1])
 
 
-def held_point(w, vdd):
-    """(input height, held value) of one record."""
+def peak_time(t, v):
+    """Time of v's peak: the top of a cubic fitted within PEAK_FIT_S of its largest sample."""
+    i = int(np.argmax(v))
+    if t[i] - t[0] < PEAK_FIT_S or t[-1] - t[i] < PEAK_FIT_S:
+        raise MeasureError("the input's peak lies at an end of the record")
+    m = np.abs(t - t[i]) <= PEAK_FIT_S
+    if np.count_nonzero(m) < 5:
+        raise MeasureError("too few samples around the input's peak")
+    c = np.polyfit((t[m] - t[i]) / PEAK_FIT_S, v[m], 3)
+    slope, bend = np.polyder(c), np.polyder(c, 2)
+    tops = [r.real for r in np.roots(slope)
+            if abs(r.imag) < 1e-9 and abs(r.real) <= 1.0 and np.polyval(bend, r.real) < 0]
+    if not tops:
+        raise MeasureError("no rounded peak within the fitted window")
+    return float(t[i] + min(tops, key=abs) * PEAK_FIT_S)
+
+
+def event(w, vdd):
+    """(input height, held value, t_pf - t_peak in s) of one record."""
     t, vs, vh = column(w, "time"), column(w, "vs"), column(w, "vh")
     t_start = pulse_start(t, vs)
     height = float(np.max(vs) - vs[0])
@@ -46,7 +74,12 @@ def held_point(w, vdd):
     if not rises:
         raise MeasureError("no pf after arming")
     held = value_at(t, vh, rises[0] + READ_AFTER_PF_S) - value_at(t, vh, t_start)
-    return height, held
+    return height, held, rises[0] - peak_time(t, column(w, "vin"))
+
+
+def held_point(w, vdd):
+    """(input height, held value) of one record."""
+    return event(w, vdd)[:2]
 
 
 def inl_percent(heights, helds):
@@ -63,23 +96,46 @@ def inl_percent(heights, helds):
     return float(np.max(np.abs(resid)) / FULL_SCALE_V * 100.0), float(gain)
 
 
-def run(folder, vdd):
+def events(folder, vdd):
+    """{shape: [(height, held, t_pf - t_peak), ...] sorted by height} of every record."""
     pts = {}
     for path in sorted(glob.glob(os.path.join(folder, "pkd_*_*.txt"))):
         m = re.match(r"pkd_([a-z]+)_\d+$", os.path.splitext(os.path.basename(path))[0])
         if not m or m.group(1) not in SHAPES:
             raise MeasureError(f"record {path} is not pkd_fast_N or pkd_ramp_N")
-        pts.setdefault(m.group(1), []).append(held_point(read_wrdata(path), vdd))
+        pts.setdefault(m.group(1), []).append(event(read_wrdata(path), vdd))
     if sorted(pts) != sorted(SHAPES):
         raise MeasureError(f"records for shapes {sorted(pts)}, expected fast and ramp")
-    return {s: inl_percent(*zip(*sorted(pts[s]))) for s in SHAPES}
+    return {s: sorted(pts[s]) for s in SHAPES}
+
+
+def run(folder, vdd):
+    ev = events(folder, vdd)
+    return {s: inl_percent([e[0] for e in ev[s]], [e[1] for e in ev[s]]) for s in SHAPES}
+
+
+def tpf_at(evs, height):
+    """t_pf - t_peak of the one record whose height is within 1% of `height`."""
+    hits = [e[2] for e in evs if abs(e[0] - height) <= 0.01 * height]
+    if len(hits) != 1:
+        raise MeasureError(f"{len(hits)} fast records of height {height * 1e3:.0f} mV, expected one")
+    return hits[0]
 
 
 def figures(folder, vdd):
-    res = run(folder, vdd)
+    ev = events(folder, vdd)
+    res = {s: inl_percent([e[0] for e in ev[s]], [e[1] for e in ev[s]]) for s in SHAPES}
     out = {f"inl_{s}_pct": res[s][0] for s in SHAPES}
     out.update({f"gain_{s}": res[s][1] for s in SHAPES})
     out["inl_pct"] = max(res[s][0] for s in SHAPES)
+    for name, h in TPF_HEIGHTS_V.items():
+        out[f"tpf_{name}_ns"] = tpf_at(ev["fast"], h) * 1e9
+    out["tpf_diff_ns"] = out["tpf_5fc_ns"] - out["tpf_100fc_ns"]
+    every = [e for s in SHAPES for e in ev[s]]
+    out["tpf_least_ns"] = min(e[2] for e in every) * 1e9
+    out["tpf_greatest_ns"] = max(e[2] for e in every) * 1e9
+    out["held_err_least_mv"] = min(e[1] - e[0] for e in every) * 1e3
+    out["held_err_greatest_mv"] = max(e[1] - e[0] for e in every) * 1e3
     return out
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.pkd_inl import held_point, inl_percent, run
+from measure.pkd_inl import figures, held_point, inl_percent, peak_time, run
 from measure.wave import read_wrdata
 from helpers import semi_gauss, step, write_table
 
@@ -134,3 +134,77 @@ def test_bad_sets_fail():
         inl_percent([0.1, 0.1, 0.2], [0.1, 0.1, 0.2])
     with pytest.raises(MeasureError):
         inl_percent([0.1, 0.2, 0.3], [0.3, 0.2, 0.1])
+
+
+# --- t_pf - t_peak (the review DR-5's figure) ---
+TPF_FAST = [0.012, 0.03, 0.06, 0.15, 0.3, 0.45, 0.6]
+
+
+def write_tpf_set(folder, delays, heights=TPF_FAST):
+    """fast records with pf `delays[k]` after the peak, ramp records at 80 ns. pf steps between
+    two 2 ns samples, so its half-supply crossing reads 1 ns before the step."""
+    for k, h in enumerate(heights):
+        write_table(folder / f"pkd_fast_{k}.txt", pkd_record(h, pf_delay=delays[k]))
+    for k, h in enumerate(HEIGHTS):
+        write_table(folder / f"pkd_ramp_{k}.txt", pkd_record(h))
+
+
+def test_peak_time_is_the_vertex_not_the_largest_sample():
+    t = np.arange(0, 4e-6, 2e-9)
+    v = 0.7 + semi_gauss(t, 1.5e-6, 1e-6, 0.03)
+    assert peak_time(t, v) == pytest.approx(2.5e-6, abs=0.3e-9)
+    # a peak 7 ns off the 2 ns grid is found within a nanosecond
+    v2 = 0.7 + semi_gauss(t, 1.507e-6, 1e-6, 0.6)
+    assert peak_time(t, v2) == pytest.approx(2.507e-6, abs=1e-9)
+
+
+def test_tpf_figures_have_known_values_and_sign(tmp_path):
+    delays = [50e-9, 70e-9, 40e-9, 40e-9, 40e-9, 40e-9, 30e-9]
+    write_tpf_set(tmp_path, delays)
+    f = figures(str(tmp_path), VDD)
+    assert f["tpf_5fc_ns"] == pytest.approx(69.0, abs=0.5)
+    assert f["tpf_100fc_ns"] == pytest.approx(29.0, abs=0.5)
+    assert f["tpf_diff_ns"] == pytest.approx(40.0, abs=0.5)
+    assert f["tpf_greatest_ns"] == pytest.approx(79.0, abs=0.5)   # the ramp records
+    assert f["tpf_least_ns"] == pytest.approx(29.0, abs=0.5)
+    # swapped: 100 fC later than 5 fC gives the difference's other sign
+    for p in tmp_path.iterdir():
+        p.unlink()
+    write_tpf_set(tmp_path, [50e-9, 30e-9, 40e-9, 40e-9, 40e-9, 40e-9, 70e-9])
+    f = figures(str(tmp_path), VDD)
+    assert f["tpf_diff_ns"] == pytest.approx(-40.0, abs=0.5)
+    assert f["tpf_least_ns"] == pytest.approx(29.0, abs=0.5)
+    assert f["tpf_greatest_ns"] == pytest.approx(79.0, abs=0.5)
+
+
+def test_pf_before_the_peak_is_negative(tmp_path):
+    write_tpf_set(tmp_path, [-20e-9] * 7)
+    f = figures(str(tmp_path), VDD)
+    assert f["tpf_5fc_ns"] == pytest.approx(-21.0, abs=0.5)
+    assert f["tpf_least_ns"] == pytest.approx(-21.0, abs=0.5)
+
+
+def test_held_error_extremes_in_both_orders(tmp_path):
+    for order in ((-0.002, 0.001), (0.001, -0.002)):
+        for p in tmp_path.iterdir():
+            p.unlink()
+        for k, h in enumerate(TPF_FAST):
+            err = order[0] if k == 2 else (order[1] if k == 5 else 0.0)
+            write_table(tmp_path / f"pkd_fast_{k}.txt", pkd_record(h, held_err=err))
+        for k, h in enumerate(HEIGHTS):
+            write_table(tmp_path / f"pkd_ramp_{k}.txt", pkd_record(h))
+        f = figures(str(tmp_path), VDD)
+        assert f["held_err_least_mv"] == pytest.approx(-2.0, abs=0.05)
+        assert f["held_err_greatest_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_missing_5fc_record_fails(tmp_path):
+    write_set(tmp_path)        # the fast set without 30 mV
+    with pytest.raises(MeasureError):
+        figures(str(tmp_path), VDD)
+
+
+def test_peak_at_record_end_fails():
+    t = np.arange(0, 2e-6, 2e-9)
+    with pytest.raises(MeasureError):
+        peak_time(t, t * 1.0)
