@@ -203,3 +203,33 @@ Figures from `signoff run signoff/pkd.toml` and `signoff sim signoff/pkd.toml pk
   placement was not kept. The fold nodes f1 and f2 carry about 29 fF of wiring each (the top
   sources' common centroid spans 41 um); coupling into x, vpf and the fold nodes is not yet
   examined. The channel's walk row will show the effect once the channel simulates this layout.
+
+## Peak detector layout: late pf (second cut)
+
+Figures from `signoff sim` of pkd_inl at tt on the extracted netlist, and on variants of it run as
+a schematic (the schematic with one group of extracted capacitances added, or the extracted
+netlist with one group removed), 12 and 600 mV fast pulses.
+
+- **pf 40 ns late at 12 mV from the replica's sizing, not its wiring**: Mr drawn as three 2 um
+  fingers (3 x Mh) where the schematic has one 6 um device. LVS merges them as equal, but the
+  model's narrow-width terms give one 6 um device 1.35x Mh's current at equal Vgs and three 2 um
+  ones 3x, so I_PF fell to about half. The schematic with Mr as 3 x 2 um: pf 13 -> 50 ns at
+  12 mV, 29 -> 32 ns at 600 mV. Fix: Mr drawn as one 6 um finger.
+- **Held value 1.3 to 2.4 mV low, and pf late on small pulses, from 2.86 fF between fb and hc**:
+  hc (Ch's top plate) ran beside fb in channel B over 32 um; fb falls 1.8 V as the comparator
+  switches and pulls Ch down 2.5 mV, which turns Mh back on and delays pf. That capacitance
+  alone on the schematic: held error +0.47 -> -1.95 mV and pf 13 -> 57 ns at 12 mV. Fix: hc is
+  channel B's first track, beside the bias nets, which are empty over hc's span (0.47 fF left).
+- **vpf moved with the signal**: vpf (the replica's gate, about 6 MOhm at 5.8 nA) ran beside vh
+  in channel A (2.9 fF) and x in channel B (1.8 fF) and rose 6 mV during a 60 mV pulse, which
+  lowers the firing current. Fix: vpf's tracks moved beside nets that are empty over its span
+  (0.8 fF to vh left); vpf now stays within 0.5 mV.
+- **The PF comparator spread over the block** (e 30 fF of wiring over 110 um, ct over 85 um):
+  its tail, pair, mirror and inverters now stand under its loads; e 18.6 fF, ct 6.7 fF.
+- **Open: pf still 54 to 75 ns after the peak at tt** (schematic 12 to 36 ns), 66 to 101 ns at
+  ss_hot; `signoff run -j 2 signoff/pkd.toml` gives tpf_diff_ns (5 fC less 100 fC) 16.9 at tt,
+  30.2 at ss_cold, 35.0 at ss_hot, -1.5 at ff_cold and 14.1 at ff_hot against 20. Removing x's
+  wiring (22 fF, beside 13 fF of devices) from the extracted netlist brings pf 15 to 20 ns
+  earlier; removing the comparator's internal nodes' wiring another 20 ns; three times the
+  comparator's tail current (6 uA) gains 10 to 16 ns. The loop and the comparator are both too
+  slow for the wiring a drawn block adds; not yet fixed.
