@@ -25,7 +25,7 @@ def reset_record(kick=0.0, edge=False):
 
 
 def dr3_record(false_flag=False, lost=False, move=0.0):
-    """RST falls at 2.1 us; charges at 1.1, 5.0 and 7.0 us; FLAG rises 1.1 us after the second
+    """RST falls at 2.1 us; charges at 1.1, 5.0 and 7.0 us (the bench: 1.1, 4.3, 6.0); FLAG rises 1.1 us after the second
     charge; PK_OUT holds 0.82 V and moves by `move` after the third charge; RST rises at 10 us."""
     t = np.arange(0, 10.1e-6, 2e-9)
     iq = np.where(((t > 1.1e-6) & (t < 1.11e-6)) | ((t > 5.0e-6) & (t < 5.01e-6)), 2e-5, 0.0)
