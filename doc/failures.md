@@ -269,3 +269,33 @@ netlist with one group removed), 12 and 600 mV fast pulses.
   earlier; removing the comparator's internal nodes' wiring another 20 ns; three times the
   comparator's tail current (6 uA) gains 10 to 16 ns. The loop and the comparator are both too
   slow for the wiring a drawn block adds; not yet fixed.
+
+## Whole channel: operating point, tracking and CPU time (corners issue)
+
+- **The ss_cold operating point is lost in the front end, not in the sequencer loop**: with the
+  peak detector's second sink (commit 9ca7f78) the whole channel still falls back to the
+  transient operating point at ss_cold (vcsa 0.28 V, supply 44 uA), and so do the channel with
+  pf cut from the sequencer, with trk and hld tied, with the peak detector, TAC, disc and
+  sequencer removed (bias, csa and shaper alone in the channel fixture), and the front end alone
+  at TAU code 3 (codes 0 and 7 converge). Bias and csa alone converge (vcsa 0.64 V). The same
+  channel converges at ss 27 C, ss 0 C, ss -20 C 1.8 V and tt -20 C; a `dc temp` sweep of the
+  front end from 27 to -20 C at ss 1.7 V jumps to other solutions at isolated temperatures
+  (-3, -14, -20 C) and back: an ill-conditioned DC loop, not one bad node. A nodeset of every
+  node from a converged tt or ss_cold solution does not help the whole channel; KLU's first
+  Newton iteration goes to NaN where the default solver converges (front end at code 3), but
+  the whole channel fails with either. Kept as RV-3 for the second-cut front end (its DC loops
+  must be ones that Newton finds) and the peak detector's second cut.
+- **Tracking oscillation on a falling pulse (sequences run dr3, tt)**: with RST released at the
+  peak of a 100 fC pulse, the tail falls at about 0.6 V/us while the small sink follows only
+  0.02 V/us; Mh turns off, pf rises, the 2 uA sink (trk and pf) pulls vh under vsh, Mh turns on,
+  pf falls: pf toggled every 17 to 35 ns for 1 us and vh rippled 114 mV peak to peak. In the
+  2 ns-step record the kit's armed flip-flop then set with no disc edge and FLAG rose (rows
+  dr3_midpulse_false 1 and dr3_midpulse_lost 1); the same run at a 0.2 ns step armed nothing,
+  so the false event is an integration artefact of the kit flip-flop under pf's toggling, but
+  the oscillation is the circuit's. Fix: a proportional tracking sink (peak detector, second
+  cut).
+- **The drawn peak detector slows the channel's transients**: one 5.35 us function event at tt
+  took 74 s with the extracted peak detector (89 MOSFETs with the units and dummies, 225
+  wiring capacitors) against 40 s with the schematic (46 MOSFETs): 40% more Newton iterations
+  (417 rejected time points against 168) and 32% more time per iteration. The whole function
+  bench at tt took 15.3 CPU-minutes. Kept in the CPU table (RV-8).
