@@ -204,6 +204,102 @@ Figures from `signoff run signoff/pkd.toml` and `signoff sim signoff/pkd.toml pk
   sources' common centroid spans 41 um); coupling into x, vpf and the fold nodes is not yet
   examined. The channel's walk row will show the effect once the channel simulates this layout.
 
+## Stability bench and mismatch benches
+
+- **pm_csa read 0 degrees at tt, TP = 0, at a crossing near 0.9 kHz (first full run, commit
+  384b856).** Not a second loop: the record was numerical noise above about 250 Hz (exactly
+  0 dB and -180 degrees at 1 kHz, phase jumps of 360 degrees between neighbouring points). Cause:
+  the loop break fed the amplifier side through 1 kF (and held a follower's input with 1 F);
+  with six front ends and the peak detector in one .ac matrix, admittances up to 6e12 S beside
+  pA-level devices left the solve ill-conditioned, and which record broke depended on the rest
+  of the matrix (the same front ends gave 113 degrees in the run of commit 9ca7f78, whose peak
+  detector differed). The same deck of commit 384b856 with 1 uF and 1 mF (and nothing else
+  changed) read 113.3 degrees at 5.9 MHz at TP = 0, every other loop unchanged. Fix: 1 uF
+  (160 kOhm at 1 Hz against a gate's hundreds of GOhm) and 1 mF, and one front end a deck.
+- **Stability bench past signoff's 30-minute limit at ss_cold.** The six-front-end deck with the
+  peak detector found no operating point at ss_cold (Newton, gmin and source stepping all failed;
+  3 minutes in a run that stopped there), and ngspice then fell back to its transient operating
+  point before each .ac, integrating an unsettled state for a time set by the sweep's 1 Hz start.
+  Fix: one short deck a loop with only that loop's blocks; every deck disables the transient
+  fallback (optran 1 1 1 0 0 0), so an operating point not found stops the deck with an error
+  and the bench fails in about a minute, printing no margin from it.
+- **Open: section 1's charge amplifier's operating point at ss_cold, TP = 1.** In the front end
+  with that loop broken (a 1 GH inductor, the same circuit at DC) Newton, gmin and source
+  stepping fail at TP = 1 and succeed at TP = 0; the other five front-end decks find both.
+  Run by ngspice directly, without signoff's start-up settings, the same deck converges.
+- **Open: the peak detector's operating point at ss_cold.** Alone in peak mode (trk = hld = 0,
+  a DC sink on vh), Newton, gmin and source stepping find it for none of the stability bench's
+  15 cases in signoff's runs (run directly, without signoff's start-up settings, for 3 of them,
+  Sparse or KLU), so pm_pkd has no value at ss_cold. Related to RV-3 (the whole channel's
+  operating point at ss_cold is lost where the peak detector is).
+- **Mismatch bench of the peak detector held its input at 0 V from the start**: hld driven from
+  pf through a buffer made a latch (pf high, Mh off, vh pulled to 0 by the tracking sinks, pf
+  stays high). Fix: hld is pf while trk is low (a kit nor2b), as the sequencer sets it while armed.
+- **pf delay of small pulses read from the detector's own kick**: at 2 and 5 fC the maximum of
+  vsh was the kick that the pf and hld edges send back through the shaper's 5 kOhm output
+  resistance, so pf read 2 ns before "the peak" where the pulse itself peaked 18 and 37 ns before
+  pf (tt). Fix: the true peak is read on an unloaded copy of the same RC.
+
+## Peak detector layout: late pf (second cut)
+
+Figures from `signoff sim` of pkd_inl at tt on the extracted netlist, and on variants of it run as
+a schematic (the schematic with one group of extracted capacitances added, or the extracted
+netlist with one group removed), 12 and 600 mV fast pulses.
+
+- **pf 40 ns late at 12 mV from the replica's sizing, not its wiring**: Mr drawn as three 2 um
+  fingers (3 x Mh) where the schematic has one 6 um device. LVS merges them as equal, but the
+  model's narrow-width terms give one 6 um device 1.35x Mh's current at equal Vgs and three 2 um
+  ones 3x, so I_PF fell to about half. The schematic with Mr as 3 x 2 um: pf 13 -> 50 ns at
+  12 mV, 29 -> 32 ns at 600 mV. Fix: Mr drawn as one 6 um finger.
+- **Held value 1.3 to 2.4 mV low, and pf late on small pulses, from 2.86 fF between fb and hc**:
+  hc (Ch's top plate) ran beside fb in channel B over 32 um; fb falls 1.8 V as the comparator
+  switches and pulls Ch down 2.5 mV, which turns Mh back on and delays pf. That capacitance
+  alone on the schematic: held error +0.47 -> -1.95 mV and pf 13 -> 57 ns at 12 mV. Fix: hc is
+  channel B's first track, beside the bias nets, which are empty over hc's span (0.47 fF left).
+- **vpf moved with the signal**: vpf (the replica's gate, about 6 MOhm at 5.8 nA) ran beside vh
+  in channel A (2.9 fF) and x in channel B (1.8 fF) and rose 6 mV during a 60 mV pulse, which
+  lowers the firing current. Fix: vpf's tracks moved beside nets that are empty over its span
+  (0.8 fF to vh left); vpf now stays within 0.5 mV.
+- **The PF comparator spread over the block** (e 30 fF of wiring over 110 um, ct over 85 um):
+  its tail, pair, mirror and inverters now stand under its loads; e 18.6 fF, ct 6.7 fF.
+- **Open: pf still 54 to 75 ns after the peak at tt** (schematic 12 to 36 ns), 66 to 101 ns at
+  ss_hot; `signoff run -j 2 signoff/pkd.toml` gives tpf_diff_ns (5 fC less 100 fC) 16.9 at tt,
+  30.2 at ss_cold, 35.0 at ss_hot, -1.5 at ff_cold and 14.1 at ff_hot against 20. Removing x's
+  wiring (22 fF, beside 13 fF of devices) from the extracted netlist brings pf 15 to 20 ns
+  earlier; removing the comparator's internal nodes' wiring another 20 ns; three times the
+  comparator's tail current (6 uA) gains 10 to 16 ns. The loop and the comparator are both too
+  slow for the wiring a drawn block adds; not yet fixed.
+
+## Whole channel: operating point, tracking and CPU time (corners issue)
+
+- **The ss_cold operating point is lost in the front end, not in the sequencer loop**: with the
+  peak detector's second sink (commit 9ca7f78) the whole channel still falls back to the
+  transient operating point at ss_cold (vcsa 0.28 V, supply 44 uA), and so do the channel with
+  pf cut from the sequencer, with trk and hld tied, with the peak detector, TAC, disc and
+  sequencer removed (bias, csa and shaper alone in the channel fixture), and the front end alone
+  at TAU code 3 (codes 0 and 7 converge). Bias and csa alone converge (vcsa 0.64 V). The same
+  channel converges at ss 27 C, ss 0 C, ss -20 C 1.8 V and tt -20 C; a `dc temp` sweep of the
+  front end from 27 to -20 C at ss 1.7 V jumps to other solutions at isolated temperatures
+  (-3, -14, -20 C) and back: an ill-conditioned DC loop, not one bad node. A nodeset of every
+  node from a converged tt or ss_cold solution does not help the whole channel; KLU's first
+  Newton iteration goes to NaN where the default solver converges (front end at code 3), but
+  the whole channel fails with either. Kept as RV-3 for the second-cut front end (its DC loops
+  must be ones that Newton finds) and the peak detector's second cut.
+- **Tracking oscillation on a falling pulse (sequences run dr3, tt)**: with RST released at the
+  peak of a 100 fC pulse, the tail falls at about 0.6 V/us while the small sink follows only
+  0.02 V/us; Mh turns off, pf rises, the 2 uA sink (trk and pf) pulls vh under vsh, Mh turns on,
+  pf falls: pf toggled every 17 to 35 ns for 1 us and vh rippled 114 mV peak to peak. In the
+  2 ns-step record the kit's armed flip-flop then set with no disc edge and FLAG rose (rows
+  dr3_midpulse_false 1 and dr3_midpulse_lost 1); the same run at a 0.2 ns step armed nothing,
+  so the false event is an integration artefact of the kit flip-flop under pf's toggling, but
+  the oscillation is the circuit's. Fix: a proportional tracking sink (peak detector, second
+  cut).
+- **The drawn peak detector slows the channel's transients**: one 5.35 us function event at tt
+  took 74 s with the extracted peak detector (89 MOSFETs with the units and dummies, 225
+  wiring capacitors) against 40 s with the schematic (46 MOSFETs): 40% more Newton iterations
+  (417 rejected time points against 168) and 32% more time per iteration. The whole function
+  bench at tt took 15.3 CPU-minutes. Kept in the CPU table (RV-8).
+
 ## csa and shaper, second cut
 
 Figures from the dev runs named in doc/shaper_plan.md, section 11 (`signoff sim
