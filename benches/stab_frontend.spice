@@ -2,7 +2,8 @@
 * (cells/kazan_anode.spice): bias, charge amplifier, shaper and baseline holder, with the 3 pF
 * detector and its 1 nA leakage on IN, VBLR through 1 kOhm and 10 pF, vsh loaded by the
 * discriminator's and peak detector's inputs and its wire (lumped 60 fF), vcsa's wire 10 fF.
-* Static pins (TP, TAU) through 1 kOhm; TAU code 3 (0.70 + 3 x 0.101 = 1.00 of nominal).
+* Static pins (TP, TAU) through 1 kOhm; TAU code 3 (time-constant factor 0.866, the code the
+* calibration picks at tt).
 * The bias block's other outputs end in NMOS diodes, as in the blocks they feed.
 * measure/stab.py writes one deck a loop of benches/loop_breaks.txt: this fixture, with the
 * instance of the loop's block pointed at that block's copy with the loop broken, and a control
