@@ -369,8 +369,11 @@ shows each fixed (runs named; `q` is the deck that signoff writes for one bench 
    them bent 50 fC by 3% of full scale. Fix: every switch in the signal path is lvt
    (nfet/pfet_01v8_lvt, L 0.35): 20/40 um for Rd's and Rf's segments, the TP branches and the
    Cd/Cfb parts, 8/16 um for the Sallen-Key segments and C1 parts (at most 0.32 and 0.81 kOhm at
-   ss_cold in the review's Ron table). Shown by that table only: the inl bench was not run on
-   the second cut, and the shape bench measures one amplitude (10 fC) at each code.
+   ss_cold in the review's Ron table). Shown by: the inl bench at tt, 0.12% (fast 0.10%, 500 ns
+   ramp 0.12%, schematic peak detector); and at ss_cold, 1 us, code 1, a plain deck of the front
+   end gives vsh peaks of 26.17 / 104.33 / 259.21 / 513.09 mV at 5 / 20 / 50 / 100 fC: 50 fC
+   lies 2.4 mV (0.47% of full scale) above the 5-100 fC end-point line, against the review's
+   3.0% with regular-Vt gates (its 100 fC peak is 48 ns late: large-signal limits at ss_cold).
 2. **A2's feedback factor near 0.9 at its crossover** (Rd, not Cd, loads the summing node above
    Rd·Cd's corner). Fix, different from the review's (a slower A2 would have cost delay and, with
    a noise gain of ~6 in the band, in-band loop gain: the first build showed a2 undershooting by
