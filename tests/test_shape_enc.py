@@ -36,12 +36,54 @@ def test_pick_code_nearest_in_both_directions():
         pick_code({})
 
 
+def _ramps(folder, r10=0.57, r05=0.48):
+    """Ballistic-deficit records: fast rises 0.60 V at both speeds, ramps r10 and r05."""
+    for tp, r in ((1, r10), (0, r05)):
+        write_table(folder / f"ramp_tp{tp}_fast_q100.txt", _rec(1e-6 / (2 - tp), 0.60))
+        write_table(folder / f"ramp_tp{tp}_ramp_q100.txt", _rec(1.2e-6 / (2 - tp), r))
+
+
+def test_undershoot_known_answer():
+    from measure.shape import undershoot
+    w = _rec(0.5e-6, 0.06, t_end=4e-6)
+    assert undershoot(w) == pytest.approx(0.0, abs=1e-9)          # a pulse that stays above
+    t = w["time"]
+    dip = np.where(t > 3.2e-6, -0.003 * np.exp(-(t - 3.2e-6) / 0.3e-6), 0.0)
+    w2 = dict(w, vsh=w["vsh"] + dip)
+    assert undershoot(w2) == pytest.approx(5.0, rel=0.02)         # 3 mV under a 60 mV pulse
+    w3 = dict(w, vsh=w["vsh"] - dip)                               # the same bump above: none
+    assert undershoot(w3) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        undershoot(_rec(0.5e-6, 0.0, t_end=3e-6))
+
+
+def test_deficits_known_answer_and_order(tmp_path):
+    from measure.shape import deficits
+    _ramps(tmp_path)
+    out = deficits(str(tmp_path))
+    assert out["deficit_10_pct"] == pytest.approx(5.0, abs=0.01)
+    assert out["deficit_05_pct"] == pytest.approx(20.0, abs=0.01)
+    _ramps(tmp_path, r10=0.48, r05=0.57)            # the speeds swapped: the figures swap
+    out = deficits(str(tmp_path))
+    assert out["deficit_10_pct"] == pytest.approx(20.0, abs=0.01)
+    assert out["deficit_05_pct"] == pytest.approx(5.0, abs=0.01)
+    (tmp_path / "ramp_tp0_ramp_q100.txt").unlink()
+    with pytest.raises(MeasureError):
+        deficits(str(tmp_path))
+    (tmp_path / "ramp_tp0_ramp_q100.txt").write_text("time vsh iq\n0 0.7 0\n")
+    with pytest.raises(MeasureError):
+        deficits(str(tmp_path))
+
+
 def test_run_reports_code_and_times(tmp_path):
+    _ramps(tmp_path)
     for code in range(8):
         f = 0.7 * 1.105 ** code
         write_table(tmp_path / f"shape_tp1_c{code}_q10.txt", _rec(0.98e-6 * f / 0.95, 0.06))
         write_table(tmp_path / f"shape_tp0_c{code}_q10.txt", _rec(0.49e-6 * f / 0.95, 0.06))
     out = run(str(tmp_path))
+    assert out["deficit_05_pct"] == pytest.approx(20.0, abs=0.01)
+    assert out["undershoot_10_pct"] == pytest.approx(0.0, abs=1e-6)
     assert out["tpeak_10_ns"] == pytest.approx(1000, abs=60)
     assert out["tpeak_05_ns"] == pytest.approx(out["tpeak_10_ns"] / 2, abs=2)
     assert out["g_tp1_c3_mv_per_fc"] == pytest.approx(6.0, rel=1e-3)
@@ -79,15 +121,21 @@ def test_enc_run_on_records(tmp_path):
     write_table(tmp_path / "noise_spectrum.txt",
                 {"frequency": f, "onoise_spectrum": np.full_like(f, 1e-8)})
     write_table(tmp_path / "noise_cal_q010.txt", _rec(1e-6, 0.06, t_end=3e-6))
+    with pytest.raises(MeasureError):                    # no parts file: no figures
+        run(str(tmp_path))
+    import shutil
+    shutil.copy(f"{CASES}/noise_parts.raw", tmp_path / "noise_parts.raw")
     out = run(str(tmp_path))
     expect = 1e-8 * np.sqrt(1e8 - 1e3) / (0.006e15 * Q_E)
     assert out["enc_e"] == pytest.approx(expect, rel=1e-3)
+    assert out["enc_shaper_e"] == pytest.approx(expect * 6e-5 / np.sqrt(72e-10), rel=1e-3)
     (tmp_path / "noise_spectrum.txt").write_text("time onoise_spectrum\n1 2\n2 3\n3 4\n")
     with pytest.raises(MeasureError):
         run(str(tmp_path))
 
 
 def test_a_flat_record_leaves_out_only_what_needs_it(tmp_path):
+    _ramps(tmp_path)
     for code in range(8):
         f = 0.7 * 1.105 ** code
         write_table(tmp_path / f"shape_tp1_c{code}_q10.txt", _rec(0.98e-6 * f / 0.95, 0.06))
@@ -96,3 +144,57 @@ def test_a_flat_record_leaves_out_only_what_needs_it(tmp_path):
     out = run(str(tmp_path))
     assert out["tau_code"] == 3 and "tpeak_10_ns" in out
     assert "tpeak_05_ns" not in out and "gain_spread_pct" not in out
+
+
+CASES = __import__("os").path.join(__import__("os").path.dirname(__file__), "cases")
+
+
+def test_noise_parts_known_answer():
+    from measure.enc import noise_parts, read_ascii_raw
+    p = noise_parts(read_ascii_raw(f"{CASES}/noise_parts.raw"))
+    tot = np.sqrt(72e-10)
+    assert p["enc_m1_e"] == pytest.approx(5e-5 / tot, rel=1e-6)          # id and 1/f, not the parent
+    assert p["enc_reset_e"] == pytest.approx(np.sqrt(2e-10) / tot, rel=1e-6)
+    assert p["enc_fold_e"] == pytest.approx(2e-5 / tot, rel=1e-6)
+    assert p["enc_shaper_e"] == pytest.approx(6e-5 / tot, rel=1e-6)
+    assert p["enc_leak_e"] == pytest.approx(2e-5 / tot, rel=1e-6)
+    assert p["enc_bench_e"] == pytest.approx(1e-5 / tot, rel=1e-6)
+    assert p["enc_blh_e"] == 0 and p["enc_bias_e"] == 0
+    assert sum(v ** 2 for v in p.values()) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_noise_parts_follow_their_generators(tmp_path):
+    # the input device's and the shaper's values swapped: the parts swap with them
+    from measure.enc import noise_parts, read_ascii_raw
+    text = open(f"{CASES}/noise_parts.raw").read()
+    text = text.replace("3.000000000e-05", "X").replace("6.000000000e-05", "3.000000000e-05")
+    text = text.replace("X", "6.000000000e-05").replace("5.000000000e-05", "6.708203932e-05")
+    (tmp_path / "p.raw").write_text(text)
+    p = noise_parts(read_ascii_raw(str(tmp_path / "p.raw")))
+    tot = np.sqrt(72e-10)
+    assert p["enc_m1_e"] == pytest.approx(np.sqrt(52e-10) / tot, rel=1e-6)
+    assert p["enc_shaper_e"] == pytest.approx(3e-5 / tot, rel=1e-6)
+
+
+def test_noise_parts_bad_inputs(tmp_path):
+    from measure.enc import noise_parts, read_ascii_raw
+    with pytest.raises(MeasureError):
+        read_ascii_raw(str(tmp_path / "missing.raw"))
+    text = open(f"{CASES}/noise_parts.raw").read()
+    (tmp_path / "cut.raw").write_text(text[: text.index("Values:") + 20])
+    with pytest.raises(MeasureError):
+        read_ascii_raw(str(tmp_path / "cut.raw"))
+    (tmp_path / "garbled.raw").write_text(text.replace("No. Variables: 12", "No. Variables: x"))
+    with pytest.raises(MeasureError):
+        read_ascii_raw(str(tmp_path / "garbled.raw"))
+    v = read_ascii_raw(f"{CASES}/noise_parts.raw")
+    bad = dict(v)
+    bad["v(onoise_total)"] *= 1.05                       # parts no longer add up to the total
+    with pytest.raises(MeasureError):
+        noise_parts(bad)
+    no_mf = {k: x for k, x in v.items() if ".xmf" not in k}
+    no_mf["v(onoise_total)"] = np.sqrt(70e-10)
+    with pytest.raises(MeasureError):                    # a named part with no generator
+        noise_parts(no_mf)
+    with pytest.raises(MeasureError):
+        noise_parts({"v(onoise_total)": 1e-5})
