@@ -67,8 +67,8 @@ XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12
 XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica sink (5.8 nA at tt), upper half of a 2 x L=20 stack
 XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half of the stack
 XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ comparator tail 4 uA: its output e slews 2x faster than at 2 uA
-XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator input on x, 4 um2 for its offset (I_PF under mismatch); nearly off until pf fires, so its gate adds little to x; diode load: no Miller load on x
-XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator input on vpf, matched to Mc1
+XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on x, small: its gate is part of x's capacitance (W=4 L=1 cost 12 deg of the loop's margin at 0.1 uA); diode load: no Miller load on x
+XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on vpf, matched to Mc1
 XMcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, 2 um2 for matching
 XMcl2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, matched to Mcl1
 XMcm1 e c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies I(Mc1) to e (2 uA at balance); W=2 L=1 here and in the loads: 2 um2 for matching, L=1 for a fast diode node
