@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------------------------
 * pkd: peak detector with peak-found (pf) timing
 *   vin: shaped signal (baseline 0.70 V, top <= 1.36 V); vh: held voltage (drives outbuf)
-*   trk=1: vh follows vin both ways (small sink, large sink while vh is above vin); trk=0 hld=0:
-*   peak mode; hld=1: Mh off, Ch holds. pf: high while Mh's current is below I_PF (2.9 to 4.4 nA
-*   over the corners), i.e. at the peak and while Mh is off; full-swing CMOS. bias: 1 uA in.
+*   trk=1: vh follows vin both ways (Mh up; down, a small fixed sink and a sink proportional to
+*   how far vh stands above vin); trk=0 hld=0: peak mode; hld=1: Mh off, Ch holds. pf: high while
+*   Mh's current is below I_PF (about 5 nA at tt, set by the replica Mr), i.e. at the peak and
+*   while Mh is off; full-swing CMOS. bias: 1 uA in.
 * ------------------------------------------------------------------------------------------------
 * Loop: lvt NMOS pair (12 uA tail) folded into PMOS cascodes over a low-voltage-cascode NMOS mirror;
 *   the folded output x is Mh's gate itself (13 fF on x at tt). x's range (0.4 V .. vdd - 0.3 V)
@@ -41,32 +42,32 @@ XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero w
 XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node; four units (the generator's largest is 30 um), 2.02 pF with their perimeter like one 31.6 um plate
 * --- tracking sinks: a small fixed one, and a transconductor on vh - vin ---
 * trk=1 alone enables only tens of nA at rest, so arming (trk falls on a rising vin) releases almost
-* nothing onto Ch. The second sink is continuous: a pair on vh and vin (2.4 uA tail, only while trk
-* is high) whose vh-side current, less 55% of the tail, is copied 3x onto vh. It is zero until vh
+* nothing onto Ch. The second sink is continuous: a pair on vh and vin (1.2 uA tail, only while trk
+* is high) whose vh-side current, less 55% of the tail, is copied 6x onto vh. It is zero until vh
 * stands some 10 mV above vin, then grows by about 50 uS to 2.4 uA: vh follows a falling vin or
 * comes down from a held peak smoothly, on a first-order loop through Ch (no relaxation through pf),
 * and the small sink takes the last few mV.
 XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small-sink switch; L=0.5 for low off-leakage onto vh in hold
 XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: about 10x I_PF keeps pf low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
-XMtt tt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 nf=1 ad=2.784 as=2.784 pd=20.18 ps=20.18 $ pair tail 2.4 uA
+XMtt tt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ pair tail 1.2 uA, only while trk is high
 XMts qt trk tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch: the pair runs only while trk is high
 XMqa qa vh qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vh side; 4 um2 a side keeps the threshold's spread to a few mV
 XMqb vdd vin qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vin side, matched to Mqa
 XMqd qa qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the vh side's current
 XMqc s1 qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies it to s1, matched to Mqd
-XMsr s1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ takes 1.3 uA (55% of the tail) from the copy: below that s1 sits at 0 and the sink is off (vh up to about 10 mV above vin)
-XMsd s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the copy's excess over Msr (0 to 1.1 uA)
-XMss bw s1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ proportional sink, 3x the excess: up to 3.3 uA (0.6 V on 2 pF in 0.4 us)
+XMsr s1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=2 nf=1 ad=0.754 as=0.754 pd=6.18 ps=6.18 $ takes 0.65 uA (55% of the tail) from the copy: below that s1 sits at 0 and the sink is off (vh up to about 10 mV above vin)
+XMsd s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the copy's excess over Msr (0 to 0.55 uA)
+XMss bw s1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ proportional sink, 6x the excess: up to 3.3 uA (0.6 V on 2 pF in 0.4 us)
 XMbw vh trk bw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ proportional-sink trk switch, on vh: L=0.5 for low off-leakage in hold
 * --- hold: x to vdd, Mh off ---
 XMhi_n hldb hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hld inverter
 XMhi_p hldb hld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hld inverter
 XMsg x hldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hld: x to vdd, Mh off (current bounded by the mirror); small, for little capacitance on x
 * --- replica of Mh at I_PF and the PF comparator ---
-XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of Mh (same L, 3x W) at 5.8 nA: vpf = Mh's gate voltage at I_PF 4.3 nA at tt (narrow-width Vt makes the ratio 1.35, not 3)
-XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica sink (5.8 nA at tt), upper half of a 2 x L=20 stack
-XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half of the stack
-XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ comparator tail 4 uA: its output e slews 2x faster than at 2 uA
+XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of Mh (same L, 3x W) at 7.3 nA: vpf = Mh's gate voltage at I_PF, about 5 nA at tt (narrow-width Vt makes the ratio 1.35, not 3)
+XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica sink (7.3 nA at tt), upper half of a 2 x L=16 stack: I_PF set so that the drawn block's pf delay at 5 fC less that at 100 fC sits mid-range over the corners (the comparator's own delay is about 10 ns longer at 5 fC, the loop's lag less)
+XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half of the stack
+XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ comparator tail 8 uA (DR-5): e, a high-impedance node with about 20 fF once drawn, integrates the pair's current, so its delay on a slow x goes as 1/sqrt(tail)
 XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on x, small: its gate is part of x's capacitance (W=4 L=1 cost 12 deg of the loop's margin at 0.1 uA); diode load: no Miller load on x
 XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on vpf, matched to Mc1
 XMcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, 2 um2 for matching

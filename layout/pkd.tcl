@@ -45,7 +45,7 @@ set DEVGAP 0.6         ;# between neighbouring guard rings: Magic keeps the gene
 # row's gates alone, so a gate stub from above never passes one from below. Among the shared nets
 # the order keeps stubs apart where gates of both rows stand one above the other (fb over x).
 set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw ct c1 c2 e fb pf hldb tt qt qa s1 vcp pref}
-set TRACKS(B) {hc qa pref vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3 s1}
+set TRACKS(B) {hc pref qa vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3 s1}
 set TRACKS(A) {f1 f2 x y vh hldb e c3 fb pf vcn vpf s1 ipm vss}
 
 # Channel C: vss rail at y 0, tracks above it.
@@ -224,11 +224,12 @@ set x [mos Mn2a nfet_01v8_lvt 2 2 1 $x dn];      sd Mn2a {vss n2}; gate Mn2a y; 
 set x [mos Mn2b nfet_01v8_lvt 2 2 1 $x dn];      sd Mn2b {vss n2}; gate Mn2b y; bulk Mn2b
 set x [mos Mn1b nfet_01v8_lvt 2 2 1 $x dn];      sd Mn1b {vss n1}; gate Mn1b y; bulk Mn1b
 set x [mos Dn2  nfet_01v8_lvt 2 2 1 $x dn];      dummy Dn2
-# PF comparator: pair Mc1/Mc2 side by side and its tail, under the loads Mcl1/Mcl2
+# PF comparator: pair Mc1/Mc2 side by side under its loads; its NMOS mirror and first inverter
+# under the copy Mcm1 and the inverter's PMOS, so the comparator's high-impedance output e stays
+# within a few um (e integrates the pair's current: its capacitance sets pf's delay)
 set x [expr {$x + 1.0}]   ;# keeps the pair's gate stubs clear of the loads' c1 and c2 stubs above
 set x [mos Mc1  nfet_01v8_lvt 1 0.5 1 $x dn];    sd Mc1 {ct c1}; gate Mc1 x;   bulk Mc1
 set x [mos Mc2  nfet_01v8_lvt 1 0.5 1 $x dn];    sd Mc2 {ct c2}; gate Mc2 vpf; bulk Mc2
-set x [mos Mct  nfet_01v8_lvt 4 2 4 $x dn];      sd Mct {vss ct vss ct vss}; gate Mct bias; bulk Mct
 # regular-Vt NMOS, apart from the lvt group: the comparator's mirror and inverters, then logic
 set x [expr {$x + 1.0}]
 set x [mos Mcn3 nfet_01v8 2 2 1 $x dn];          sd Mcn3 {vss -}; gate Mcn3 c3; diode Mcn3 1; bulk Mcn3
@@ -238,17 +239,18 @@ set x [mos Mi2n nfet_01v8 0.42 0.15 1 $x dn];    sd Mi2n {vss pf}; gate Mi2n fb;
 set x [mos Mhi_n nfet_01v8 0.42 0.15 1 $x dn];   sd Mhi_n {vss hldb}; gate Mhi_n hld; bulk Mhi_n
 set x [mos Mbw  nfet_01v8 0.42 0.5 1 $x dn];     sd Mbw {bw vh}; gate Mbw trk; bulk Mbw
 set x [mos Msw  nfet_01v8 0.42 0.5 1 $x dn];     sd Msw {sk vh}; gate Msw trk; bulk Msw
-set x [mos Mss  nfet_01v8 3 1 1 $x dn];          sd Mss {vss bw}; gate Mss s1; bulk Mss
+set x [mos Mss  nfet_01v8 3 1 2 $x dn];          sd Mss {vss bw vss}; gate Mss s1; bulk Mss
 set x [mos Msd  nfet_01v8 1 1 1 $x dn];          sd Msd {vss -}; gate Msd s1; diode Msd 1; bulk Msd
 set x [mos Mts  nfet_01v8 1 0.5 1 $x dn];        sd Mts {tt qt}; gate Mts trk; bulk Mts
-# the tracking sinks' lvt devices: the small sink, the proportional sink's threshold, its pair
+# lvt again: the comparator's tail, the small sink, the proportional sink's threshold, its pair
 # (Mqa on vh, Mqb on vin, side by side) and tail
 set x [expr {$x + 1.0}]
+set x [mos Mct  nfet_01v8_lvt 4 2 8 $x dn];      sd Mct {vss ct vss ct vss ct vss ct vss}; gate Mct bias 3; bulk Mct
 set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
-set x [mos Msr  nfet_01v8_lvt 5.2 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
+set x [mos Msr  nfet_01v8_lvt 2.6 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
 set x [mos Mqa  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqa {qt qa}; gate Mqa vh; bulk Mqa
 set x [mos Mqb  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqb {qt vdd}; gate Mqb vin; bulk Mqb
-set x [mos Mtt  nfet_01v8_lvt 4.8 2 2 $x dn];    sd Mtt {vss tt vss}; gate Mtt bias; bulk Mtt
+set x [mos Mtt  nfet_01v8_lvt 2.4 2 2 $x dn];    sd Mtt {vss tt vss}; gate Mtt bias; bulk Mtt
 set XBOT $x
 
 # top of the bottom row, channel B above it
@@ -298,13 +300,14 @@ set x [mos Mh   pfet_01v8 2 0.5 1 $x up];        sd Mh {vdd vh};  gate Mh x;  bu
 set x [mos Mr   pfet_01v8 6 0.5 1 $x up];        sd Mr {vdd vpf}; gate Mr vpf; bulk Mr
 set x [mos Msg  pfet_01v8 1 0.15 1 $x up];       sd Msg {vdd x};  gate Msg hldb; bulk Msg
 set x [mos Mhi_p pfet_01v8 0.84 0.15 1 $x up];   sd Mhi_p {vdd hldb}; gate Mhi_p hld; bulk Mhi_p
-# PF comparator loads and copies (lvt), over the comparator's pair: Mcm1 Mcl1 | Mcl2 Mcm2, each
-# mirror mirrored about the centre; then its inverters (regular Vt) over their NMOS halves
-set x [expr {$x + 1.0}]
-set x [mos Mcm1 pfet_01v8_lvt 2 1 1 $x up];      sd Mcm1 {e vdd};  gate Mcm1 c1; bulk Mcm1
-set x [mos Mcl1 pfet_01v8_lvt 2 1 1 $x up];      sd Mcl1 {vdd -};  gate Mcl1 c1; diode Mcl1 1; bulk Mcl1
-set x [mos Mcl2 pfet_01v8_lvt 2 1 1 $x up];      sd Mcl2 {- vdd};  gate Mcl2 c2; diode Mcl2 0; bulk Mcl2
-set x [mos Mcm2 pfet_01v8_lvt 2 1 1 $x up];      sd Mcm2 {vdd c3}; gate Mcm2 c2; bulk Mcm2
+# PF comparator loads and copies (lvt), over the comparator's pair: Mcm2 Mcl2 | Mcl1 Mcm1, each
+# mirror mirrored about the centre, Mcm1 (onto e) over the NMOS mirror's Mcn4; then its inverters
+# (regular Vt) over their NMOS halves
+set x [expr {$x + 10.0}]   ;# Mcm1 over Mcn4, Mi1p over Mi1n
+set x [mos Mcm2 pfet_01v8_lvt 2 1 1 $x up];      sd Mcm2 {c3 vdd}; gate Mcm2 c2; bulk Mcm2
+set x [mos Mcl2 pfet_01v8_lvt 2 1 1 $x up];      sd Mcl2 {vdd -};  gate Mcl2 c2; diode Mcl2 1; bulk Mcl2
+set x [mos Mcl1 pfet_01v8_lvt 2 1 1 $x up];      sd Mcl1 {- vdd};  gate Mcl1 c1; diode Mcl1 0; bulk Mcl1
+set x [mos Mcm1 pfet_01v8_lvt 2 1 1 $x up];      sd Mcm1 {vdd e};  gate Mcm1 c1; bulk Mcm1
 set x [expr {$x + 1.0}]
 set x [mos Mi1p pfet_01v8 0.84 0.15 1 $x up];    sd Mi1p {vdd fb}; gate Mi1p e;  bulk Mi1p
 set x [mos Mi2p pfet_01v8 0.84 0.15 1 $x up];    sd Mi2p {vdd pf}; gate Mi2p fb; bulk Mi2p
@@ -316,8 +319,8 @@ set NW1 [expr {$x + 0.5}]
 # series resistor Rh (vh on top, hc below), then the replica sink stack, outside the n-well
 set x [expr {$x + 2.5}]
 set x [rh $x]
-set x [mos Mip  nfet_01v8_lvt 0.42 20 1 $x up];  sd Mip {vpf ipm};  gate Mip bias;  bulk Mip
-set x [mos Mip2 nfet_01v8_lvt 0.42 20 1 $x up];  sd Mip2 {ipm vss}; gate Mip2 bias; bulk Mip2
+set x [mos Mip  nfet_01v8_lvt 0.42 16 1 $x up];  sd Mip {vpf ipm};  gate Mip bias;  bulk Mip
+set x [mos Mip2 nfet_01v8_lvt 0.42 16 1 $x up];  sd Mip2 {ipm vss}; gate Mip2 bias; bulk Mip2
 set XTOP $x
 
 # one n-well over the whole PMOS group (the generators' wells merge under it)
