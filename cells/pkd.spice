@@ -42,15 +42,14 @@ XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero w
 XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node; four units (the generator's largest is 30 um), 2.02 pF with their perimeter like one 31.6 um plate
 * --- tracking sinks: a small fixed one, and a transconductor on vh - vin ---
 * trk=1 alone enables only tens of nA at rest, so arming (trk falls on a rising vin) releases almost
-* nothing onto Ch. The second sink is continuous: a pair on vh and vin (1.2 uA tail, only while trk
-* is high) whose vh-side current, less 55% of the tail, is copied 6x onto vh. It is zero until vh
+* nothing onto Ch. The second sink is continuous: a pair on vh and vin (1.2 uA tail, always on; the
+* output alone is switched by trk) whose vh-side current, less 55% of the tail, is copied 6x onto vh. It is zero until vh
 * stands some 10 mV above vin, then grows by about 50 uS to 2.4 uA: vh follows a falling vin or
 * comes down from a held peak smoothly, on a first-order loop through Ch (no relaxation through pf),
 * and the small sink takes the last few mV.
 XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small-sink switch; L=0.5 for low off-leakage onto vh in hold
 XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: about 10x I_PF keeps pf low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
-XMtt tt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ pair tail 1.2 uA, only while trk is high
-XMts qt trk tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch: the pair runs only while trk is high
+XMtt qt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ pair tail 1.2 uA, always on: a tail switched by trk moved qt at arming, and Mqa's gate charge lifted vh by about 1 mV, so pf fired up to 390 ns early on a slow small pulse (ff corners)
 XMqa qa vh qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vh side; 4 um2 a side keeps the threshold's spread to a few mV
 XMqb vdd vin qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vin side, matched to Mqa
 XMqd qa qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the vh side's current

@@ -44,7 +44,7 @@ set DEVGAP 0.6         ;# between neighbouring guard rings: Magic keeps the gene
 # nets of the top row's gates alone, then the nets of gates in both rows, then those of the bottom
 # row's gates alone, so a gate stub from above never passes one from below. Among the shared nets
 # the order keeps stubs apart where gates of both rows stand one above the other (fb over x).
-set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw ct c1 c2 e fb pf hldb tt qt qa s1 vcp pref}
+set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw ct c1 c2 e fb pf hldb qt qa s1 vcp pref}
 set TRACKS(B) {hc pref qa vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3 s1}
 set TRACKS(A) {f1 f2 x y vh hldb e c3 fb pf vcn vpf s1 ipm vss}
 
@@ -241,7 +241,6 @@ set x [mos Mbw  nfet_01v8 0.42 0.5 1 $x dn];     sd Mbw {bw vh}; gate Mbw trk; b
 set x [mos Msw  nfet_01v8 0.42 0.5 1 $x dn];     sd Msw {sk vh}; gate Msw trk; bulk Msw
 set x [mos Mss  nfet_01v8 3 1 2 $x dn];          sd Mss {vss bw vss}; gate Mss s1; bulk Mss
 set x [mos Msd  nfet_01v8 1 1 1 $x dn];          sd Msd {vss -}; gate Msd s1; diode Msd 1; bulk Msd
-set x [mos Mts  nfet_01v8 1 0.5 1 $x dn];        sd Mts {tt qt}; gate Mts trk; bulk Mts
 # lvt again: the comparator's tail, the small sink, the proportional sink's threshold, its pair
 # (Mqa on vh, Mqb on vin, side by side) and tail
 set x [expr {$x + 1.0}]
@@ -250,7 +249,7 @@ set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias;
 set x [mos Msr  nfet_01v8_lvt 2.6 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
 set x [mos Mqa  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqa {qt qa}; gate Mqa vh; bulk Mqa
 set x [mos Mqb  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqb {qt vdd}; gate Mqb vin; bulk Mqb
-set x [mos Mtt  nfet_01v8_lvt 2.4 2 2 $x dn];    sd Mtt {vss tt vss}; gate Mtt bias; bulk Mtt
+set x [mos Mtt  nfet_01v8_lvt 2.4 2 2 $x dn];    sd Mtt {vss qt vss}; gate Mtt bias; bulk Mtt
 set XBOT $x
 
 # top of the bottom row, channel B above it
