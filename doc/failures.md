@@ -269,3 +269,43 @@ netlist with one group removed), 12 and 600 mV fast pulses.
   earlier; removing the comparator's internal nodes' wiring another 20 ns; three times the
   comparator's tail current (6 uA) gains 10 to 16 ns. The loop and the comparator are both too
   slow for the wiring a drawn block adds; not yet fixed.
+
+## Peak detector: second cut of the schematic and its layout
+
+Figures from `signoff sim` of the benches named, on the schematic unless said, and from
+`signoff run -j 2 signoff/pkd.toml` on the drawn block.
+
+- **Tracking oscillated on a falling tail** (sequences, run dr3, tt: RST released at the peak of
+  a 100 fC pulse): the 40 nA small sink could not follow 0.6 V/us, Mh turned off, pf rose, the
+  2 uA large sink (trk and pf) pulled vh below vin, Mh came back on, pf fell: pf toggled every 17
+  to 35 ns for a microsecond. A continuous copy of the PF comparator's x-side current as the sink
+  oscillated too (pf every 60 ns, vh +-17 mV): with Mh off, x is a bare integrator and the sink's
+  loop had two. Fix: a transconductor on vh - vin (pair, 1.2 uA tail), whose vh-side current less
+  55% of its tail is copied 6x onto vh through the trk switch; a first-order loop through Ch. A
+  design-time deck (vin falling 0.6 V/us with trk high, then a 1.3 V hold released): pf rises once
+  at the peak and falls once when the tail is over, vh at most 38 mV above vin on the tail; a
+  held 1.3 V comes down with pf low 0.55 us after RST.
+- **pf up to 390 ns early on the ramp pulses at ff_cold and ff_hot** (drawn block, INL 0.34 and
+  0.38%): the sink pair's tail was switched by trk, so at arming its common source rose and Mqa's
+  gate charge (4 um2 on vh) lifted vh by about 1 mV. Fix: the tail always on (1.2 uA), only the
+  output switched.
+- **A 4 um2 comparator pair on x cost 12 degrees** of the loop's margin at 0.1 uA (43.5 at tt).
+  Fix: the pair stays W 1 L 0.5; the loads and mirrors (W 2 L 1, W 2 L 2) carry the matching:
+  pf's delay at 5 fC over 30 samples at tt, sigma 18.7 ns before, 8.9 ns after.
+- **The drawn comparator was the late part of pf**: on the extracted netlist at tt, x crossed vpf
+  57.6 and 60.6 ns after the input's peak at 5 and 100 fC, and pf came 32 and 17 ns later; e (the
+  comparator's high-impedance output) carried 21 fF, 4 fF of it to fb. A follower on Mh's gate
+  (DR-5) gained only 5 ns on the schematic: near the peak the loop's lag is set by its gain at x
+  (gm1 over Ma's conductance, which follows Mh's current), not by x's capacitance. Fix: comparator
+  tail 8 uA, and Mcm1, Mcn4, Mi1p and Mi1n drawn one above the other (e within a few um).
+- **qa beside hc** (3.2 fF, a switching net on Ch's top plate, first draw of the sink): fix, qa's
+  track in channel B below pref, away from hc.
+- **t_pf - t_peak at 5 less 100 fC moves with the corner** (drawn block, -19.6 at ff_cold to 18.6
+  at ss_hot, within the 20 ns row with little room; the stretch row is missed): I_PF from the lvt
+  replica sink is 1.5x higher at ff_cold than at ss_hot (6.9 and 4.6 nA at L 14), and the loop is
+  slower at ss. A regular-Vt sink stack flattens tt, ss_hot and ff_cold to within 2 ns but fires
+  30 to 45 ns early at ff_hot; not kept. Open.
+- **Open: no operating point at ss_cold** (stab's peak-detector deck, 14 of 15 cases; pkd_hold):
+  source stepping stops near 70% of the supply, where the cascode bias vcn (0.27 V) starves x's
+  pull-down and the regular-Vt Mh cannot source, so vh is pulled below ground; gmin stepping also
+  fails. Removing Ma, the sinks or the comparator does not cure it (8 to 15 cases still fail).
