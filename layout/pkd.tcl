@@ -45,7 +45,8 @@ set DEVGAP 0.6         ;# between neighbouring guard rings: Magic keeps the gene
 # row's gates alone, so a gate stub from above never passes one from below. Among the shared nets
 # the order keeps stubs apart where gates of both rows stand one above the other (fb over x).
 set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw ct c1 c2 e fb pf hldb qt qa s1 vcp pref}
-set TRACKS(B) {hc pref qa vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3 s1}
+# qa (the sink pair's node, it swings whenever vh stands above vin) goes last in B, far from hc
+set TRACKS(B) {hc pref vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3 s1 qa}
 set TRACKS(A) {f1 f2 x y vh hldb e c3 fb pf vcn vpf s1 ipm vss}
 
 # Channel C: vss rail at y 0, tracks above it.
