@@ -283,15 +283,19 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   loop had two. Fix: a transconductor on vh - vin (pair, 1.2 uA tail), whose vh-side current less
   55% of its tail is copied 6x onto vh through the trk switch; a first-order loop through Ch. A
   design-time deck (vin falling 0.6 V/us with trk high, then a 1.3 V hold released): pf rises once
-  at the peak and falls once when the tail is over, vh at most 38 mV above vin on the tail; a
-  held 1.3 V comes down with pf low 0.55 us after RST.
+  at the peak and falls once when the tail is over, vh at most 37 mV above vin on the tail; a
+  held 1.3 V comes down with pf low 0.5 us after RST.
 - **pf up to 390 ns early on the ramp pulses at ff_cold and ff_hot** (drawn block, INL 0.34 and
   0.38%): the sink pair's tail was switched by trk, so at arming its common source rose and Mqa's
   gate charge (4 um2 on vh) lifted vh by about 1 mV. Fix: the tail always on (1.2 uA), only the
   output switched.
-- **A 4 um2 comparator pair on x cost 12 degrees** of the loop's margin at 0.1 uA (43.5 at tt).
-  Fix: the pair stays W 1 L 0.5; the loads and mirrors (W 2 L 1, W 2 L 2) carry the matching:
-  pf's delay at 5 fC over 30 samples at tt, sigma 18.7 ns before, 8.9 ns after.
+- **A 4 um2 comparator pair on x cost 12 degrees** of the loop's margin at 0.1 uA (43.5 at tt),
+  though with it (and larger loads) pf's delay at 5 fC spread 6.8 ns (sigma, 30 samples at tt)
+  against 18.7 before. The pair stays W 1 L 0.5; the loads and mirrors (W 2 L 1, W 2 L 2) give
+  8.9 ns at the first cut's I_PF and 10.9 ns at the raised one (pkd_pf_walk 21.2 and 27.1 ns
+  against 20). Open: the firing point's offset (pair and Mh against Mr, each about 1 um2 on x)
+  is some 10 mV rms, and at a small pulse's flat top that is tens of ns; larger devices need x
+  buffered from them.
 - **The drawn comparator was the late part of pf**: on the extracted netlist at tt, x crossed vpf
   57.6 and 60.6 ns after the input's peak at 5 and 100 fC, and pf came 32 and 17 ns later; e (the
   comparator's high-impedance output) carried 21 fF, 4 fF of it to fb. A follower on Mh's gate
@@ -300,7 +304,7 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   tail 8 uA, and Mcm1, Mcn4, Mi1p and Mi1n drawn one above the other (e within a few um).
 - **qa beside hc** (3.2 fF, a switching net on Ch's top plate, first draw of the sink): fix, qa's
   track in channel B below pref, away from hc.
-- **t_pf - t_peak at 5 less 100 fC moves with the corner** (drawn block, -19.6 at ff_cold to 18.6
+- **t_pf - t_peak at 5 less 100 fC moves with the corner** (drawn block, -18.4 at ff_cold to 19.8
   at ss_hot, within the 20 ns row with little room; the stretch row is missed): I_PF from the lvt
   replica sink is 1.5x higher at ff_cold than at ss_hot (6.9 and 4.6 nA at L 14), and the loop is
   slower at ss. A regular-Vt sink stack flattens tt, ss_hot and ff_cold to within 2 ns but fires
