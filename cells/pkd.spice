@@ -72,9 +72,9 @@ XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XMcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, 2 um2 for matching
 XMcl2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, matched to Mcl1
 XMcm1 e c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies I(Mc1) to e (2 uA at balance); W=2 L=1 here and in the loads: 2 um2 for matching, L=1 for a fast diode node
-XMcm2 c3 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies half of I(Mc2) to the NMOS mirror (power: the comparator then draws 12 uA at rest, not 16)
-XMcn3 c3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS mirror diode, at half of I(Mc2)
-XMcn4 e c3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x Mcn3: sinks I(Mc2) from e; e rises when x > vpf, i.e. I(Mh) < I_PF
+XMcm2 c3 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies I(Mc2) to the NMOS mirror
+XMcn3 c3 c3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS mirror diode
+XMcn4 e c3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks I(Mc2) from e: e rises when x > vpf, i.e. I(Mh) < I_PF
 XMi1n fb e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 XMi1p fb e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
 XMi2n pf fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, drives a kit cell input

@@ -233,7 +233,7 @@ set x [mos Mc1  nfet_01v8_lvt 1 0.5 1 $x dn];    sd Mc1 {ct c1}; gate Mc1 x;   b
 set x [mos Mc2  nfet_01v8_lvt 1 0.5 1 $x dn];    sd Mc2 {ct c2}; gate Mc2 vpf; bulk Mc2
 # regular-Vt NMOS, apart from the lvt group: the comparator's mirror and inverters, then logic
 set x [expr {$x + 1.0}]
-set x [mos Mcn3 nfet_01v8 1 2 1 $x dn];          sd Mcn3 {vss -}; gate Mcn3 c3; diode Mcn3 1; bulk Mcn3
+set x [mos Mcn3 nfet_01v8 2 2 1 $x dn];          sd Mcn3 {vss -}; gate Mcn3 c3; diode Mcn3 1; bulk Mcn3
 set x [mos Mcn4 nfet_01v8 2 2 1 $x dn];          sd Mcn4 {vss e}; gate Mcn4 c3; bulk Mcn4
 set x [mos Mi1n nfet_01v8 0.42 0.15 1 $x dn];    sd Mi1n {vss fb}; gate Mi1n e;  bulk Mi1n
 set x [mos Mi2n nfet_01v8 0.42 0.15 1 $x dn];    sd Mi2n {vss pf}; gate Mi2n fb; bulk Mi2n
@@ -304,7 +304,7 @@ set x [mos Mhi_p pfet_01v8 0.84 0.15 1 $x up];   sd Mhi_p {vdd hldb}; gate Mhi_p
 # mirror mirrored about the centre, Mcm1 (onto e) over the NMOS mirror's Mcn4; then its inverters
 # (regular Vt) over their NMOS halves
 set x [expr {$x + 10.0}]   ;# Mcm1 over Mcn4, Mi1p over Mi1n
-set x [mos Mcm2 pfet_01v8_lvt 1 1 1 $x up];      sd Mcm2 {c3 vdd}; gate Mcm2 c2; bulk Mcm2
+set x [mos Mcm2 pfet_01v8_lvt 2 1 1 $x up];      sd Mcm2 {c3 vdd}; gate Mcm2 c2; bulk Mcm2
 set x [mos Mcl2 pfet_01v8_lvt 2 1 1 $x up];      sd Mcl2 {vdd -};  gate Mcl2 c2; diode Mcl2 1; bulk Mcl2
 set x [mos Mcl1 pfet_01v8_lvt 2 1 1 $x up];      sd Mcl1 {- vdd};  gate Mcl1 c1; diode Mcl1 0; bulk Mcl1
 set x [mos Mcm1 pfet_01v8_lvt 2 1 1 $x up];      sd Mcm1 {vdd e};  gate Mcm1 c1; bulk Mcm1
