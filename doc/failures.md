@@ -313,3 +313,8 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   source stepping stops near 70% of the supply, where the cascode bias vcn (0.27 V) starves x's
   pull-down and the regular-Vt Mh cannot source, so vh is pulled below ground; gmin stepping also
   fails. Removing Ma, the sinks or the comparator does not cure it (8 to 15 cases still fail).
+- **The block draws 13.7 uA more than the first cut** (power bench, tt: 316.9 and 318.0 uW against
+  292.2 and 293.1): the comparator's 8 uA tail is copied twice (c3 and e branches) and the sink
+  pair runs 1.2 uA. Halving the c3 branch (Mcm2 W 1, Mcn3 W 1, Mcn4 2x) saves 4 uA but made the
+  drawn block's pf 10 ns later at 5 fC at every corner (t_pf - t_peak, 5 less 100 fC, 30.5 ns at
+  ss_hot): c3's slower diode is in pf's path. Not kept; open against the about 10 uA allowed.
