@@ -66,7 +66,7 @@ XMsg x hldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of Mh (same L, 3x W) at 7.5 nA: vpf = Mh's gate voltage at I_PF, about 5 nA at tt (narrow-width Vt makes the ratio 1.35, not 3)
 XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica sink (7.5 nA at tt), upper half of a 2 x L=15.5 stack: I_PF set so that the drawn block's pf delay at 5 fC less that at 100 fC sits mid-range over the corners (the comparator's own delay is about 10 ns longer at 5 fC, the loop's lag less)
 XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half of the stack
-XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ comparator tail 8 uA (DR-5): e, a high-impedance node with about 20 fF once drawn, integrates the pair's current, so its delay on a slow x goes as 1/sqrt(tail)
+XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ comparator tail 4 uA (DR-5; 8 uA put the channel at 373 uW against 360): e, a high-impedance node with about 20 fF once drawn, integrates the pair's current, so its delay on a slow x goes as 1/sqrt(tail)
 XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on x, small: its gate is part of x's capacitance (W=4 L=1 cost 12 deg of the loop's margin at 0.1 uA); diode load: no Miller load on x
 XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on vpf, matched to Mc1
 XMcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, 2 um2 for matching

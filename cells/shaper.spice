@@ -73,8 +73,8 @@ XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58
 * A1: two-stage amplifier, lvt PMOS input pair (inm = s1 on the diode side: inverting), NMOS
 * mirror, NMOS common-source output: the falling v1 (the signal's direction) is sunk by the
 * output device's gate drive (tens of uA into Rd at TP=0), not by a bias current
-XMt t pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* tail 24 uA (x24 of the 1 uA PMOS diode): A1's pair noise, referred to the input through
+XMt t pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* tail 20 uA (x20 of the 1 uA PMOS diode; 24 uA put the channel over its 360 uW): A1's pair noise, referred to the input through
 * C(s1)/N = 0.9 pF against M1's 4.6 pF, is the front end's second source after M1
 XM1 d1 inm t t sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 * inverting input, own n-well on the tail; 50 um2 for 1/f (L 1 kept the

@@ -245,7 +245,7 @@ set x [mos Msd  nfet_01v8 1 1 1 $x dn];          sd Msd {vss -}; gate Msd s1; di
 # lvt again: the comparator's tail, the small sink, the proportional sink's threshold, its pair
 # (Mqa on vh, Mqb on vin, side by side) and tail
 set x [expr {$x + 1.0}]
-set x [mos Mct  nfet_01v8_lvt 4 2 8 $x dn];      sd Mct {vss ct vss ct vss ct vss ct vss}; gate Mct bias 3; bulk Mct
+set x [mos Mct  nfet_01v8_lvt 4 2 4 $x dn];      sd Mct {vss ct vss ct vss}; gate Mct bias 3; bulk Mct
 set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
 set x [mos Msr  nfet_01v8_lvt 2.6 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
 set x [mos Mqa  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqa {qt qa}; gate Mqa vh; bulk Mqa
