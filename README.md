@@ -11,22 +11,24 @@ peaking times, 0.5 and 1 us, are selected by the TP pin.
 ```
  IN ─┬[csa]─vcsa─[shaper §1 ─ §2]─vsh─┬──────────┬──────────────┐
 3 pF │  PMOS input, folded   TP, TAU   ▲   │        [disc]         [pkd]──vh──[outbuf]── PK_OUT
-≤1nA │  cascode, Cf 1 pF,    VBLR      │   │      VTH, TRIM   trk hld │ pf
-     │  long-L reset Mf               [blh]◄┘         │disc     ▲  ▲  │
+≤1nA │  cascode, Cf 0.5 pF,  VBLR      │   │      VTH, TRIM   trk hld │ pf
+     │  saturated reset               [blh]◄┘         │disc     ▲  ▲  │
                                                      [sequencer: kit standard cells]◄─ RST, STOP
                                    [bias]             │ tac_run, clr     └─► FLAG, VALID
                                    every block        └─►[tac]──[outbuf]── TAC_OUT
 ```
 
-Blocks (one subcircuit a file in `cells/`): `csa` charge amplifier, `shaper` (a CR, a real pole
-and one complex pair, order 4, with the TP and TAU resistor and capacitor banks; written by
-`scripts/gen_shaper.py`; the specification's two complex-pole sections are still open), `blh`
-baseline holder,
-`disc` discriminator with 4-bit threshold trim, `pkd` peak detector with peak-found output, `tac`
-current-ramp time-to-amplitude converter, `outbuf` output buffer (used twice), `bias`
-self-biased constant-gm reference, and the top `kazan_anode`. The event sequencer is
-synthesisable SystemVerilog (`rtl/sequencer.sv`), mapped by Yosys to sky130_fd_sc_hd and
-simulated from the kit's transistor-level cell netlists in every channel bench.
+Blocks (one subcircuit a file in `cells/`, hand-written SPICE): `csa` charge amplifier (PMOS
+input, folded cascode, Cf 0.5 pF, a saturated lvt PMOS reset stack with a replica gate bias),
+`shaper` (A1 with the pole-zero legs, a real pole and the CR around A2, then two Sallen-Key
+complex-pole sections; TP and TAU switch resistor and capacitor banks; its level and noise plan
+is `doc/shaper_plan.md`), `blh` baseline holder, `disc` discriminator with 4-bit threshold trim,
+`pkd` peak detector with peak-found output (drawn in Magic from the kit's device generators,
+`layout/pkd.tcl`; picture `doc/pkd_layout.png`), `tac` current-ramp time-to-amplitude
+converter, `outbuf` output buffer (used twice), `bias` self-biased constant-gm reference, and
+the top `kazan_anode`. The event sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`),
+mapped by Yosys to sky130_fd_sc_hd and simulated from the kit's transistor-level cell netlists in
+every channel bench.
 
 ## Results
 
@@ -102,16 +104,20 @@ The project needs `signoff`, the sign-off command installed on this machine: it 
 at every corner of the specification, with fixed-seed mismatch where a row asks for it, and holds
 each figure to the locked limits. Its last line is the verdict; only **SIGNOFF PASS** is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs
-Yosys (with read_slang), ngspice, Python 3 and the SKY130 kit under `PDK_ROOT`.
+Yosys (with read_slang), ngspice, Magic, Python 3 and the SKY130 kit under `PDK_ROOT`.
 
 ## Layout of the repository
 
-- `cells/` block netlists (hand-written SPICE) and the channel top.
+- `cells/` block netlists (hand-written SPICE) and the channel top; `layout/pkd.tcl` the peak
+  detector's layout script (`make layout`, into `build/layout/`).
 - `rtl/` the event sequencer; `scripts/` its synthesis script, the SPICE writer for the mapped
-  netlist, the shaper's generator, the loop-break writer of the stability bench, and the CPU
-  table of a whole run (`make cpu-table`, doc/cpu_time.md).
-- `benches/` plain ngspice decks and the fixtures they include; `measure/` the measurements that
-  the benches' post scripts make from the waveforms, tested in `tests/`.
-- `signoff/` the configuration, the locked limits (copied unchanged) and the pending list.
-- `doc/` the design review table, the design failures met, each bench's CPU time at each corner,
-  and the datasheet notes.
+  netlist, the layout picture's script, and the CPU table of a whole run (`make cpu-table`,
+  doc/cpu_time.md).
+- `benches/` plain ngspice decks and the fixtures they include (the stability bench's loop
+  breaks in `benches/loop_breaks.txt`); `measure/` the measurements that the benches' post
+  scripts and command benches make, tested in `tests/` (planted faults in `tests/faults/`).
+- `signoff/` the configurations (`kazan_anode.toml`, the channel; `pkd.toml`, the drawn peak
+  detector alone), the locked limits (copied unchanged) and the pending list.
+- `doc/` the design review table, the shaper's level and noise plan, the design failures met,
+  the crossed corners (`doc/crossed_corners.md`, run outside CI with `doc/crossed/`), and each
+  bench's CPU time at each corner.
