@@ -394,3 +394,13 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   pair runs 1.2 uA. Halving the c3 branch (Mcm2 W 1, Mcn3 W 1, Mcn4 2x) saves 4 uA but made the
   drawn block's pf 10 ns later at 5 fC at every corner (t_pf - t_peak, 5 less 100 fC, 30.5 ns at
   ss_hot): c3's slower diode is in pf's path. Not kept; open against the about 10 uA allowed.
+- **The second cuts put the channel over its power row**: the second-cut front end (A1's tail 24
+  uA) and peak detector (PF comparator tail 8 uA) read 373.3 uW at tt (0.5 us setting) against
+  360. Fix: the PF comparator's tail 4 uA (the whole comparator 8 uA less) and A1's tail 20 uA:
+  356.0 and 357.1 uW (signoff sim power at tt, commit 56f90c1); ENC at ss_hot 358.7 e (was 352);
+  the drawn peak detector's pkd_tpf_walk rose from 19.8 to 26.1 ns at ss_hot (signoff/pending).
+- **The drawn peak detector's loop has little margin at low currents**: pm_pkd at tt reads 11.3
+  deg at 2 nA and 34 deg at 0.1 uA on the extracted block (stab, commit 56f90c1) where the
+  schematic read 55 deg: the wiring on x (about 22 fF beside 13 fF of devices) brings x's pole,
+  set at low currents by Ma's small conductance, down to the crossover. Not yet mended
+  (signoff/pending, pm_pkd).
