@@ -11,7 +11,8 @@
 *   does not depend on vin's level, so a full-scale pulse is held at ss_cold (1.7 V), and the
 *   regular-Vt Mh leaks only pA at ff_hot, so pf fires from the loop there.
 * Ma, a minimum-width diode copy of Mh on x, adds a conductance that follows gm(Mh) (about 1.3 gm(Mh)
-*   at nA, falling to a fraction at uA) so the loop stays stable over Mh's 3000x current range.
+*   at nA, falling to a fraction at uA) so the schematic's loop stays stable over Mh's 3000x
+*   current range; the drawn block's wiring on x takes most of that margin at nA (doc/failures.md).
 .subckt pkd vin trk hld vh pf bias vdd vss
 * --- bias ---
 XMb0 bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, 1 uA at 0.5 uA/sq; L=2 like all its NMOS mirrors

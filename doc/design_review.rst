@@ -205,7 +205,7 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
        threshold probes with KLU; one short deck a loop for stability (about 80 CPU-minutes
        less). The drawn peak detector costs the channel benches about 60% more CPU a simulated
        microsecond (doc/failures.md).
-     - doc/cpu_time.md, from the whole CI run of commit c5c0469 (signoff/pending, ci_time).
+     - doc/cpu_time.md, from the whole CI run of commit aebfc57 (signoff/pending, ci_time).
    * - RV-9
      - After a held 100 fC peak and a 0.3 us RST, a 5 fC event 1 to 3 us later is lost: the
        0.5 uA sink needs 2.4 us to bring a full-scale hold down.

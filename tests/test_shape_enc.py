@@ -123,8 +123,7 @@ def test_enc_run_on_records(tmp_path):
     write_table(tmp_path / "noise_cal_q010.txt", _rec(1e-6, 0.06, t_end=3e-6))
     with pytest.raises(MeasureError):                    # no parts file: no figures
         run(str(tmp_path))
-    import shutil
-    shutil.copy(f"{CASES}/noise_parts.raw", tmp_path / "noise_parts.raw")
+    _parts_raw(tmp_path)
     out = run(str(tmp_path))
     expect = 1e-8 * np.sqrt(1e8 - 1e3) / (0.006e15 * Q_E)
     assert out["enc_e"] == pytest.approx(expect, rel=1e-3)
@@ -146,12 +145,52 @@ def test_a_flat_record_leaves_out_only_what_needs_it(tmp_path):
     assert "tpeak_05_ns" not in out and "gain_spread_pct" not in out
 
 
-CASES = __import__("os").path.join(__import__("os").path.dirname(__file__), "cases")
+# A known answer typed in ngspice's ASCII raw form (integrated noise of a few named generators),
+# written to a temporary folder by each test that reads it.
+NOISE_PARTS_RAW = """Title: * noise parts, a known answer
+Date: none
+Plotname: Integrated Noise
+Flags: real
+No. Variables: 12
+No. Points: 1
+Variables:
+	0	v(onoise_total)	voltage
+	1	v(onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8)	voltage
+	2	v(onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.id)	voltage
+	3	v(onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf)	voltage
+	4	v(onoise_total.m.xdut.xcsa.xmf1.msky130_fd_pr__pfet_01v8_lvt.id)	voltage
+	5	v(onoise_total.m.xdut.xcsa.xmf2.msky130_fd_pr__pfet_01v8_lvt.id)	voltage
+	6	v(onoise_total.m.xdut.xcsa.xm3.msky130_fd_pr__nfet_01v8.id)	voltage
+	7	v(onoise_total.m.xdut.xshp.xa1.xm1.msky130_fd_pr__pfet_01v8_lvt.id)	voltage
+	8	v(onoise_total_rsh)	voltage
+	9	v(onoise_total_rsh_thermal)	voltage
+	10	v(onoise_total_rblr_thermal)	voltage
+	11	i(inoise_total)	current
+Values:
+ 0	8.485281374e-05
+	5.000000000e-05
+	3.000000000e-05
+	4.000000000e-05
+	1.000000000e-05
+	1.000000000e-05
+	2.000000000e-05
+	6.000000000e-05
+	2.000000000e-05
+	2.000000000e-05
+	1.000000000e-05
+	1.000000000e-14
+"""
 
 
-def test_noise_parts_known_answer():
+def _parts_raw(folder):
+    path = folder / "noise_parts.raw"
+    path.write_text(NOISE_PARTS_RAW)
+    return str(path)
+
+
+def test_noise_parts_known_answer(tmp_path):
     from measure.enc import noise_parts, read_ascii_raw
-    p = noise_parts(read_ascii_raw(f"{CASES}/noise_parts.raw"))
+    p = noise_parts(read_ascii_raw(_parts_raw(tmp_path)))
     tot = np.sqrt(72e-10)
     assert p["enc_m1_e"] == pytest.approx(5e-5 / tot, rel=1e-6)          # id and 1/f, not the parent
     assert p["enc_reset_e"] == pytest.approx(np.sqrt(2e-10) / tot, rel=1e-6)
@@ -166,7 +205,7 @@ def test_noise_parts_known_answer():
 def test_noise_parts_follow_their_generators(tmp_path):
     # the input device's and the shaper's values swapped: the parts swap with them
     from measure.enc import noise_parts, read_ascii_raw
-    text = open(f"{CASES}/noise_parts.raw").read()
+    text = NOISE_PARTS_RAW
     text = text.replace("3.000000000e-05", "X").replace("6.000000000e-05", "3.000000000e-05")
     text = text.replace("X", "6.000000000e-05").replace("5.000000000e-05", "6.708203932e-05")
     (tmp_path / "p.raw").write_text(text)
@@ -180,14 +219,14 @@ def test_noise_parts_bad_inputs(tmp_path):
     from measure.enc import noise_parts, read_ascii_raw
     with pytest.raises(MeasureError):
         read_ascii_raw(str(tmp_path / "missing.raw"))
-    text = open(f"{CASES}/noise_parts.raw").read()
+    text = NOISE_PARTS_RAW
     (tmp_path / "cut.raw").write_text(text[: text.index("Values:") + 20])
     with pytest.raises(MeasureError):
         read_ascii_raw(str(tmp_path / "cut.raw"))
     (tmp_path / "garbled.raw").write_text(text.replace("No. Variables: 12", "No. Variables: x"))
     with pytest.raises(MeasureError):
         read_ascii_raw(str(tmp_path / "garbled.raw"))
-    v = read_ascii_raw(f"{CASES}/noise_parts.raw")
+    v = read_ascii_raw(_parts_raw(tmp_path))
     bad = dict(v)
     bad["v(onoise_total)"] *= 1.05                       # parts no longer add up to the total
     with pytest.raises(MeasureError):
