@@ -188,8 +188,22 @@ class Prober:
         self.log.close()
 
 
+def remembered(fires_at):
+    """fires_at(q, code) asked once per charge and code: the bisection asks its brackets again,
+    and each probe is a transient."""
+    seen = {}
+
+    def fires(q, code):
+        key = (round(q, 6), code)
+        if key not in seen:
+            seen[key] = fires_at(q, code)
+        return seen[key]
+    return fires
+
+
 def measure(fires_at):
     """thr_raw, code, thr, lsb from fires_at(q, code)."""
+    fires_at = remembered(fires_at)
     thr_raw = firing_charge(lambda q: fires_at(q, 8), TARGET_FC, 0.25)
     code = pick_code(thr_raw)
     if code == 8:

@@ -1,8 +1,8 @@
 """Walk bench: event time read from the TAC, as the chip reads it.
 
 t_event = t_STOP - (V_TAC - V_TAC0) / slope, with V_TAC read on the readout bus after STOP,
-V_TAC0 its level before the event, and the slope taken from two runs of one charge whose STOPs
-lie apart. Walk is the spread (largest less smallest) of t_event - t_charge over the charges of
+V_TAC0 its level before the event, and the slope taken from two runs of one charge (the 20 fC
+ramp event and a run of it with a later STOP) whose STOPs lie apart. Walk is the spread (largest less smallest) of t_event - t_charge over the charges of
 one input shape. Usage (post script): python3 -m measure.walk [DIR]
 """
 import glob
@@ -14,6 +14,8 @@ from .event import charge_from_name, charge_time, pf_time, stop_time
 from .wave import column, read_wrdata, value_at
 
 SETTLE_S = 0.3e-6    # TAC_OUT read this long after STOP, on the readout bus
+SLOPE_Q_FC = 20                   # the slope's first run: the 20 fC ramp event (STOP 2.2 us after)
+SLOPE_LATE = "walk_slope_late"    # its second: the same charge, STOP 4.6 us after it
 
 
 def tac_reading(w, vdd):
@@ -54,9 +56,10 @@ def run(folder, vdd):
     for path in sorted(glob.glob(os.path.join(folder, "walk_*.txt"))):
         name = os.path.splitext(os.path.basename(path))[0]
         rec[name] = read_wrdata(path)
-    if "walk_slope_1" not in rec or "walk_slope_2" not in rec:
-        raise MeasureError("no slope runs walk_slope_1 and walk_slope_2")
-    s = slope(tac_reading(rec["walk_slope_1"], vdd), tac_reading(rec["walk_slope_2"], vdd))
+    early = [n for n in rec if n.startswith("walk_ramp_q") and charge_from_name(n) == SLOPE_Q_FC]
+    if len(early) != 1 or SLOPE_LATE not in rec:
+        raise MeasureError(f"no slope runs: the {SLOPE_Q_FC} fC ramp event and {SLOPE_LATE}")
+    s = slope(tac_reading(rec[early[0]], vdd), tac_reading(rec[SLOPE_LATE], vdd))
     out = {"slope_v_per_us": s * 1e-6}
     top = max(float(column(w, "tac").max()) for w in rec.values())
     out["tac_top_v"] = top

@@ -66,3 +66,14 @@ def test_measure_uses_the_samples_own_step():
 def test_trim_that_moves_the_wrong_way_fails():
     with pytest.raises(MeasureError):
         measure(model(2.6, lsb=-0.3))
+
+
+def test_each_probe_is_asked_once():
+    asked = []
+
+    def counted(q, code):
+        asked.append((round(q, 6), code))
+        return q > 1.17 + (code - 8) * 0.3
+    out = measure(counted)
+    assert out["thr_raw_fc"] == pytest.approx(1.17, abs=0.03)
+    assert len(asked) == len(set(asked))

@@ -37,13 +37,14 @@ def test_run_reads_walk_from_tac(tmp_path):
             d2 = d if shape == "ramp" else d / 2
             write_table(tmp_path / f"walk_{shape}_q{q:03d}.txt",
                         channel_event(amp=0.006 * q, pf_delay=d2))
-    write_table(tmp_path / "walk_slope_1.txt", channel_event(amp=0.12, t_stop=5.5e-6))
-    write_table(tmp_path / "walk_slope_2.txt", channel_event(amp=0.12, t_stop=6.5e-6))
+    # The slope's second run: the 20 fC ramp event again, STOP 1 us later.
+    write_table(tmp_path / "walk_slope_late.txt",
+                channel_event(amp=0.12, pf_delay=15e-9, t_stop=7.5e-6, t_rst=8.5e-6))
     out = run(str(tmp_path), 1.8)
     assert out["slope_v_per_us"] == pytest.approx(0.12, rel=1e-3)
     assert out["walk_ramp_ns"] == pytest.approx(20.0, abs=0.5)
     assert out["walk_fast_ns"] == pytest.approx(10.0, abs=0.5)
-    (tmp_path / "walk_slope_2.txt").unlink()
+    (tmp_path / "walk_slope_late.txt").unlink()
     with pytest.raises(MeasureError):
         run(str(tmp_path), 1.8)
 
@@ -53,13 +54,14 @@ def test_an_event_never_armed_or_found_gives_no_walk(tmp_path):
     for q in (5, 10, 20, 50, 100):
         for shape in ("ramp", "fast"):
             write_table(tmp_path / f"walk_{shape}_q{q:03d}.txt", channel_event(amp=0.006 * q))
-    write_table(tmp_path / "walk_slope_1.txt", channel_event(amp=0.12, t_stop=5.5e-6))
-    write_table(tmp_path / "walk_slope_2.txt", channel_event(amp=0.12, t_stop=6.5e-6))
+    write_table(tmp_path / "walk_slope_late.txt",
+                channel_event(amp=0.12, t_stop=7.5e-6, t_rst=8.5e-6))
     assert run(str(tmp_path), 1.8)["walk_ramp_ns"] < 0.5
     write_table(tmp_path / "walk_ramp_q010.txt", channel_event(amp=0.06, arm=False))
     with pytest.raises(MeasureError):
         run(str(tmp_path), 1.8)
     write_table(tmp_path / "walk_ramp_q010.txt", channel_event(amp=0.06))
-    write_table(tmp_path / "walk_slope_2.txt", channel_event(amp=0.12, t_stop=6.5e-6, pf=False))
+    write_table(tmp_path / "walk_slope_late.txt",
+                channel_event(amp=0.12, t_stop=7.5e-6, t_rst=8.5e-6, pf=False))
     with pytest.raises(MeasureError):
         run(str(tmp_path), 1.8)
