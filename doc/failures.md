@@ -404,3 +404,27 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   schematic read 55 deg: the wiring on x (about 22 fF beside 13 fF of devices) brings x's pole,
   set at low currents by Ma's small conductance, down to the crossover. Not yet mended
   (signoff/pending, pm_pkd).
+
+## CI time (RV-8, second round)
+
+Figures from single 5.35 us function events at tt (the function bench's deck cut to one 20 fC
+ramp event at TAU code 3, run alone with `ngspice -b` and `rusage all` on the cells of the whole
+CI run of commit aebfc57), and from `signoff sim` of the benches named.
+
+- **Where a channel event's CPU goes**: 10 854 Newton iterations, 1 927 of them in the operating
+  point (dynamic gmin stepping after the first 100 fail), 3 294 time points for 3 120 accepted
+  (2 675 is the 2 ns step's least); matrix load (device evaluation) is 70% of the time, at about
+  4.5 ms an iteration for some 610 MOSFETs (sequencer 157, shaper 151, peak detector 96, disc 59).
+  The drawn peak detector no longer costs more than the schematic one (49.6 s against 53.6 s).
+- **reltol 1e-3 saves only 16%** (41 against 49 s) and is what RV-2 found to mis-integrate the
+  kit's flip-flops; not taken.
+- **ngspice's device bypass (`bypass=1`) saves 10% and breaks the event**: vsh went to 1.77 V
+  and pf fired at 0.28 us. Not taken.
+- **The operating point**: about 18% of a channel event and some 45% of a threshold probe. Even
+  one two-stage shaper amplifier alone as a follower needs 300 to 500 Newton iterations (dynamic
+  gmin stepping); a nodeset of every node from a converged solution does not converge directly;
+  `gminsteps`, `itl1` and `gminfactor` settings save at most a third of it. Open.
+- **Taken**: the walk bench at the 2 ns step of the other channel benches (at tt every event time
+  within 0.1 ns of the 1 ns run, 20% less CPU), its slope's first run is the 20 fC ramp event
+  itself (one 3.2 us transient less), and each threshold probe (charge, trim code) is asked once
+  (the bisection asked its brackets again: 4 of 18 probes a sample).
