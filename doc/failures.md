@@ -404,3 +404,58 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   schematic read 55 deg: the wiring on x (about 22 fF beside 13 fF of devices) brings x's pole,
   set at low currents by Ma's small conductance, down to the crossover. Not yet mended
   (signoff/pending, pm_pkd).
+
+## Front end: third cut
+
+Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` (crossed corners from
+`doc/crossed/crossed_corners.toml`), and from plain operating-point decks of the front-end fixture
+with the kit's corner files, as signoff writes them (design runs, not kept).
+
+- **function at ff_hot: 6 of 12 (0.5 us events), vsh's baseline 6.5 mV above VBLR.** Not the
+  baseline holder's own offset (-0.2 to +0.5 mV at TAU code 3 before this cut) but its range:
+  A2's lvt PMOS output device needs only 0.28 V of Vsg at ff_hot, so A2's mirror output sat at
+  VDD - 0.28 V, 0.07 V above its source resistor's foot: the mirror's output device in triode,
+  its two sides at 11.8 and 6.9 uA, and A2's input offset 33 mV (7.4 mV at tt). vsh held at VBLR
+  forces a2 to VBLR less section 1's offset, so that 33 mV stood across Rf: about 0.6 uA at 1 us
+  and 1.4 uA at 0.5 us (Rf in parallel with its TP branch) at code 0, over the baseline holder's
+  +-560 nA. At ff_hot, 0.5 us, codes 0, 1 and 4 its output sat at the rail (1.07 uA) and vsh rose
+  7 to 11.7 mV. Fix: A2's output device regular-Vt (W 20 L 0.5), whose 0.45 to 0.9 V of Vsg
+  keeps the mirror saturated: the correction current is -183 to +197 nA over every code, both
+  speeds, 0 and 1 nA at ss_cold, ss_hot, ff_cold and ff_hot; function at ff_hot 12 of 12. Cost:
+  A2's loop margin 51.4 to 54 deg (pm_shaper1's worst, ff_hot), 2 to 5 deg less than before.
+- **blh_baseline_match: -12.6 to +13.3 mV (sigma 4.3 mV at tt) against +-7.2.** Cause: the input
+  pair, lvt PMOS W 2 L 8, whose threshold mismatch (10.9 mV um in the kit) gives 2.7 mV a
+  device; the NMOS mirror (W 1 L 16, 3.4 mV um) 0.8 mV. Fix: pair W 8 L 16 (128 um2 a side),
+  mirror 64 um2 a side; the pair's larger gate (about 0.3 pF, bias dependent) would sit on
+  section 2's 1.7 pF grounded capacitor, so it senses vsh through 5 MOhm (a 2 us low-pass in a
+  loop that crosses over at 0.2 to 0.5 kHz; pm_blh 88.6 to 89.1 deg). Sigma 1.42 mV.
+- **The larger mirror moved the mean to -1.48 mV** (-5.7 to +2.8 mV, 30 samples at tt; -0.5 to
+  -1.4 mV over the corners at code 3): the first stage's gain is only ~130, and the wider
+  mirror's diode sat 0.12 to 0.18 V below the second stage's gate (o1). Fix: mirror W 3.2 L 20
+  and second stage W 48 L 8, which bring o1 to the diode's level: -0.17 to +0.25 mV over the
+  five corners; blh_baseline_match -4.81 to +3.69 mV (met; 30 samples at tt, 176 CPU-s).
+- **The TAU trim ran out at x_ff_highrc** (fast transistors, high resistors and capacitors,
+  85 C, 1.9 V): 1079 ns at 1 us and 578 ns at 0.5 us at code 0 (shape bench, this cut's
+  amplifiers), against 900 to 1100 and 450 to 550. Cause: the fixed delay of the csa and the four
+  amplifiers is ~300 ns there (peaking time against the time-constant factor, codes 0 to 7),
+  against ~180 ns at tt, and the bank's lowest factor was 0.63, the one ss_hot needs. Fix: factor
+  0.54 (1 + b0/6 + b1/3)(1 + 0.66 b2), 0.54 to 1.345; code 1 is the former code 0 exactly
+  (ss_hot's peaking time 1019 ns and its noise kept), code 0 serves x_ff_highrc (969 / 531 ns),
+  code 7 x_ss_lowrc's side. Every locked and crossed corner has a calibrated code inside both
+  windows (doc/tau_range.png). Left: ff_cold, x_ff_hot_lowv and x_ff_highrc have one such code
+  only (ff_cold code 5 gives 448 ns at 0.5 us, code 7 1134 ns at 1 us).
+- **G fell 5.5% at tt with the new bank (5.66 against 5.99 mV/fC at code 3)** at the same
+  peaking time: the former segments were not in proportion across the chains (at its code 3
+  the CR's resistors stood at 1.36 of code 0, the real pole's at 1.32), which lengthened the
+  CR against the other poles and raised the peak; the new chains scale together, and with the
+  amplifiers' fixed delay the equal-pole shape peaks lower. Fix: the CR chain (Rf and its TP
+  branch) 5% above the real pole's in every code: 5.89 mV/fC at tt, 5.08 at ss_hot (4.94
+  before), undershoot 0.19% (1 us) and 1.99% (0.5 us) at tt; the 0.5 us gains stay 2 to 5%
+  below the former ones at tt and ss_cold (5.52 against 5.81 at tt).
+- **function at ss_cold: 5 of 12 (7 in the whole CI run of c5c0469)**, on commit 3f9c31c: five
+  events miss because PK_OUT is 5 to 12 mV from its level 1.05 us after RST (as before: the peak
+  detector's tracking sink returns slowly there), and the 2 fC fast event at 0.5 us now misses
+  too: pf came 180 ns after vsh's maximum (128 ns before) on a 6.4 mV pulse (7.2 mV before: the
+  0.5 us gain at ss_cold fell from 5.02 to 4.59 mV/fC with the proportional bank). The CR
+  chain's 5% brings that gain to 4.78; the peak detector's late pf on small pulses is the open
+  part (signoff/pending, walk and function).

@@ -442,3 +442,47 @@ the shape at 0.5 us is narrower than the ideal set's. The gain at the slow corne
 the MIM corners' x0.90 (4.94 at ss_hot, code 0, against 5.4) for the same reason; the
 shaper's share of the noise (221 e at tt) is larger than section 7's 113 e, mostly A1's pair
 (a differential input, where the plan had one device) and the doubled impedances.
+
+## 12. Third cut: the baseline holder's offset and matching, and the TAU range
+
+Built on the second cut's blocks; every figure from `signoff sim signoff/kazan_anode.toml BENCH
+--corner C` (the crossed corners from `doc/crossed/crossed_corners.toml`) on this cut's cells.
+Design history and the failures met: doc/failures.md, "Front end: third cut".
+
+Baseline holder. The DC baseline vsh - VBLR is the holder's own input offset: every amplifier
+offset inside the loop becomes correction current, which its +-560 nA must cover. Two changes:
+
+- A2's output device is regular-Vt (its lvt device left A2's mirror in triode at ff_hot: 33 mV
+  of systematic offset, ~1 uA across Rf at 0.5 us). Correction current now -183 to +197 nA at
+  every code, speed and leakage, at the five corners (operating points of the front end).
+- The holder's pair is lvt PMOS W 8 L 16 behind 5 MOhm from vsh, its mirror NMOS W 3.2 L 20, its
+  second stage NMOS W 48 L 8. Systematic offset at TAU code 3 and 1 us: -0.17 (ff_hot) to
+  +0.25 mV (ss_cold); over 30 mismatch samples at tt, sigma 1.42 mV, mean -+ 3 sigma -4.81 to
+  +3.69 mV (row blh_baseline_match, +-7.2).
+
+TAU bank: factor 0.54 (1 + b0/6 + b1/3)(1 + 0.66 b2) = 0.540, 0.630, 0.720, 0.810, 0.896, 1.046,
+1.195, 1.345; the CR's chain 5% above the real pole's (gain, doc/failures.md). The calibration
+predicts with an 11% step of the peaking time per code. At the code nearest 1000 ns (shape bench,
+fast 10 fC; G and peaking time at that code; deficit: 100 fC, 500 ns ramp against fast):
+
+| corner | code | tpeak 1 us / 0.5 us (ns) | G 1 us / 0.5 us (mV/fC) | deficit 1 us / 0.5 us (%) | other codes inside both windows |
+|---|---:|---|---|---|---|
+| tt | 3 | 970 / 489 | 5.89 / 5.52 | 7.1 / 27.7 | 4 |
+| ss_cold | 1 | 960 / 503 | 5.17 / 4.78 | 7.0 / 26.2 | 2 |
+| ss_hot | 1 | 1019 / 535 | 5.08 / 4.67 | 6.7 / 25.7 | 0 |
+| ff_cold | 6 | 1027 / 494 | 6.82 / 6.48 | 5.9 / 24.5 | none |
+| ff_hot | 5 | 981 / 482 | 6.52 / 6.13 | 6.8 / 27.7 | 6 |
+| x_ss_lowrc | 6 | 980 / 468 | 6.83 / 6.48 | 7.1 / 26.7 | 7 |
+| x_ff_hot_lowv | 5 | 990 / 491 | 6.49 / 6.05 | 6.8 / 27.2 | none |
+| x_ff_highrc | 0 | 969 / 531 | 4.87 / 4.39 | 7.8 / 28.1 | none |
+
+![Peaking time against TAU code](tau_range.png)
+
+`doc/tau_range.png` comes from `make tau-png` over those eight shape runs (one a corner, in
+TAU_RUNS). ENC at the calibrated code (noise bench): 284.7 e at tt and 346.7 e at ss_hot (288.3
+and 358.7 e before this cut); of the ss_hot figure the shaper is 281.7 e and the baseline holder
+28.5 e. Loop margins (stab, five corners): pm_shaper1 51.9 (ff_hot) to 56.3 deg, pm_shaper2
+67.6 to 79.0, pm_blh 88.6 to 89.1, pm_csa 89.3 to 101.2. Whole channel (function): 12 of 12
+events at tt and ff_hot (0.5 us events included); 12 at ss_hot and ff_cold and 5 at ss_cold with
+the bank before the CR chain's 5% (commit 3f9c31c; ss_cold's misses are the peak detector's:
+PK_OUT 5 to 12 mV from its level after RST, and pf 180 ns after the 2 fC, 0.5 us peak).
