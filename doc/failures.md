@@ -433,7 +433,8 @@ with the kit's corner files, as signoff writes them (design runs, not kept).
   -1.4 mV over the corners at code 3): the first stage's gain is only ~130, and the wider
   mirror's diode sat 0.12 to 0.18 V below the second stage's gate (o1). Fix: mirror W 3.2 L 20
   and second stage W 48 L 8, which bring o1 to the diode's level: -0.17 to +0.25 mV over the
-  five corners; blh_baseline_match -4.81 to +3.69 mV (met; 30 samples at tt, 176 CPU-s).
+  five corners; blh_baseline_match -4.81 to +3.69 mV (met; 30 samples at tt, 176 CPU-s). The
+  threshold's spread before trim fell from 0.88 to 0.35 fC (1 sigma, 30 samples at tt).
 - **The TAU trim ran out at x_ff_highrc** (fast transistors, high resistors and capacitors,
   85 C, 1.9 V): 1079 ns at 1 us and 578 ns at 0.5 us at code 0 (shape bench, this cut's
   amplifiers), against 900 to 1100 and 450 to 550. Cause: the fixed delay of the csa and the four

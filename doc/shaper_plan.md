@@ -458,7 +458,9 @@ offset inside the loop becomes correction current, which its +-560 nA must cover
 - The holder's pair is lvt PMOS W 8 L 16 behind 5 MOhm from vsh, its mirror NMOS W 3.2 L 20, its
   second stage NMOS W 48 L 8. Systematic offset at TAU code 3 and 1 us: -0.17 (ff_hot) to
   +0.25 mV (ss_cold); over 30 mismatch samples at tt, sigma 1.42 mV, mean -+ 3 sigma -4.81 to
-  +3.69 mV (row blh_baseline_match, +-7.2).
+  +3.69 mV (row blh_baseline_match, +-7.2). The threshold bench (30 samples at tt, TAU code 3)
+  reads the untrimmed spread at 0.35 fC (1 sigma; 0.88 fC before) and the trimmed threshold
+  1.68 to 2.29 fC (row threshold, 1.5 to 2.5; 49 CPU-minutes with -j 2).
 
 TAU bank: factor 0.54 (1 + b0/6 + b1/3)(1 + 0.66 b2) = 0.540, 0.630, 0.720, 0.810, 0.896, 1.046,
 1.195, 1.345; the CR's chain 5% above the real pole's (gain, doc/failures.md). The calibration
