@@ -289,22 +289,20 @@ XKcfbb2 cfbb2 a2 tau2b tau2 vdd vss shaper_tie
 XCfbtpb2 a2 cfbtpb2 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
 XTcfbtpb2 cfbtpb2 blh tb2 tb2b vdd vss shaper_tgl
 XKcfbtpb2 cfbtpb2 a2 tb2b tb2 vdd vss shaper_tie
-XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=96.87
-* Rf 116 kOhm nominal (CR pole Rf*Cfb = 232 ns at factor 1, 1 us): 5% above the real pole's,
-* which keeps G near the plan's 6 mV/fC at tt (5.89 at code 3 against 5.66 with equal poles:
-* the amplifiers' fixed delay eats into the CR's peak)
-XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=15.58
+XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=92.16
+* Rf 110.4 kOhm nominal (CR pole Rf*Cfb = 221 ns at factor 1, 1 us)
+XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=14.81
 * TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
 XTRf1 Rf_1 Rf_2 tau0b tau0 vdd vss shaper_tgl
-XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=31.76
+XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=30.22
 * TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
 XTRf2 Rf_2 blh tau1b tau1 vdd vss shaper_tgl
-XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=69.44
+XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=66.04
 * TP=0 branch Rf*kg/(1-kg), kg = k x 1.06 (Cfb is 1.06 times smaller at TP=0)
-XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=11.09
+XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=10.53
 * TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
 XTRfp1 Rfp_1 Rfp_2 tau0b tau0 vdd vss shaper_tgl
-XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=22.78
+XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=21.67
 * TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
 XTRfp2 Rfp_2 Rfp_4 tau1b tau1 vdd vss shaper_tgl
 XTRfptp Rfp_4 blh tpb tp vdd vss shaper_tgl
