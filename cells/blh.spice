@@ -7,11 +7,11 @@
 * A Miller integrator (nA transconductor + NMOS stage, Ch = 20 pF) holds vh; vh drives the
 * summing node through Rb = 0.8 MOhm. A resistor's noise current is far quieter than a
 * transistor source carrying the correction; range about +-(0.45 V / 0.8 MOhm) = +-560 nA
-* (needed: PZ2's DC current (v1 - VBLR)/Rz less the amplifiers' offsets over Rf: -183 to
-* +197 nA over every TAU code, both speeds, 0 and 1 nA, at the five corners). Sense: more
+* (needed: PZ2's DC current (v1 - VBLR)/Rz less the amplifiers' offsets over Rf: -204 to
+* +202 nA over every TAU code, both speeds, 0 and 1 nA, at the five corners). Sense: more
 * current into A2's node -> a2 down -> vsh down (A2 inverts, the Sallen-Key sections do not).
-* vsh - VBLR at DC is this block's own input offset: -0.17 to +0.25 mV systematic over the
-* corners, sigma 1.42 mV over mismatch at tt (the pair's and the mirror's thresholds).
+* vsh - VBLR at DC is this block's own input offset: -0.21 to +0.33 mV systematic over the
+* corners and codes, sigma 1.42 mV over mismatch at tt (the pair's and the mirror's thresholds).
 * Second stage 1 uA so that +-0.4 uA of output moves its gate (and the input offset) little.
 * Its 4kT/Rb at A2's node, over the charge gain there (Cd x 3 mV/fC), is ~3% of 2qI.
 .subckt blh vsh vblr out bias vdd vss

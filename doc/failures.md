@@ -421,8 +421,9 @@ with the kit's corner files, as signoff writes them (design runs, not kept).
   +-560 nA. At ff_hot, 0.5 us, codes 0, 1 and 4 its output sat at the rail (1.07 uA) and vsh rose
   7 to 11.7 mV. Fix: A2's output device regular-Vt (W 20 L 0.5), whose 0.45 to 0.9 V of Vsg
   keeps the mirror saturated: the correction current is -183 to +197 nA over every code, both
-  speeds, 0 and 1 nA at ss_cold, ss_hot, ff_cold and ff_hot; function at ff_hot 12 of 12. Cost:
-  A2's loop margin 51.4 to 54 deg (pm_shaper1's worst, ff_hot), 2 to 5 deg less than before.
+  speeds, 0 and 1 nA at ss_cold, ss_hot, ff_cold and ff_hot (-204 to +202 nA at the five corners
+  with the new TAU bank); function at ff_hot 12 of 12. Cost: A2's loop margin 51.4 to 54 deg
+  (pm_shaper1's worst, ff_hot), 2 to 5 deg less than before.
 - **blh_baseline_match: -12.6 to +13.3 mV (sigma 4.3 mV at tt) against +-7.2.** Cause: the input
   pair, lvt PMOS W 2 L 8, whose threshold mismatch (10.9 mV um in the kit) gives 2.7 mV a
   device; the NMOS mirror (W 1 L 16, 3.4 mV um) 0.8 mV. Fix: pair W 8 L 16 (128 um2 a side),
@@ -434,7 +435,8 @@ with the kit's corner files, as signoff writes them (design runs, not kept).
   mirror's diode sat 0.12 to 0.18 V below the second stage's gate (o1). Fix: mirror W 3.2 L 20
   and second stage W 48 L 8, which bring o1 to the diode's level: -0.17 to +0.25 mV over the
   five corners; blh_baseline_match -4.81 to +3.69 mV (met; 30 samples at tt, 176 CPU-s). The
-  threshold's spread before trim fell from 0.88 to 0.35 fC (1 sigma, 30 samples at tt).
+  threshold's spread before trim fell from 0.88 to 0.35 fC (1 sigma, 30 samples at tt, run with
+  the CR chain 5% longer, below).
 - **The TAU trim ran out at x_ff_highrc** (fast transistors, high resistors and capacitors,
   85 C, 1.9 V): 1079 ns at 1 us and 578 ns at 0.5 us at code 0 (shape bench, this cut's
   amplifiers), against 900 to 1100 and 450 to 550. Cause: the fixed delay of the csa and the four
@@ -449,14 +451,16 @@ with the kit's corner files, as signoff writes them (design runs, not kept).
   peaking time: the former segments were not in proportion across the chains (at its code 3
   the CR's resistors stood at 1.36 of code 0, the real pole's at 1.32), which lengthened the
   CR against the other poles and raised the peak; the new chains scale together, and with the
-  amplifiers' fixed delay the equal-pole shape peaks lower. Fix: the CR chain (Rf and its TP
-  branch) 5% above the real pole's in every code: 5.89 mV/fC at tt, 5.08 at ss_hot (4.94
-  before), undershoot 0.19% (1 us) and 1.99% (0.5 us) at tt; the 0.5 us gains stay 2 to 5%
-  below the former ones at tt and ss_cold (5.52 against 5.81 at tt).
-- **function at ss_cold: 5 of 12 (7 in the whole CI run of c5c0469)**, on commit 3f9c31c: five
+  amplifiers' fixed delay the equal-pole shape peaks lower. Tried: the CR chain (Rf and its TP
+  branch) 5% above the real pole's in every code: 5.89 mV/fC at tt, 5.08 at ss_hot, ENC 284.7 e
+  (tt) and 346.7 e (ss_hot), threshold 1.68 to 2.29 fC (30 samples at tt, the only threshold run
+  of this cut); but function at ss_hot lost its 100 fC fast event at 1 us (PK_OUT 5.1 mV from its
+  level 1.05 us after RST, on a 493 mV held peak: the peak detector's slow return). Not kept;
+  G stays as above (no row reads it; ENC is unchanged or better).
+- **function at ss_cold: 5 of 12 (7 in the whole CI run of c5c0469)**: five
   events miss because PK_OUT is 5 to 12 mV from its level 1.05 us after RST (as before: the peak
   detector's tracking sink returns slowly there), and the 2 fC fast event at 0.5 us now misses
   too: pf came 180 ns after vsh's maximum (128 ns before) on a 6.4 mV pulse (7.2 mV before: the
-  0.5 us gain at ss_cold fell from 5.02 to 4.59 mV/fC with the proportional bank). The CR
-  chain's 5% brings that gain to 4.78; the peak detector's late pf on small pulses is the open
-  part (signoff/pending, walk and function).
+  0.5 us gain at ss_cold fell from 5.02 to 4.59 mV/fC with the proportional bank). The peak
+  detector's late pf on small pulses and its slow return after RST are the open part
+  (signoff/pending, walk and function).

@@ -453,38 +453,45 @@ Baseline holder. The DC baseline vsh - VBLR is the holder's own input offset: ev
 offset inside the loop becomes correction current, which its +-560 nA must cover. Two changes:
 
 - A2's output device is regular-Vt (its lvt device left A2's mirror in triode at ff_hot: 33 mV
-  of systematic offset, ~1 uA across Rf at 0.5 us). Correction current now -183 to +197 nA at
+  of systematic offset, ~1 uA across Rf at 0.5 us). Correction current now -204 to +202 nA at
   every code, speed and leakage, at the five corners (operating points of the front end).
 - The holder's pair is lvt PMOS W 8 L 16 behind 5 MOhm from vsh, its mirror NMOS W 3.2 L 20, its
   second stage NMOS W 48 L 8. Systematic offset at TAU code 3 and 1 us: -0.17 (ff_hot) to
-  +0.25 mV (ss_cold); over 30 mismatch samples at tt, sigma 1.42 mV, mean -+ 3 sigma -4.81 to
-  +3.69 mV (row blh_baseline_match, +-7.2). The threshold bench (30 samples at tt, TAU code 3)
-  reads the untrimmed spread at 0.35 fC (1 sigma; 0.88 fC before) and the trimmed threshold
-  1.68 to 2.29 fC (row threshold, 1.5 to 2.5; 49 CPU-minutes with -j 2).
+  +0.25 mV (ss_cold), -0.21 to +0.33 mV over every code and speed; over 30 mismatch samples at
+  tt, sigma 1.42 mV, mean -+ 3 sigma -4.81 to +3.69 mV (row blh_baseline_match, +-7.2). The threshold bench (30 samples at tt, TAU code 3)
+  was run once, on these cells with the CR chain 5% longer (commit 076ffd5, not kept, below):
+  untrimmed spread 0.35 fC (1 sigma; 0.88 fC before), trimmed threshold 1.68 to 2.29 fC (row
+  threshold, 1.5 to 2.5; 49 CPU-minutes with -j 2); not rerun on the kept cells.
 
 TAU bank: factor 0.54 (1 + b0/6 + b1/3)(1 + 0.66 b2) = 0.540, 0.630, 0.720, 0.810, 0.896, 1.046,
-1.195, 1.345; the CR's chain 5% above the real pole's (gain, doc/failures.md). The calibration
-predicts with an 11% step of the peaking time per code. At the code nearest 1000 ns (shape bench,
-fast 10 fC; G and peaking time at that code; deficit: 100 fC, 500 ns ramp against fast):
+1.195, 1.345. The calibration predicts with an 11% step of the peaking time per code. At the code
+nearest 1000 ns (shape bench, fast 10 fC; G and peaking time at that code; deficit: 100 fC,
+500 ns ramp against fast):
 
 | corner | code | tpeak 1 us / 0.5 us (ns) | G 1 us / 0.5 us (mV/fC) | deficit 1 us / 0.5 us (%) | other codes inside both windows |
 |---|---:|---|---|---|---|
-| tt | 3 | 970 / 489 | 5.89 / 5.52 | 7.1 / 27.7 | 4 |
-| ss_cold | 1 | 960 / 503 | 5.17 / 4.78 | 7.0 / 26.2 | 2 |
-| ss_hot | 1 | 1019 / 535 | 5.08 / 4.67 | 6.7 / 25.7 | 0 |
-| ff_cold | 6 | 1027 / 494 | 6.82 / 6.48 | 5.9 / 24.5 | none |
-| ff_hot | 5 | 981 / 482 | 6.52 / 6.13 | 6.8 / 27.7 | 6 |
-| x_ss_lowrc | 6 | 980 / 468 | 6.83 / 6.48 | 7.1 / 26.7 | 7 |
-| x_ff_hot_lowv | 5 | 990 / 491 | 6.49 / 6.05 | 6.8 / 27.2 | none |
-| x_ff_highrc | 0 | 969 / 531 | 4.87 / 4.39 | 7.8 / 28.1 | none |
+| tt | 3 | 962 / 485 | 5.66 / 5.29 | 7.2 / 28.0 | 4 |
+| ss_cold | 1 | 953 / 499 | 4.97 / 4.59 | 7.0 / 26.5 | 2 |
+| ss_hot | 1 | 1011 / 531 | 4.88 / 4.48 | 6.7 / 26.0 | 0 (900 ns) |
+| ff_cold | 6 | 1019 / 490 | 6.55 / 6.21 | 5.9 / 24.8 | none |
+| ff_hot | 5 | 973 / 479 | 6.26 / 5.88 | 6.8 / 28.0 | 6 |
+| x_ss_lowrc | 6 | 972 / 465 | 6.56 / 6.21 | 7.1 / 27.1 | 7 |
+| x_ff_hot_lowv | 5 | 983 / 488 | 6.24 / 5.86 | 6.8 / 27.6 | 6 |
+| x_ff_highrc | 0 | 962 / 527 | 4.67 / 4.20 | 7.8 / 28.5 | none |
 
 ![Peaking time against TAU code](tau_range.png)
 
 `doc/tau_range.png` comes from `make tau-png` over those eight shape runs (one a corner, in
-TAU_RUNS). ENC at the calibrated code (noise bench): 284.7 e at tt and 346.7 e at ss_hot (288.3
-and 358.7 e before this cut); of the ss_hot figure the shaper is 281.7 e and the baseline holder
-28.5 e. Loop margins (stab, five corners): pm_shaper1 51.9 (ff_hot) to 56.3 deg, pm_shaper2
+TAU_RUNS). ENC at the calibrated code (noise bench): 288.0 e at tt and 351.0 e at ss_hot (288.3
+and 358.7 e before this cut); of the ss_hot figure the shaper is 286.6 e and the baseline holder
+28.5 e. Loop margins (stab, five corners): pm_shaper1 51.4 (ff_hot) to 55.9 deg, pm_shaper2
 67.6 to 79.0, pm_blh 88.6 to 89.1, pm_csa 89.3 to 101.2. Whole channel (function): 12 of 12
-events at tt and ff_hot (0.5 us events included); 12 at ss_hot and ff_cold and 5 at ss_cold with
-the bank before the CR chain's 5% (commit 3f9c31c; ss_cold's misses are the peak detector's:
-PK_OUT 5 to 12 mV from its level after RST, and pf 180 ns after the 2 fC, 0.5 us peak).
+events at tt, ff_hot (0.5 us events included), ss_hot and ff_cold; 5 at ss_cold (the peak
+detector's: PK_OUT 5 to 12 mV from its level after RST, and pf 180 ns after the 2 fC, 0.5 us
+peak). Power at tt: 356.4 uW (0.5 us) and 357.2 uW (1 us).
+
+G at the calibrated code is lower than the second cut's at tt (5.66 against 5.99 mV/fC) and
+ss_cold (4.97 against 5.23), higher at ff_hot: the new chains scale together, where the former
+segments lengthened the CR against the other poles at higher codes (doc/failures.md). ENC is
+unchanged or better. A CR chain 5% longer restores 5.89 mV/fC at tt but lost an event at ss_hot
+(the peak detector's return after RST, on a larger held peak); not kept.
