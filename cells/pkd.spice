@@ -38,7 +38,9 @@ XMnc1 x vcn n1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMn1 n1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, matched to Mn2
 * --- hold device on x, its adaptive copy, series R and Ch ---
 XMh vh x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mh regular Vt: pA at Vsg = 0 (ff_hot); 6 uA with x about 0.4 V at ss_cold; 1 um2 gate keeps x's capacitance low
-XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive diode copy of Mh at minimum width: its conductance follows gm(Mh) (stability over Mh's range); L=0.65 (not 0.5): a faster loop at the peak (walk, held error), pm >= 49 deg at ss_cold
+XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode copy of Mh for its upper range: its conductance follows gm(Mh) (0.5 gm(Mh) in weak inversion, about 0.4 at 6 uA, where it takes 3 uA of the mirror's pull); L=0.65 like the first cut
+XMa2 x x s2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide diode copy of Mh (14x its W, same L and Vt, so the ratio holds at every corner): 14 gm(Mh) on x while Mh carries nA, the pole at x above the crossover (see the loop note); drawn as 4 fingers of 7 um
+XMl s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter for Ma2, a copy of the 0.5 uA reference diode Mpd: Ma2 stops adding conductance above about 35 nA in Mh, and x takes at most 0.5 uA more from the mirror at 6 uA
 XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero with Ch near 25 MHz (a few degrees at Mh 2 nA); longer costs walk, shorter costs phase at 2 nA
 XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node; four units (the generator's largest is 30 um), 2.02 pF with their perimeter like one 31.6 um plate
 * --- tracking sinks: a small fixed one, and a transconductor on vh - vin ---

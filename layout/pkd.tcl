@@ -46,8 +46,10 @@ set DEVGAP 0.6         ;# between neighbouring guard rings: Magic keeps the gene
 # the order keeps stubs apart where gates of both rows stand one above the other (fb over x).
 set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw ct c1 c2 e fb pf hldb qt qa s1 vcp pref}
 # qa (the sink pair's node, it swings whenever vh stands above vin) goes last in B, far from hc
-set TRACKS(B) {hc pref vpf vcp c1 c2 hldb fb e hld x pf trk vh y vin vcn bias c3 s1 qa}
-set TRACKS(A) {f1 f2 x y vh hldb e c3 fb pf vcn vpf s1 ipm vss}
+set TRACKS(B) {hc pref vpf vcp c1 c2 hldb fb e hld x pf trk y vin vcn bias vh c3 s1 qa}
+# vh stays far from x here and in B: a fF between them is a right-half-plane zero at gm(Mh)/C,
+# near the loop's crossover when Mh carries nA
+set TRACKS(A) {f1 f2 x s2 y hldb e c3 fb pf vcn vpf s1 ipm vh vss}
 
 # Channel C: vss rail at y 0, tracks above it.
 set yC_rail [expr {$RAIL / 2}]
@@ -291,11 +293,14 @@ set x [mos Mpc2a pfet_01v8_lvt 4 0.5 1 $x up];   sd Mpc2a {f2 y}; gate Mpc2a vcp
 set x [mos Mpc2b pfet_01v8_lvt 4 0.5 1 $x up];   sd Mpc2b {y f2}; gate Mpc2b vcp; bulk Mpc2b
 set x [mos Mpc1b pfet_01v8_lvt 4 0.5 1 $x up];   sd Mpc1b {x f1}; gate Mpc1b vcp; bulk Mpc1b
 set x [mos Dq2  pfet_01v8_lvt 4 0.5 1 $x up];    dummy Dq2
+# the low-current conductance on x: limiter Ml (lvt, gate on pref) feeding the wide diode Ma2
+set x [mos Ml   pfet_01v8_lvt 2 2 1 $x up];      sd Ml {vdd s2};  gate Ml pref; bulk Ml
 # regular-Vt PMOS: Mh between its replicas Ma (adaptive diode) and Mr. Mr is one 6 um finger as in
 # the schematic, never 3 fingers of Mh's 2 um: the model's narrow-width terms make one 6 um device
 # carry 1.35x Mh's current at equal Vgs, three 2 um fingers 3x, which would halve I_PF.
 set x [expr {$x + 1.0}]
-set x [mos Ma   pfet_01v8 0.42 0.65 1 $x up];    sd Ma {vdd x};   gate Ma x;  bulk Ma
+set x [mos Ma2  pfet_01v8 7 0.5 4 $x up];        sd Ma2 {s2 x s2 x s2}; gate Ma2 x; bulk Ma2
+set x [mos Ma   pfet_01v8 0.84 0.65 1 $x up];    sd Ma {vdd x};   gate Ma x;  bulk Ma
 set x [mos Mh   pfet_01v8 2 0.5 1 $x up];        sd Mh {vdd vh};  gate Mh x;  bulk Mh
 set x [mos Mr   pfet_01v8 6 0.5 1 $x up];        sd Mr {vdd vpf}; gate Mr vpf; bulk Mr
 set x [mos Msg  pfet_01v8 1 0.15 1 $x up];       sd Msg {vdd x};  gate Msg hldb; bulk Msg
@@ -409,7 +414,7 @@ riser f2   Mk2   {A C}
 riser vdd  Mk2   {A C} 1.3
 riser x    Dc2   {A B C}
 riser y    Mnc2b {A B C}
-riser vh   Mh    {A B C}
+riser vh   Mqd   {A B C}
 riser hldb Mhi_p {A B C}
 riser fb   Mi1p  {A B C}
 riser pf   Mi2p  {A B C}
