@@ -7,12 +7,25 @@
 *   while Mh is off; full-swing CMOS. bias: 1 uA in.
 * ------------------------------------------------------------------------------------------------
 * Loop: lvt NMOS pair (12 uA tail) folded into PMOS cascodes over a low-voltage-cascode NMOS mirror;
-*   the folded output x is Mh's gate itself (13 fF on x at tt). x's range (0.4 V .. vdd - 0.3 V)
+*   the folded output x is Mh's gate itself. x's range (0.4 V .. vdd - 0.3 V)
 *   does not depend on vin's level, so a full-scale pulse is held at ss_cold (1.7 V), and the
 *   regular-Vt Mh leaks only pA at ff_hot, so pf fires from the loop there.
-* Ma, a minimum-width diode copy of Mh on x, adds a conductance that follows gm(Mh) (about 1.3 gm(Mh)
-*   at nA, falling to a fraction at uA) so the schematic's loop stays stable over Mh's 3000x
-*   current range; the drawn block's wiring on x takes most of that margin at nA (doc/failures.md).
+* Loop gain (peak mode, Mh's current I set by the load), with Gx the conductance on x, Cx its
+*   capacitance (about 50 fF drawn), Cxv any capacitance from x to vh:
+*     L(s) = gm1 / (Gx + s Cx) * (gmh - s Cxv) * (1 + s Rh Ch) / (s Ch)
+*   Ch makes one integrator. While Gx < Cx wc, x makes a second: the crossover is near
+*   w0 = sqrt(gm1 gmh / (Cx Ch)) and the margin is atan(Gx / (Cx wc)) + atan(wc Rh Ch)
+*   - atan(wc Cxv / gmh). At I = 2 nA (gm1 127 uS for the pair, gmh 45 nS): w0 = 1.4 MHz; Rh's zero
+*   (25 MHz) adds 3 deg; Cxv sets a right-half-plane zero at gmh / Cxv, 4.3 MHz for the 1.7 fF that
+*   the second cut's drawing left between x and vh (hence vh's tracks and riser kept far from x).
+*   With Gx = k gmh, the pole at x reaches the crossover when k^2 is near gm1 Cx / (gmh Ch), 40 to 70
+*   at 2 nA; then wc = gm1 / (k Ch), 0.6 to 0.8 MHz. The price is the loop's speed at nA, where pf
+*   fires: the lag after a small pulse's peak is about 1 / wc (doc/failures.md, third cut).
+* Ma2, a 14x (W) diode copy of Mh (same L and Vt, so k tracks over the corners), gives k = 6 (tt),
+*   7.3 (ss_cold) and 5.3 (ff_hot) with Ma while Mh carries 2 nA (the model's narrow-width terms give
+*   Mh's 2 um more current per um than 7 um fingers); at 6 uA it would take tens of uA, so the limiter
+*   Ml caps it at 0.5 uA. Ma, a small diode copy (k 0.5 at 2 nA, 0.37 at 6 uA, where it takes 2.4 uA),
+*   and Rh's zero hold the margin at uA, where gm1 Cx / (gmh Ch) is below 0.1.
 .subckt pkd vin trk hld vh pf bias vdd vss
 * --- bias ---
 XMb0 bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, 1 uA at 0.5 uA/sq; L=2 like all its NMOS mirrors
@@ -38,9 +51,9 @@ XMnc1 x vcn n1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMn1 n1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, matched to Mn2
 * --- hold device on x, its adaptive copy, series R and Ch ---
 XMh vh x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mh regular Vt: pA at Vsg = 0 (ff_hot); 6 uA with x about 0.4 V at ss_cold; 1 um2 gate keeps x's capacitance low
-XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode copy of Mh for its upper range: its conductance follows gm(Mh) (0.5 gm(Mh) in weak inversion, about 0.4 at 6 uA, where it takes 3 uA of the mirror's pull); L=0.65 like the first cut
-XMa2 x x s2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide diode copy of Mh (14x its W, same L and Vt, so the ratio holds at every corner): 14 gm(Mh) on x while Mh carries nA, the pole at x above the crossover (see the loop note); drawn as 4 fingers of 7 um
-XMl s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter for Ma2, a copy of the 0.5 uA reference diode Mpd: Ma2 stops adding conductance above about 35 nA in Mh, and x takes at most 0.5 uA more from the mirror at 6 uA
+XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode copy of Mh for its upper range: its conductance follows gm(Mh) (0.5 gm(Mh) at 2 nA, 0.37 at 6 uA, where it takes 2.4 uA of the mirror's pull); W=0.84 (was 0.42) for the margin at 0.1 to 1 uA; L=0.65 like the first cut
+XMa2 x x s2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide diode copy of Mh (14x its W, same L and Vt, so the ratio holds at every corner): 5 to 7 gm(Mh) on x while Mh carries nA, the pole at x near the crossover (see the loop note); drawn as 4 fingers of 7 um
+XMl s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter for Ma2, a copy of the 0.5 uA reference diode Mpd: Ma2 stops adding conductance above about 0.1 uA in Mh, and x takes at most 0.5 uA more from the mirror at 6 uA
 XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero with Ch near 25 MHz (a few degrees at Mh 2 nA); longer costs walk, shorter costs phase at 2 nA
 XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plate (c1) on vss, the quiet node; four units (the generator's largest is 30 um), 2.02 pF with their perimeter like one 31.6 um plate
 * --- tracking sinks: a small fixed one, and a transconductor on vh - vin ---

@@ -49,7 +49,7 @@ set TRACKS(C) {n1 n2 x y f1 f2 tail vdd vh sk bw ct c1 c2 e fb pf hldb qt qa s1 
 set TRACKS(B) {hc pref vpf vcp c1 c2 hldb fb e hld x pf trk y vin vcn bias vh c3 s1 qa}
 # vh stays far from x here and in B: a fF between them is a right-half-plane zero at gm(Mh)/C,
 # near the loop's crossover when Mh carries nA
-set TRACKS(A) {f1 f2 x s2 y hldb e c3 fb pf vcn vpf s1 ipm vh vss}
+set TRACKS(A) {f1 f2 x s2 y vpf hldb e c3 fb pf vcn s1 ipm vh vss}
 
 # Channel C: vss rail at y 0, tracks above it.
 set yC_rail [expr {$RAIL / 2}]
