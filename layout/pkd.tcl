@@ -324,8 +324,8 @@ set NW1 [expr {$x + 0.5}]
 # series resistor Rh (vh on top, hc below), then the replica sink stack, outside the n-well
 set x [expr {$x + 2.5}]
 set x [rh $x]
-set x [mos Mip  nfet_01v8_lvt 0.42 15.5 1 $x up];  sd Mip {vpf ipm};  gate Mip bias;  bulk Mip
-set x [mos Mip2 nfet_01v8_lvt 0.42 15.5 1 $x up];  sd Mip2 {ipm vss}; gate Mip2 bias; bulk Mip2
+set x [mos Mip  nfet_01v8_lvt 0.42 5.2 1 $x up];  sd Mip {vpf ipm};  gate Mip bias;  bulk Mip
+set x [mos Mip2 nfet_01v8_lvt 0.42 5.2 1 $x up];  sd Mip2 {ipm vss}; gate Mip2 bias; bulk Mip2
 set XTOP $x
 
 # one n-well over the whole PMOS group (the generators' wells merge under it)
