@@ -13,7 +13,7 @@ Kazan-Anode peak detector alone, drawn and extracted: held-peak INL over 12 to 6
 * buffers (as the channel's RST); hld is the kit flip-flop sky130_fd_sc_hd__dfrtp_1 clocked by pf with
 * D high, held in reset until arming: it rises at the first pf after arming, as the channel's found.
 * One transient per pulse (5.2 us, 2 ns step, Gear); measure/pkd_inl.py reads vh 2 us after pf
-* and pf's delay after vin's peak.
+* and pf's delay after the input's peak (on vref, the unloaded copy of vin).
 .options num_threads=1 method=gear reltol=1e-4
 .include ../cells/bias.spice
 .include ../cells/outbuf.spice
@@ -64,6 +64,10 @@ vr vs vs1 pwl(
 + )
 Ro vs vin 5k
 Co vin 0 4p
+* the same network unloaded: the input's true peak, free of the kicks that the block's arming, pf
+* and hld edges send back into vin through Ro (a small pulse's pf can come within the kick's reach)
+Rref vs vref 5k
+Cref vref 0 4p
 
 * trk and the hold flip-flop's reset: 1 ns edges at tarm, through kit buffers
 vtrk trk_s 0 pwl(0 {vdd} {tarm} {vdd} {tarm+1n} 0)
@@ -79,7 +83,7 @@ xbuf vh pk_out b_pkbuf vdd 0 outbuf
 Rbus pk_out bus 5k
 Cbus bus 0 2p
 
-.save v(vs) v(vin) v(vh) v(pf) v(trk) v(hld)
+.save v(vs) v(vin) v(vref) v(vh) v(pf) v(trk) v(hld)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -99,11 +103,12 @@ foreach k 0 1 2 3 4 5 6
     tran 2n 5.2u 0 2n
     let vs = v(vs)
     let vin = v(vin)
+    let vref = v(vref)
     let vh = v(vh)
     let pf = v(pf)
     let trk = v(trk)
     let hld = v(hld)
-    wrdata pkd_fast_{$k}.txt vs vin vh pf trk hld
+    wrdata pkd_fast_{$k}.txt vs vin vref vh pf trk hld
     destroy all
   end
 foreach k 0 1 2 3 4 5
@@ -116,11 +121,12 @@ foreach k 0 1 2 3 4 5
     tran 2n 5.2u 0 2n
     let vs = v(vs)
     let vin = v(vin)
+    let vref = v(vref)
     let vh = v(vh)
     let pf = v(pf)
     let trk = v(trk)
     let hld = v(hld)
-    wrdata pkd_ramp_{$k}.txt vs vin vh pf trk hld
+    wrdata pkd_ramp_{$k}.txt vs vin vref vh pf trk hld
     destroy all
   end
 .endc

@@ -2,13 +2,15 @@
 the input's peak to peak-found (pf).
 
 Each record pkd_<shape>_<k>.txt holds one pulse: vs (the shaped source before the shaper's output
-network), vin (the block's input), vh, pf and trk. The input height is the largest vs less vs
+network), vin (the block's input), vref (the same network unloaded: the input free of the block's
+kicks back through the network's resistor), vh, pf and trk. The input height is the largest vs less vs
 before the pulse; the held value is vh 2 us after pf (its first rise after trk falls) less vh
 before the pulse. For each shape (fast, ramp) a least-squares line through (input, held) gives the
 gain; the INL is the largest residual as a percentage of the 600 mV full scale. The figure is the
 worse of the two shapes.
-t_pf - t_peak: pf's first rise after arming less the time of vin's peak (the top of a cubic
-fitted to vin within 100 ns of its largest sample; a parabola's vertex would sit 2 ns late on the
+t_pf - t_peak: pf's first rise after arming less the time of the input's peak (the top of a cubic
+fitted to vref within 100 ns of its largest sample; vin itself is kicked up by the hld edge, which
+can stand above a small pulse's top when pf comes 100 ns after it; a parabola's vertex would sit 2 ns late on the
 shaped pulse's uneven top). The architecture's review DR-5 reads it on the
 fast shape at 5 and 100 fC (30 and 600 mV at 6 mV/fC): tpf_5fc_ns, tpf_100fc_ns and their
 difference tpf_diff_ns (5 fC less 100 fC), the peak detector's part of the channel's walk. Also
@@ -74,7 +76,7 @@ def event(w, vdd):
     if not rises:
         raise MeasureError("no pf after arming")
     held = value_at(t, vh, rises[0] + READ_AFTER_PF_S) - value_at(t, vh, t_start)
-    return height, held, rises[0] - peak_time(t, column(w, "vin"))
+    return height, held, rises[0] - peak_time(t, column(w, "vref"))
 
 
 def held_point(w, vdd):

@@ -11,8 +11,9 @@ VDD = 1.8
 
 
 def pkd_record(height, held_err=0.0, t0=1.5e-6, t_arm=1.7e-6, pf_delay=80e-9, dt=2e-9,
-               t_end=5.2e-6, arm=True, pf=True, base=0.70, offset=0.0005):
-    """One pkd_inl record of an ideal peak detector: vh follows vin, holds its peak at pf."""
+               t_end=5.2e-6, arm=True, pf=True, base=0.70, offset=0.0005, kick=0.0):
+    """One pkd_inl record of an ideal peak detector: vh follows vin, holds its peak at pf. `kick`
+    lifts vin (not vref, the unloaded copy) by that much from hld's edge on, decaying in 20 ns."""
     t = np.arange(0, t_end + dt / 2, dt)
     vs = base + semi_gauss(t, t0, 1e-6, height)
     t_pk = t0 + 1e-6
@@ -22,7 +23,9 @@ def pkd_record(height, held_err=0.0, t0=1.5e-6, t_arm=1.7e-6, pf_delay=80e-9, dt
     trk = VDD * (1 - step(t, t_arm, 0, 1)) if arm else np.full_like(t, VDD)
     pfv = step(t, t_pf, 0, VDD) if pf else np.zeros_like(t)
     hld = step(t, t_pf + 1e-9, 0, VDD)
-    return {"time": t, "vs": vs, "vin": vs, "vh": vh, "pf": pfv, "trk": trk, "hld": hld}
+    vin = vs + np.where(t >= t_pf + 1e-9, kick * np.exp(-(t - t_pf - 1e-9) / 20e-9), 0.0)
+    return {"time": t, "vs": vs, "vin": vin, "vref": vs, "vh": vh, "pf": pfv, "trk": trk,
+            "hld": hld}
 
 
 def write_set(folder, bend_shape=None, bend=0.006, k_bent=3):
@@ -118,7 +121,7 @@ def test_flat_source_fails(tmp_path):
 
 def test_garbled_record_fails(tmp_path):
     write_set(tmp_path)
-    (tmp_path / "pkd_fast_2.txt").write_text("time vs vin vh pf trk hld\n0 0.7 0.7\n")
+    (tmp_path / "pkd_fast_2.txt").write_text("time vs vin vref vh pf trk hld\n0 0.7 0.7\n")
     with pytest.raises(MeasureError):
         run(str(tmp_path), VDD)
     (tmp_path / "pkd_fast_2.txt").unlink()
@@ -208,3 +211,25 @@ def test_peak_at_record_end_fails():
     t = np.arange(0, 2e-6, 2e-9)
     with pytest.raises(MeasureError):
         peak_time(t, t * 1.0)
+
+
+def test_peak_is_read_on_the_unloaded_copy_not_on_the_kicked_input(tmp_path):
+    # a 12 mV pulse whose pf comes 110 ns after the peak: the hld edge lifts vin 0.5 mV above
+    # its top (as the drawn block did at ss_hot); t_pf - t_peak must still read 110 ns (109 at the
+    # half-supply crossing), not about 0 from the kick
+    delays = [110e-9, 70e-9, 40e-9, 40e-9, 40e-9, 40e-9, 30e-9]
+    for k, h in enumerate(TPF_FAST):
+        write_table(tmp_path / f"pkd_fast_{k}.txt",
+                    pkd_record(h, pf_delay=delays[k], kick=0.0005 if k == 0 else 0.0))
+    for k, h in enumerate(HEIGHTS):
+        write_table(tmp_path / f"pkd_ramp_{k}.txt", pkd_record(h))
+    f = figures(str(tmp_path), VDD)
+    assert f["tpf_greatest_ns"] == pytest.approx(109.0, abs=0.5)
+
+
+def test_record_without_the_unloaded_copy_fails(tmp_path):
+    rec = pkd_record(0.3)
+    del rec["vref"]
+    write_table(tmp_path / "r.txt", rec)
+    with pytest.raises(MeasureError):
+        held_point(read_wrdata(str(tmp_path / "r.txt")), VDD)
