@@ -404,3 +404,49 @@ Figures from `signoff sim` of the benches named, on the schematic unless said, a
   schematic read 55 deg: the wiring on x (about 22 fF beside 13 fF of devices) brings x's pole,
   set at low currents by Ma's small conductance, down to the crossover. Not yet mended
   (signoff/pending, pm_pkd).
+
+## Peak detector: third cut
+
+Figures from `signoff sim` of the benches named and `signoff run -j 2 signoff/pkd.toml`, on the
+drawn and extracted block; "design-time deck" figures are from the extracted netlist with one
+device's size edited (stab's peak-detector deck, and pkd_inl's deck cut to 12, 30 and 600 mV fast
+pulses), not kept in the repository.
+
+- **The drawn loop's margin at 2 nA was lost to 1.7 fF between x and vh, not to x's capacitance**
+  (pm_pkd -21.4 deg at ss_cold, 11.3 at tt on the second cut). Removing the x-to-ground wiring
+  (13 fF) from the extracted netlist gained 2.5 deg at tt; removing the 8.6 fF of x's couplings
+  to other nets gained 22, the 1.7 fF to vh alone 18. Mh inverts and that capacitance does not:
+  a right-half-plane zero at gm(Mh) / C, 4.3 MHz at 2 nA, beside a 1.2 MHz crossover. Cause in
+  the drawing: vh's m3 riser ran down over Mh's gate stub, and vh's tracks sat two or three
+  pitches from x's in channels A and B. Fix: vh's riser at Mqd, vh's tracks the last of channel A
+  and among the bottom row's nets in B: 0.29 fF left; pm_pkd 36 deg at tt (now worst at 0.1 uA)
+  and 22 at ss_cold (2 nA). vpf's track in A was then moved beside y, away from vh (0.59 fF).
+- **Then two integrators at 2 nA**: Ma's conductance (0.56 gm(Mh)) puts x's pole near 0.1 MHz,
+  below the crossover. Doubling or quadrupling Ma moved nothing while the zero above stood, and
+  at 6 uA a diode copy large enough for nA (k = Gx / gm(Mh) of about 7) would take 40 uA.
+  Fix: Ma2, a 14x (W) copy of Mh fed by Ml, a 0.5 uA limiter on the PMOS reference: k = 5 to 7
+  at 2 nA, at most 0.5 uA more from the mirror at 6 uA; Ma 0.84 um for 0.1 to 1 uA. pm_pkd
+  (signoff sim stab, with the 3x replica sink below) 53.1 tt, 54.5 ss_cold, 60.8 ss_hot, 49.1
+  ff_cold, 57.9 ff_hot; crossed corners 47.2 x_ss_lowrc, 57.6 x_ff_hot_lowv, 63.8 x_ff_highrc.
+  The design-time deck at 10 and 30 nA (not in the bench) read 46 to 67.
+- **pkd_tpf_walk missed: the stable loop is slow at nA** (the row that stays unmet; three
+  attempts). With Gx = k gm(Mh) the crossover at nA is gm1 / (k Ch), 0.6 to 0.8 MHz, and no
+  choice of k reaches past sqrt(gm1 gm(Mh) / (Cx Ch)) with margin: a 5 fC pulse spends its last
+  300 ns in that range and pf comes 100 to 140 ns after its peak, a 100 fC pulse 60 to 90 ns.
+  Second cut's replica sink: tpf_diff_ns 58.6 at tt, 84.3 at ss_hot (signoff sim pkd_inl).
+  1. Smaller diode on x (design-time deck): Ma2 W 14: 47.8 tt, 73.7 ss_hot, pm_pkd 44.6 at
+     ss_cold; Ma2 W 1.8 L 0.35 (a quarter of the gate capacitance, k 5 to 7 over the corners):
+     35.6 tt, 51.1 ss_hot, pm_pkd 34.4 at ss_cold; a 0.1 uA limiter with Ma 4x: 35.0 tt, 51.4
+     ss_hot, pm_pkd 28 to 35 at 30 nA to 0.1 uA. Less k costs the margin before it buys speed.
+  2. A 4x wider input pair (gm1 up, no more current; design-time deck): 52.5 tt, 77.4 ss_hot,
+     14.4 ff_cold with Ma2 as drawn; 24.3, 46.9 and -16.2 with the W 1.8 L 0.35 diode, whose
+     pm_pkd read 32 at ss_cold. Not kept: 10 ns at most, and a wider M2 moves Ch at the switch.
+  3. I_PF 2x and 3x (replica sink L 7.75 and 5.2; small pulses fire earlier by I_PF / (Ch v'')):
+     3x kept: `signoff run -j 2 signoff/pkd.toml` 21.2 tt, 57.3 ss_cold, 50.4 ss_hot, -16.8
+     ff_cold, -27.1 ff_hot (design-time deck with 2x: 35.6, 66.8, 62.5, -10.8, -17.1). The corners spread 75 to 85 ns: at ss the loop is
+     slower (gm1 106 against 155 uS at ff_cold) and the lvt replica sink smaller (12.6 against
+     27 to 30 nA), so both terms push the same way. Open: an I_PF that follows the loop's speed,
+     or a firing point led by the loop's lag (x + tau dx/dt), for the next cut.
+- **pkd_inl read no peak at ss_hot** (12 mV ramp): pf came 110 ns after the peak, and the hld
+  edge's kick back through the 5 kOhm lifted vin 0.26 mV above its own top. Fix: the bench records
+  vref, the same network unloaded, and the measurement reads the peak there (as pkd_hold does).
