@@ -249,7 +249,7 @@ set x [mos Msd  nfet_01v8 1 1 1 $x dn];          sd Msd {vss -}; gate Msd s1; di
 set x [expr {$x + 1.0}]
 set x [mos Mct  nfet_01v8_lvt 4 2 4 $x dn];      sd Mct {vss ct vss ct vss}; gate Mct bias 3; bulk Mct
 set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
-set x [mos Msr  nfet_01v8_lvt 2.6 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
+set x [mos Msr  nfet_01v8_lvt 2.46 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
 set x [mos Mqa  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqa {qt qa}; gate Mqa vh; bulk Mqa
 set x [mos Mqb  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqb {qt vdd}; gate Mqb vin; bulk Mqb
 set x [mos Mtt  nfet_01v8_lvt 2.4 2 2 $x dn];    sd Mtt {vss qt vss}; gate Mtt bias; bulk Mtt
