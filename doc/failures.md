@@ -450,3 +450,11 @@ pulses), not kept in the repository.
 - **pkd_inl read no peak at ss_hot** (12 mV ramp): pf came 110 ns after the peak, and the hld
   edge's kick back through the 5 kOhm lifted vin 0.26 mV above its own top. Fix: the bench records
   vref, the same network unloaded, and the measurement reads the peak there (as pkd_hold does).
+- **Events lost at ss_cold after RST** (function 2 of 12 at ss_cold, 8 of the 10 losses "PK_OUT
+  5 to 12 mV from its level after RST"; sequences dr3_midpulse_lost 1, whose second charge then
+  let the third move PK_OUT 3.0 mV): the proportional sink stops about 10 mV above vin and the
+  33 nA small sink takes the rest, so 1.05 us after RST vh stood 8 mV above vin and pf was still
+  high; the sequencer arms only on a disc edge with pf low. A design-time deck (a 1.3 V hold,
+  vin at 0.70 V, trk raised): 8.2 mV at ss_cold with Msr at 55% of the pair's tail, 4.2 mV with
+  the small sink doubled, 1.4 mV with Msr at 52% (pf low 1.5 us after RST; -0.8 mV at tt, -0.2
+  at ff_hot; t_pf - t_peak at tt unchanged). Fix: Msr W 2.46 (52%), a 3 mV dead zone.
