@@ -457,4 +457,16 @@ pulses), not kept in the repository.
   high; the sequencer arms only on a disc edge with pf low. A design-time deck (a 1.3 V hold,
   vin at 0.70 V, trk raised): 8.2 mV at ss_cold with Msr at 55% of the pair's tail, 4.2 mV with
   the small sink doubled, 1.4 mV with Msr at 52% (pf low 1.5 us after RST; -0.8 mV at tt, -0.2
-  at ff_hot; t_pf - t_peak at tt unchanged). Fix: Msr W 2.46 (52%), a 3 mV dead zone.
+  at ff_hot; t_pf - t_peak at tt unchanged). Fix: Msr W 2.46 (52%), a 3 mV dead zone: sequences
+  at ss_cold every row met (dr3_second_event 0.21 mV), function at ss_cold 8 of 12. Open: the
+  two 100 fC events at 1 us still read PK_OUT 5.7 and 5.8 mV from its level 1 us after RST
+  (against 5), of which vsh's own tail is 3.4 mV; the held-error spread over mismatch at 100 fC
+  rose from 0.47 to 0.78 mV sigma (pkd_hold, tt).
+- **Small events lost at 0.5 us** (function at tt 10 of 12, second cut 12): the two 2 fC events at
+  the 0.5 us setting, whose current into Ch stays below 50 nA, fire pf 172 and 177 ns after vsh's
+  maximum (at most 150; 180 and 181 at ss_cold): the stable loop's lag at nA (above). Open, with
+  pkd_tpf_walk and the channel's walk (49.3 ns at tt, 69.9 at ss_hot on commit 3458b3f).
+- **The block draws a little more** (power at tt 356.39 and 357.45 uW, second cut 356.0 and
+  357.1): Ma2 carries about 6x Mh's tracking current (33 to 48 nA) while trk is high. Open: a
+  lower limit on Ma2 (Ml) costs margin at 30 nA to 0.1 uA (design-time deck: 28 to 35 deg with
+  a 0.1 uA limit and Ma 4x).
