@@ -3,7 +3,7 @@
 *   vin: shaped signal (baseline 0.70 V, top <= 1.36 V); vh: held voltage (drives outbuf)
 *   trk=1: vh follows vin both ways (Mh up; down, a small fixed sink and a sink proportional to
 *   how far vh stands above vin); trk=0 hld=0: peak mode; hld=1: Mh off, Ch holds. pf: high while
-*   Mh's current is below I_PF (about 42 nA at tt, set by the replica Mr), i.e. at the peak and
+*   Mh's current is below I_PF (about 25 nA at tt, set by the replica Mr), i.e. at the peak and
 *   while Mh is off; full-swing CMOS. bias: 1 uA in.
 * ------------------------------------------------------------------------------------------------
 * Loop: lvt NMOS pair (12 uA tail) folded into PMOS cascodes over a low-voltage-cascode NMOS mirror;
@@ -64,7 +64,7 @@ XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plat
 * comes down from a held peak smoothly, on a first-order loop through Ch (no relaxation through pf),
 * and the small sink takes the last few mV.
 XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small-sink switch; L=0.5 for low off-leakage onto vh in hold
-XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small sink, 3x the third cut's (W 0.42), 0.1 to 0.15 uA over the corners: above I_PF (3x too), so pf stays low while tracking; 0.12 uA for 5 ns of loop delay is 0.3 mV on Ch at arming
+XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: above I_PF (22 to 29 nA with the replica sink of W 0.84; at least 1.36x at each corner), so pf stays low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
 XMtt qt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ pair tail 1.2 uA, always on: a tail switched by trk moved qt at arming, and Mqa's gate charge lifted vh by about 1 mV, so pf fired up to 390 ns early on a slow small pulse (ff corners)
 XMqa qa vh qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vh side; 4 um2 a side keeps the threshold's spread to a few mV
 XMqb vdd vin qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vin side, matched to Mqa
@@ -79,9 +79,9 @@ XMhi_n hldb hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XMhi_p hldb hld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hld inverter
 XMsg x hldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hld: x to vdd, Mh off (current bounded by the mirror); small, for little capacitance on x
 * --- replica of Mh at I_PF and the PF comparator ---
-XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of Mh (same L, 3x W) at the sink's current: vpf = Mh's gate voltage at I_PF, about 42 nA at tt (narrow-width Vt makes the ratio 1.35, not 3)
-XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.2 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ replica sink (about 57 nA at tt), upper half of a 2 x L=5.2 stack, 3x the third cut's W: small pulses fire earlier by I_PF / (Ch |v''|); the third cut's 19 nA left a 2 fC event at 0.5 us firing 171 to 176 ns after arming, this 108 to 115 (design-time deck, tt; doc/failures.md, third cut: the balance)
-XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.2 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ lower half of the stack
+XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of Mh (same L, 3x W) at the sink's current: vpf = Mh's gate voltage at I_PF: pf toggles at 25 nA in Mh at tt, 22 to 29 over the corners, with a 45 nA sink (narrow-width Vt and the comparator make the ratio 1.8, not 3)
+XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica sink (45 nA at tt, 40 to 51 over the corners; I_PF 22 to 29 nA), upper half of a 2 x L=5.2 stack; W 0.84 (was 0.42, 19 nA): small pulses fire earlier by I_PF / (Ch |v''|), so a 2 fC event at 0.5 us fires pf about 136 ns after arming, not 171 to 176 (the loop, stable at nA, lags); 3x (W 1.26) fired 325 ns early on a 12 mV ramp, and I_PF must stay below the small sink Msk (doc/failures.md, third cut: the balance)
+XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lower half of the stack
 XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ comparator tail 4 uA (DR-5; 8 uA put the channel at 373 uW against 360): e, a high-impedance node with about 20 fF once drawn, integrates the pair's current, so its delay on a slow x goes as 1/sqrt(tail)
 XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on x, small: its gate is part of x's capacitance (W=4 L=1 cost 12 deg of the loop's margin at 0.1 uA); diode load: no Miller load on x
 XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on vpf, matched to Mc1

@@ -248,7 +248,7 @@ set x [mos Msd  nfet_01v8 1 1 1 $x dn];          sd Msd {vss -}; gate Msd s1; di
 # (Mqa on vh, Mqb on vin, side by side) and tail
 set x [expr {$x + 1.0}]
 set x [mos Mct  nfet_01v8_lvt 4 2 4 $x dn];      sd Mct {vss ct vss ct vss}; gate Mct bias 3; bulk Mct
-set x [mos Msk  nfet_01v8_lvt 1.26 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
+set x [mos Msk  nfet_01v8_lvt 0.42 5 1 $x dn];   sd Msk {vss sk}; gate Msk bias; bulk Msk
 set x [mos Msr  nfet_01v8_lvt 2.46 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias; bulk Msr
 set x [mos Mqa  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqa {qt qa}; gate Mqa vh; bulk Mqa
 set x [mos Mqb  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqb {qt vdd}; gate Mqb vin; bulk Mqb
@@ -324,8 +324,8 @@ set NW1 [expr {$x + 0.5}]
 # series resistor Rh (vh on top, hc below), then the replica sink stack, outside the n-well
 set x [expr {$x + 2.5}]
 set x [rh $x]
-set x [mos Mip  nfet_01v8_lvt 1.26 5.2 1 $x up];  sd Mip {vpf ipm};  gate Mip bias;  bulk Mip
-set x [mos Mip2 nfet_01v8_lvt 1.26 5.2 1 $x up];  sd Mip2 {ipm vss}; gate Mip2 bias; bulk Mip2
+set x [mos Mip  nfet_01v8_lvt 0.84 5.2 1 $x up];  sd Mip {vpf ipm};  gate Mip bias;  bulk Mip
+set x [mos Mip2 nfet_01v8_lvt 0.84 5.2 1 $x up];  sd Mip2 {ipm vss}; gate Mip2 bias; bulk Mip2
 set XTOP $x
 
 # one n-well over the whole PMOS group (the generators' wells merge under it)

@@ -470,3 +470,24 @@ pulses), not kept in the repository.
   357.1): Ma2 carries about 6x Mh's tracking current (33 to 48 nA) while trk is high. Open: a
   lower limit on Ma2 (Ml) costs margin at 30 nA to 0.1 uA (design-time deck: 28 to 35 deg with
   a 0.1 uA limit and Ma 4x).
+- **The balance: small events at 0.5 us read against a kick, not the loop's lag alone** (function
+  at tt 10 of 12). Design-time deck (function cut to the two 2 fC events at 0.5 us, extracted
+  netlist): vsh's maximum, as the function bench reads it, was a kick at arming, not the pulse's
+  top: trk's fall reaches vin through 0.25 fF of drawn coupling (about -0.5 mV on vsh), the
+  discriminator's own edge lifts vsh 0.2 mV just before, and on the 500 ns ramp that kick stands
+  above the rest of the pulse. pf came 171 and 176 ns after arming, 98 and 99 ns after the
+  pulse's true top. With the trk-to-vin coupling removed from the netlist the fast event read
+  102 ns, the ramp still 176 (the discriminator's kick): the ramp event needs pf within 150 ns of
+  arming whatever the drawing does. I_PF is the lever that does not touch the loop (pm_pkd
+  moves by under 1 deg): replica sink 2.35x (W 0.84) 134 to 138 ns after arming, 3x (W 1.26,
+  with the small sink 3x to stay above I_PF) 108 to 115 ns. The 3x cut was drawn and failed:
+  function at tt 10 of 12 (the two 2 fC events at 0.5 us held 2.7 and 3.0 mV high against 2.2
+  and 2.9 allowed: the 3x small sink's current, left in Mh for the slow loop's delay at
+  arming), and on the block pf fired 325 ns (tt) and 404 ns (ff_cold) before the top of the
+  12 mV ramp (pkd_inl, INL 0.30 to 0.36%). Fix kept: replica sink W 0.84 (I_PF 22 to 29 nA over
+  the corners, the small sink 1.36x above it or more), small sink as the third cut, vin's track
+  in channel B one pitch further from trk (0.20 fF left). A smaller Ma2 (a faster loop) was not
+  tried again: the third cut's figures give 44.6 deg at ss_cold for 11 ns. Open: pf 139 ns after
+  arming is within 150 but not the 130 aimed at; the kick at arming is the discriminator's and
+  trk's coupling to vsh, which a quieter arming (or a measurement of vsh's top that is not a
+  kick) would remove.

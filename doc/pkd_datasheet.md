@@ -1,10 +1,23 @@
-# pkd: peak detector with peak-found timing (third cut), datasheet
+# pkd: peak detector with peak-found timing (third cut, I_PF raised), datasheet
 
 `cells/pkd.spice` (schematic), `layout/pkd.tcl` (drawn, `doc/pkd_layout.png`), 2 pF MIM hold
 capacitor Ch, SKY130, 1.8 V. Every figure below is of the drawn block, extracted by signoff
 (capacitance only), with the schematic and layout of commit a30f78a unless a row names commit
 3458b3f (the same block before the tracking sink's dead zone went from 10 to 3 mV, which does not
 enter the peak-mode loop); each names the command and corner.
+
+## This revision: I_PF raised (the balance between loop margin and pf delay)
+
+The replica sink Mip/Mip2 is W 0.84 (was 0.42): I_PF 22 to 29 nA over the corners (25 at tt,
+read where pf toggles on a DC sink in peak mode), the small sink Msk (33 to 48 nA) still 1.36x
+above it or more; vin's track in channel B sits one pitch further from trk. The loop is the third
+cut's. Figures of this revision (the other sections are of commit a30f78a and were not re-run):
+
+| command | figure |
+|---|---|
+| `signoff sim signoff/kazan_anode.toml function --corner tt -j 1` | 12 of 12; the 2 fC events at 0.5 us: pf 139 and 124 ns after arming (fast, ramp), 67 and 43 ns after vsh's true top; the bench reads vsh's maximum at the kick of pf's hld edge (-3.2 and -3.6 ns); held error 1.66 and 1.00 mV |
+| `signoff run -j 1 signoff/pkd.toml` | DRC 0, LVS match, layout fault caught; pkd_inl INL 0.062 (tt), 0.052 (ss_cold), 0.038 (ss_hot), 0.212 (ff_cold), 0.292 (ff_hot) %; t_pf - t_peak at 5 fC less at 100 fC -38.6, 0.5, -9.9, -84.4, -99.7 ns (pkd_tpf_walk missed at tt, ff_cold, ff_hot); pf up to 108 ns (tt) and 318 ns (ff_hot) before the top of the 12 mV ramp |
+| `signoff sim signoff/kazan_anode.toml stab --corner C -j 1` | pm_pkd 53.4 (tt), 54.8 (ss_cold), 60.9 (ss_hot), 49.3 (ff_cold), 58.0 (ff_hot) deg, worst at 2 nA or 0.1 uA as in the table under Loop (third cut: 52.9, 54.0, 60.8, 48.8, 58.0); crossed corners not re-run |
 
 ## Pins
 
@@ -14,7 +27,7 @@ enter the peak-mode loop); each names the command and corner.
 | trk | in | 1: vh follows vin both ways (tracking sinks on) |
 | hld | in | 1: Mh off, Ch holds |
 | vh | out | held voltage (to the PK_OUT buffer) |
-| pf | out | peak found: high while Mh carries less than I_PF (9 to 22 nA over the corners, 14 nA at tt) |
+| pf | out | peak found: high while Mh carries less than I_PF (22 to 29 nA over the corners, 25 nA at tt) |
 | bias | in | 1 uA |
 | vdd, vss | | supply |
 
