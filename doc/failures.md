@@ -486,7 +486,10 @@ pulses), not kept in the repository.
   arming), and on the block pf fired 325 ns (tt) and 404 ns (ff_cold) before the top of the
   12 mV ramp (pkd_inl, INL 0.30 to 0.36%). Fix kept: replica sink W 0.84 (I_PF 22 to 29 nA over
   the corners, the small sink 1.36x above it or more), small sink as the third cut, vin's track
-  in channel B one pitch further from trk (0.20 fF left). A smaller Ma2 (a faster loop) was not
+  in channel B one pitch further from trk (0.20 fF left): function at tt 12 of 12, pf 139 and
+  124 ns after arming. Its cost is on the block: `signoff run -j 1 signoff/pkd.toml` reads
+  pkd_tpf_walk -38.6 ns at tt, -84.4 at ff_cold and -99.7 at ff_hot (0.5 and -9.9 at ss_cold
+  and ss_hot), and pf fires up to 318 ns (ff_hot) before the top of the 12 mV ramp. A smaller Ma2 (a faster loop) was not
   tried again: the third cut's figures give 44.6 deg at ss_cold for 11 ns. Open: pf 139 ns after
   arming is within 150 but not the 130 aimed at; the kick at arming is the discriminator's and
   trk's coupling to vsh, which a quieter arming (or a measurement of vsh's top that is not a
