@@ -489,7 +489,9 @@ pulses), not kept in the repository.
   in channel B one pitch further from trk (0.20 fF left): function at tt 12 of 12, pf 139 and
   124 ns after arming. Its cost is on the block: `signoff run -j 1 signoff/pkd.toml` reads
   pkd_tpf_walk -38.6 ns at tt, -84.4 at ff_cold and -99.7 at ff_hot (0.5 and -9.9 at ss_cold
-  and ss_hot), and pf fires up to 318 ns (ff_hot) before the top of the 12 mV ramp. A smaller Ma2 (a faster loop) was not
+  and ss_hot), and pf fires up to 318 ns (ff_hot) before the top of the 12 mV ramp.
+  In the channel at ff_cold (design-time cut of the function bench to the two 2 fC events at
+  1 us) both were handled, pf 73 and 53 ns before vsh's maximum (at most 150 either way). A smaller Ma2 (a faster loop) was not
   tried again: the third cut's figures give 44.6 deg at ss_cold for 11 ns. Open: pf 139 ns after
   arming is within 150 but not the 130 aimed at; the kick at arming is the discriminator's and
   trk's coupling to vsh, which a quieter arming (or a measurement of vsh's top that is not a
