@@ -488,3 +488,95 @@ with the kit's corner files, as signoff writes them (design runs, not kept).
   0.5 us gain at ss_cold fell from 5.02 to 4.59 mV/fC with the proportional bank). The peak
   detector's late pf on small pulses and its slow return after RST are the open part
   (signoff/pending, walk and function).
+
+## Peak detector: third cut
+
+Figures from `signoff sim` of the benches named and `signoff run -j 2 signoff/pkd.toml`, on the
+drawn and extracted block; "design-time deck" figures are from the extracted netlist with one
+device's size edited (stab's peak-detector deck, and pkd_inl's deck cut to 12, 30 and 600 mV fast
+pulses), not kept in the repository.
+
+- **The drawn loop's margin at 2 nA was lost to 1.7 fF between x and vh, not to x's capacitance**
+  (pm_pkd -21.4 deg at ss_cold, 11.3 at tt on the second cut). Removing the x-to-ground wiring
+  (13 fF) from the extracted netlist gained 2.5 deg at tt; removing the 8.6 fF of x's couplings
+  to other nets gained 22, the 1.7 fF to vh alone 18. Mh inverts and that capacitance does not:
+  a right-half-plane zero at gm(Mh) / C, 4.3 MHz at 2 nA, beside a 1.2 MHz crossover. Cause in
+  the drawing: vh's m3 riser ran down over Mh's gate stub, and vh's tracks sat two or three
+  pitches from x's in channels A and B. Fix: vh's riser at Mqd, vh's tracks the last of channel A
+  and among the bottom row's nets in B: 0.29 fF left; pm_pkd 36 deg at tt (now worst at 0.1 uA)
+  and 22 at ss_cold (2 nA). vpf's track in A was then moved beside y, away from vh (0.59 fF).
+- **Then two integrators at 2 nA**: Ma's conductance (0.56 gm(Mh)) puts x's pole near 0.1 MHz,
+  below the crossover. Doubling or quadrupling Ma moved nothing while the zero above stood, and
+  at 6 uA a diode copy large enough for nA (k = Gx / gm(Mh) of about 7) would take 40 uA.
+  Fix: Ma2, a 14x (W) copy of Mh fed by Ml, a 0.5 uA limiter on the PMOS reference: k = 5 to 7
+  at 2 nA, at most 0.5 uA more from the mirror at 6 uA; Ma 0.84 um for 0.1 to 1 uA. pm_pkd
+  (signoff sim stab, with the 3x replica sink below) 53.1 tt, 54.5 ss_cold, 60.8 ss_hot, 49.1
+  ff_cold, 57.9 ff_hot; crossed corners 47.2 x_ss_lowrc, 57.6 x_ff_hot_lowv, 63.8 x_ff_highrc.
+  The design-time deck at 10 and 30 nA (not in the bench) read 46 to 67.
+- **pkd_tpf_walk missed: the stable loop is slow at nA** (the row that stays unmet; three
+  attempts). With Gx = k gm(Mh) the crossover at nA is gm1 / (k Ch), 0.6 to 0.8 MHz, and no
+  choice of k reaches past sqrt(gm1 gm(Mh) / (Cx Ch)) with margin: a 5 fC pulse spends its last
+  300 ns in that range and pf comes 100 to 140 ns after its peak, a 100 fC pulse 60 to 90 ns.
+  Second cut's replica sink: tpf_diff_ns 58.6 at tt, 84.3 at ss_hot (signoff sim pkd_inl).
+  1. Smaller diode on x (design-time deck): Ma2 W 14: 47.8 tt, 73.7 ss_hot, pm_pkd 44.6 at
+     ss_cold; Ma2 W 1.8 L 0.35 (a quarter of the gate capacitance, k 5 to 7 over the corners):
+     35.6 tt, 51.1 ss_hot, pm_pkd 34.4 at ss_cold; a 0.1 uA limiter with Ma 4x: 35.0 tt, 51.4
+     ss_hot, pm_pkd 28 to 35 at 30 nA to 0.1 uA. Less k costs the margin before it buys speed.
+  2. A 4x wider input pair (gm1 up, no more current; design-time deck): 52.5 tt, 77.4 ss_hot,
+     14.4 ff_cold with Ma2 as drawn; 24.3, 46.9 and -16.2 with the W 1.8 L 0.35 diode, whose
+     pm_pkd read 32 at ss_cold. Not kept: 10 ns at most, and a wider M2 moves Ch at the switch.
+  3. I_PF 2x and 3x (replica sink L 7.75 and 5.2; small pulses fire earlier by I_PF / (Ch v'')):
+     3x kept: `signoff run -j 2 signoff/pkd.toml` 21.2 tt, 57.3 ss_cold, 50.4 ss_hot, -16.8
+     ff_cold, -27.1 ff_hot (design-time deck with 2x: 35.6, 66.8, 62.5, -10.8, -17.1). The corners spread 75 to 85 ns: at ss the loop is
+     slower (gm1 106 against 155 uS at ff_cold) and the lvt replica sink smaller (12.6 against
+     27 to 30 nA), so both terms push the same way. Open: an I_PF that follows the loop's speed,
+     or a firing point led by the loop's lag (x + tau dx/dt), for the next cut.
+- **pkd_inl read no peak at ss_hot** (12 mV ramp): pf came 110 ns after the peak, and the hld
+  edge's kick back through the 5 kOhm lifted vin 0.26 mV above its own top. Fix: the bench records
+  vref, the same network unloaded, and the measurement reads the peak there (as pkd_hold does).
+- **Events lost at ss_cold after RST** (function 2 of 12 at ss_cold, 8 of the 10 losses "PK_OUT
+  5 to 12 mV from its level after RST"; sequences dr3_midpulse_lost 1, whose second charge then
+  let the third move PK_OUT 3.0 mV): the proportional sink stops about 10 mV above vin and the
+  33 nA small sink takes the rest, so 1.05 us after RST vh stood 8 mV above vin and pf was still
+  high; the sequencer arms only on a disc edge with pf low. A design-time deck (a 1.3 V hold,
+  vin at 0.70 V, trk raised): 8.2 mV at ss_cold with Msr at 55% of the pair's tail, 4.2 mV with
+  the small sink doubled, 1.4 mV with Msr at 52% (pf low 1.5 us after RST; -0.8 mV at tt, -0.2
+  at ff_hot; t_pf - t_peak at tt unchanged). Fix: Msr W 2.46 (52%), a 3 mV dead zone: sequences
+  at ss_cold every row met (dr3_second_event 0.21 mV), function at ss_cold 8 of 12. Open: the
+  two 100 fC events at 1 us still read PK_OUT 5.7 and 5.8 mV from its level 1 us after RST
+  (against 5), of which vsh's own tail is 3.4 mV; the held-error spread over mismatch at 100 fC
+  rose from 0.47 to 0.78 mV sigma (pkd_hold, tt).
+- **Small events lost at 0.5 us** (function at tt 10 of 12, second cut 12): the two 2 fC events at
+  the 0.5 us setting, whose current into Ch stays below 50 nA, fire pf 172 and 177 ns after vsh's
+  maximum (at most 150; 180 and 181 at ss_cold): the stable loop's lag at nA (above). Open, with
+  pkd_tpf_walk and the channel's walk (49.3 ns at tt, 69.9 at ss_hot on commit 3458b3f).
+- **The block draws a little more** (power at tt 356.39 and 357.45 uW, second cut 356.0 and
+  357.1): Ma2 carries about 6x Mh's tracking current (33 to 48 nA) while trk is high. Open: a
+  lower limit on Ma2 (Ml) costs margin at 30 nA to 0.1 uA (design-time deck: 28 to 35 deg with
+  a 0.1 uA limit and Ma 4x).
+- **The balance: small events at 0.5 us read against a kick, not the loop's lag alone** (function
+  at tt 10 of 12). Design-time deck (function cut to the two 2 fC events at 0.5 us, extracted
+  netlist): vsh's maximum, as the function bench reads it, was a kick at arming, not the pulse's
+  top: trk's fall reaches vin through 0.25 fF of drawn coupling (about -0.5 mV on vsh), the
+  discriminator's own edge lifts vsh 0.2 mV just before, and on the 500 ns ramp that kick stands
+  above the rest of the pulse. pf came 171 and 176 ns after arming, 98 and 99 ns after the
+  pulse's true top. With the trk-to-vin coupling removed from the netlist the fast event read
+  102 ns, the ramp still 176 (the discriminator's kick): the ramp event needs pf within 150 ns of
+  arming whatever the drawing does. I_PF is the lever that does not touch the loop (pm_pkd
+  moves by under 1 deg): replica sink 2.35x (W 0.84) 134 to 138 ns after arming, 3x (W 1.26,
+  with the small sink 3x to stay above I_PF) 108 to 115 ns. The 3x cut was drawn and failed:
+  function at tt 10 of 12 (the two 2 fC events at 0.5 us held 2.7 and 3.0 mV high against 2.2
+  and 2.9 allowed: the 3x small sink's current, left in Mh for the slow loop's delay at
+  arming), and on the block pf fired 325 ns (tt) and 404 ns (ff_cold) before the top of the
+  12 mV ramp (pkd_inl, INL 0.30 to 0.36%). Fix kept: replica sink W 0.84 (I_PF 22 to 29 nA over
+  the corners, the small sink 1.36x above it or more), small sink as the third cut, vin's track
+  in channel B one pitch further from trk (0.20 fF left): function at tt 12 of 12, pf 139 and
+  124 ns after arming. Its cost is on the block: `signoff run -j 1 signoff/pkd.toml` reads
+  pkd_tpf_walk -38.6 ns at tt, -84.4 at ff_cold and -99.7 at ff_hot (0.5 and -9.9 at ss_cold
+  and ss_hot), and pf fires up to 318 ns (ff_hot) before the top of the 12 mV ramp.
+  In the channel at ff_cold (design-time cut of the function bench to the two 2 fC events at
+  1 us) both were handled, pf 73 and 53 ns before vsh's maximum (at most 150 either way). A smaller Ma2 (a faster loop) was not
+  tried again: the third cut's figures give 44.6 deg at ss_cold for 11 ns. Open: pf 139 ns after
+  arming is within 150 but not the 130 aimed at; the kick at arming is the discriminator's and
+  trk's coupling to vsh, which a quieter arming (or a measurement of vsh's top that is not a
+  kick) would remove.
