@@ -7,9 +7,6 @@
 #   make layout-png doc/pkd_layout.png from build/layout/pkd.gds (KLayout)
 #   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
 #   make cpu-table doc/cpu_time.md from the run folders of the last whole signoff run (RUN names it)
-#   make tau-png   doc/tau_range.png (peaking time against TAU code) from one shape run a corner,
-#                  TAU_RUNS/CORNER (signoff sim CONFIG shape --corner CORNER --out TAU_RUNS/CORNER;
-#                  the crossed corners from doc/crossed/crossed_corners.toml)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -25,7 +22,7 @@ RUN        ?= the last whole signoff run in build/signoff/kazan_anode
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build event test pytest signoff pending clean tools cpu-table layout layout-png tau-png
+.PHONY: all build event test pytest signoff pending clean tools cpu-table layout layout-png
 all: build
 
 tools:
@@ -53,12 +50,6 @@ build/layout/pkd.gds: layout/pkd.tcl
 
 layout-png: build/layout/pkd.gds scripts/pkd_png.py
 	$(PYTHON_EXE) scripts/pkd_png.py build/layout/pkd.gds doc/pkd_layout.png
-
-TAU_RUNS    ?= build/dev/tau
-TAU_CORNERS := tt ss_cold ss_hot ff_cold ff_hot x_ss_lowrc x_ff_hot_lowv x_ff_highrc
-tau-png: scripts/tau_png.py
-	$(PYTHON_EXE) scripts/tau_png.py doc/tau_range.png \
-		$(foreach c,$(TAU_CORNERS),$(c)=$(TAU_RUNS)/$(c)/spec/shape/$(c)/post.log)
 
 build/rtl/sequencer_mapped.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/rtl

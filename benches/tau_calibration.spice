@@ -1,10 +1,10 @@
 * TAU calibration, included by the benches that work at a stated peaking time, ahead of their
 * own control block. As a user calibrates with a test pulse: 10 fC fast charge at 0.1 us into
 * the 1 us setting (RST held high in the channel). The peaking time (charge to the maximum of
-* the vector named by the deck's variable vsh_node) is taken at code 3; the code that an 11%
+* the vector named by the deck's variable vsh_node) is taken at code 3; the code that an 8%
 * step of the peaking time per code predicts for 1000 ns is run (the shaper's time constants
-* step by 12.5 to 16.7% a code; the csa's and amplifiers' fixed 180 to 300 ns does not scale),
-* then its neighbour on the far side of 1000 ns;
+* step by ~11% a code, geometric; the csa's and amplifiers' fixed ~180 ns does not scale), then
+* its neighbour on the far side of 1000 ns;
 * the code nearest 1000 ns of those run is set on the TAU sources and printed. It leaves no
 * charge behind.
 .control
@@ -31,7 +31,7 @@ while k < 3
     destroy all
   end
   if k = 0
-    let order[1] = 3 + floor(ln(1u / tpk[3]) / ln(1.11) + 0.5)
+    let order[1] = 3 + floor(ln(1u / tpk[3]) / ln(1.08) + 0.5)
     let order[1] = max(0, min(7, order[1]))
   end
   if k = 1

@@ -17,14 +17,10 @@
 * doubled (half the capacitance, twice the resistance): half the peak current at v1, at a2 and
 * in the sections' amplifiers, for sqrt(2) on the kT/C parts; then every resistor x0.92, so
 * that with the csa's and the four amplifiers' delay (about 180 ns at tt) code 3 lands on 1 us.
-* TAU code c: factor 0.54 (1 + b0/6 + b1/3)(1 + 0.66 b2) = 0.540, 0.630, 0.720, 0.810, 0.896,
-*   1.046, 1.195, 1.345 for codes 0 to 7 (steps of 12.5 to 16.7%; the peaking time steps ~11%
-*   a code, its fixed part does not scale): code 1 is the former code 0, which ss_hot uses; code
-*   0 serves fast transistors with high resistors and capacitors at 85 C (a fixed delay of
-*   ~300 ns), code 7 slow transistors with low ones. b0 and b1 are series segments of every
-*   resistor of the real pole, the CR and both sections, shorted by lvt transmission gates
-*   (their ~0.3 kOhm counted in the base); b2 adds a 0.66 part to every capacitor (Cd and Cfb
-*   together, so the gain holds) and a branch on Rz (PZ2 holds).
+* TAU code c: factor 0.63 (1 + 0.12 b0 + 0.2544 b1)(1 + 0.5393 b2) = 0.630 .. 1.333, steps of
+*   9.6 to 12% (geometric, ~11%): b0 and b1 are series segments of every resistor of the real
+*   pole, the CR and both sections, shorted by lvt transmission gates; b2 adds a 0.5393 part to
+*   every capacitor (Cd and Cfb together, so the gain holds) and a branch on Rz (PZ2 holds).
 * TP=0: every time constant x k = 0.395 (not 0.5: the csa and the four amplifiers add a fixed
 *   delay, ~180 ns at tt): parallel resistor branches on Rd and Rf, capacitor parts in both
 *   sections; Cfb falls by 1/1.06 at TP=0, which makes up the gain the fixed delay costs the
@@ -108,8 +104,8 @@ XRz cz o1 vss sky130_fd_pr__res_high_po w=0.5 l=22.02
 
 .subckt shaper_a2 inm inp out nb pb vdd vss
 * A2: the CR amplifier, noise gain ~6 in the band (Cd+Cfb+Cn2 over Cfb): a fast amplifier
-* lvt NMOS pair (inputs 0.7 to 1.35 V), degenerated lvt PMOS mirror, regular-Vt PMOS
-* common-source output (sources the rising signal's current by gate drive), NMOS sink
+* lvt NMOS pair (inputs 0.7 to 1.35 V), degenerated lvt PMOS mirror, lvt PMOS common-source
+* output (sources the rising signal's current by gate drive), NMOS sink
 XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * tail 14 uA (x14 of the 1 uA diode, same L): the pair's noise, times the summing node's
 * noise gain (~8), is A2's share
@@ -125,12 +121,8 @@ XM4 o1 d1 s4 s4 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.
 XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
 * 30 kOhm
 XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
-XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* output 10 uA at rest, short L: its gm over the output load is the second pole. Regular Vt,
-* not lvt: an lvt device needs only 0.28 V of Vsg at ff_hot, which left the mirror's output
-* (o1, 0.21 V under its resistor) in triode and gave A2 a 33 mV systematic offset; through Rf
-* that took ~1 uA of the BLH's +-560 nA at TP=0 and lifted vsh's baseline 7 to 11 mV. Its
-* Vsg (0.45 to 0.9 V over the corners) keeps the mirror saturated: offset under 1 mV
+XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output 10 uA at rest, short L: its gm over the output load is the second pole
 XM6 out nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * output sink 10 uA
 XCc out cz sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
@@ -247,63 +239,63 @@ XR1 v1 s1 vss sky130_fd_pr__res_high_po w=0.5 l=23075.86
 Xa1 s1 rpf v1 nbf pbf vdd vss shaper_a1
 * v1 falls with the signal; A1's NMOS output sinks the real pole's peak current
 * ---- real pole Rd*Cd and PZ2 (Rz): v1 -> d -> Cd -> n2 (port blh, A2's summing node)
-XRd0 v1 Rd_1 vss sky130_fd_pr__res_high_po w=0.5 l=17.47
-* Rd 22.1 kOhm nominal: 0.54 x Rd base + TAU segments (time-constant factor 0.54 to 1.35 with TAU2's capacitors)
-XRd1 Rd_1 Rd_2 vss sky130_fd_pr__res_high_po w=0.5 l=2.58
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRd0 v1 Rd_1 vss sky130_fd_pr__res_high_po w=0.5 l=20.34
+* Rd 22.1 kOhm nominal: 0.63 x Rd base + TAU segments (time-constant factor 0.63 to 1.33 with TAU2's capacitors)
+XRd1 Rd_1 Rd_2 vss sky130_fd_pr__res_high_po w=0.5 l=1.51
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRd1 Rd_1 Rd_2 tau0b tau0 vdd vss shaper_tgl
-XRd2 Rd_2 d vss sky130_fd_pr__res_high_po w=0.5 l=5.76
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRd2 Rd_2 d vss sky130_fd_pr__res_high_po w=0.5 l=4.38
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRd2 Rd_2 d tau1b tau1 vdd vss shaper_tgl
 XTRdptp v1 Rdp_0 tpb tp vdd vss shaper_tgl
 * the TP=0 branch's switch, at the end with the lower swing
-XRdp0 Rdp_0 Rdp_1 vss sky130_fd_pr__res_high_po w=0.5 l=10.98
+XRdp0 Rdp_0 Rdp_1 vss sky130_fd_pr__res_high_po w=0.5 l=12.91
 * TP=0 branch Rd*k/(1-k) = 14.4 kOhm nominal (k = 0.395: 0.5 us less the amplifiers' fixed delay)
-XRdp1 Rdp_1 Rdp_2 vss sky130_fd_pr__res_high_po w=0.5 l=1.52
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRdp1 Rdp_1 Rdp_2 vss sky130_fd_pr__res_high_po w=0.5 l=0.62
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRdp1 Rdp_1 Rdp_2 tau0b tau0 vdd vss shaper_tgl
-XRdp2 Rdp_2 d vss sky130_fd_pr__res_high_po w=0.5 l=3.64
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRdp2 Rdp_2 d vss sky130_fd_pr__res_high_po w=0.5 l=2.49
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRdp2 Rdp_2 d tau1b tau1 vdd vss shaper_tgl
 XCd d blh sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6
 * Cd 10 pF: the charge into A2 (Cd/Cfb = 5)
-XCdb2 d cdb2 sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57 m=4
-* TAU2 part of Cd (x0.66), switched at the summing node's fixed level
+XCdb2 d cdb2 sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=3
+* TAU2 part of Cd (x0.5393), switched at the summing node's fixed level
 XTcdb2 cdb2 blh tau2 tau2b vdd vss shaper_tgl
 XKcdb2 cdb2 d tau2b tau2 vdd vss shaper_tie
 XRz v1 blh vss sky130_fd_pr__res_high_po w=0.5 l=3041.89
 * PZ2: (Rz + Rd)*Cd = R1*C1 = 20 us; its DC current (v1 - VBLR)/Rz is the BLH's at this node
-XRzb2 v1 rzb2 vss sky130_fd_pr__res_high_po w=0.5 l=4609.30
-* TAU2 branch on Rz (Rz/0.66), so PZ2 holds with Cd's TAU2 part
+XRzb2 v1 rzb2 vss sky130_fd_pr__res_high_po w=0.5 l=5641.35
+* TAU2 branch on Rz (Rz/0.5393), so PZ2 holds with Cd's TAU2 part
 XTrzb2 rzb2 blh tau2 tau2b vdd vss shaper_tgl
 * ---- A2: the CR, Cfb || Rf, summing node blh at VBLR
 * Cfb 2.0 pF at TP=1 and Cfb/1.06 at TP=0: +6% of gain at 0.5 us makes up what the
-* amplifiers' fixed delay costs the faster shape; each part has its TAU2 part (x0.66)
+* amplifiers' fixed delay costs the faster shape; each part has its TAU2 part (x0.5393)
 XCfb a2 blh sky130_fd_pr__cap_mim_m3_1 w=21.57 l=21.57 m=2
 XCfbtp a2 cfbtp sky130_fd_pr__cap_mim_m3_1 w=7.37 l=7.37
 XTcfbtp cfbtp blh tp tpb vdd vss shaper_tgl
 XKcfbtp cfbtp a2 tpb tp vdd vss shaper_tie
-XCfbb2 a2 cfbb2 sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81
+XCfbb2 a2 cfbb2 sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
 XTcfbb2 cfbb2 blh tau2 tau2b vdd vss shaper_tgl
 XKcfbb2 cfbb2 a2 tau2b tau2 vdd vss shaper_tie
-XCfbtpb2 a2 cfbtpb2 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+XCfbtpb2 a2 cfbtpb2 sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
 XTcfbtpb2 cfbtpb2 blh tb2 tb2b vdd vss shaper_tgl
 XKcfbtpb2 cfbtpb2 a2 tb2b tb2 vdd vss shaper_tie
-XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=92.16
+XRf0 a2 Rf_1 vss sky130_fd_pr__res_high_po w=0.5 l=105.94
 * Rf 110.4 kOhm nominal (CR pole Rf*Cfb = 221 ns at factor 1, 1 us)
-XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=14.81
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRf1 Rf_1 Rf_2 vss sky130_fd_pr__res_high_po w=0.5 l=11.78
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRf1 Rf_1 Rf_2 tau0b tau0 vdd vss shaper_tgl
-XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=30.22
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRf2 Rf_2 blh vss sky130_fd_pr__res_high_po w=0.5 l=26.16
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRf2 Rf_2 blh tau1b tau1 vdd vss shaper_tgl
-XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=66.04
+XRfp0 a2 Rfp_1 vss sky130_fd_pr__res_high_po w=0.5 l=76.01
 * TP=0 branch Rf*kg/(1-kg), kg = k x 1.06 (Cfb is 1.06 times smaller at TP=0)
-XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=10.53
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRfp1 Rfp_1 Rfp_2 vss sky130_fd_pr__res_high_po w=0.5 l=8.19
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRfp1 Rfp_1 Rfp_2 tau0b tau0 vdd vss shaper_tgl
-XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=21.67
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRfp2 Rfp_2 Rfp_4 vss sky130_fd_pr__res_high_po w=0.5 l=18.55
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRfp2 Rfp_2 Rfp_4 tau1b tau1 vdd vss shaper_tgl
 XTRfptp Rfp_4 blh tpb tp vdd vss shaper_tgl
 * the TP=0 branch's switch, at the summing node (fixed level)
@@ -313,43 +305,43 @@ Xa2 blh vblr a2 nbf pbf vdd vss shaper_a2
 * a2 rises with the signal (v1 falls)
 * ---- section 1: Sallen-Key pair (w0 4.795/tp, Q 0.53), gain K1 = 1 + Rb1/Ra1 = 1.746,
 *      equal resistors 76.5 kOhm nominal, C1s 2.095 pF (x1 to o1), C2s 3.24 pF (y1 to vss),
-*      each capacitor in parts: k = 0.395 always, (1-k) with TP, 0.66 k with TAU2,
-*      0.66 (1-k) with TP and TAU2; C1s parts switched at o1 (low impedance), C2s parts by
+*      each capacitor in parts: k = 0.395 always, (1-k) with TP, 0.5393 k with TAU2,
+*      0.5393 (1-k) with TP and TAU2; C1s parts switched at o1 (low impedance), C2s parts by
 *      NMOS at their bottom plates
-XRs1a0 a2 Rs1a_1 vss sky130_fd_pr__res_high_po w=0.5 l=60.90
+XRs1a0 a2 Rs1a_1 vss sky130_fd_pr__res_high_po w=0.5 l=70.27
 * R1s 73.6 kOhm nominal
-XRs1a1 Rs1a_1 Rs1a_2 vss sky130_fd_pr__res_high_po w=0.5 l=10.29
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRs1a1 Rs1a_1 Rs1a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.50
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs1a1 Rs1a_1 Rs1a_2 tau0b tau0 vdd vss shaper_tgc
-XRs1a2 Rs1a_2 x1 vss sky130_fd_pr__res_high_po w=0.5 l=20.74
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRs1a2 Rs1a_2 x1 vss sky130_fd_pr__res_high_po w=0.5 l=17.09
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs1a2 Rs1a_2 x1 tau1b tau1 vdd vss shaper_tgc
-XRs1b0 x1 Rs1b_1 vss sky130_fd_pr__res_high_po w=0.5 l=60.90
+XRs1b0 x1 Rs1b_1 vss sky130_fd_pr__res_high_po w=0.5 l=70.27
 * R2s 73.6 kOhm nominal
-XRs1b1 Rs1b_1 Rs1b_2 vss sky130_fd_pr__res_high_po w=0.5 l=10.29
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRs1b1 Rs1b_1 Rs1b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.50
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs1b1 Rs1b_1 Rs1b_2 tau0b tau0 vdd vss shaper_tgc
-XRs1b2 Rs1b_2 y1 vss sky130_fd_pr__res_high_po w=0.5 l=20.74
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRs1b2 Rs1b_2 y1 vss sky130_fd_pr__res_high_po w=0.5 l=17.09
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs1b2 Rs1b_2 y1 tau1b tau1 vdd vss shaper_tgc
 XCs1ak x1 o1 sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19
 XCs1atp x1 Cs1atp_p sky130_fd_pr__cap_mim_m3_1 w=25.02 l=25.02
 XTCs1atp Cs1atp_p o1 tp tpb vdd vss shaper_tgc
 XKCs1atp Cs1atp_p x1 tpb tp vdd vss shaper_tie
-XCs1ab2 x1 Cs1ab2_p sky130_fd_pr__cap_mim_m3_1 w=16.38 l=16.38
+XCs1ab2 x1 Cs1ab2_p sky130_fd_pr__cap_mim_m3_1 w=14.79 l=14.79
 XTCs1ab2 Cs1ab2_p o1 tau2 tau2b vdd vss shaper_tgc
 XKCs1ab2 Cs1ab2_p x1 tau2b tau2 vdd vss shaper_tie
-XCs1atpb2 x1 Cs1atpb2_p sky130_fd_pr__cap_mim_m3_1 w=20.30 l=20.30
+XCs1atpb2 x1 Cs1atpb2_p sky130_fd_pr__cap_mim_m3_1 w=18.34 l=18.34
 XTCs1atpb2 Cs1atpb2_p o1 tb2 tb2b vdd vss shaper_tgc
 XKCs1atpb2 Cs1atpb2_p x1 tb2b tb2 vdd vss shaper_tie
 XCs1bk y1 vss sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15
 XCs1btp y1 Cs1btp_p sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99 m=2
 XMCs1btp Cs1btp_p tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1btp Cs1btp_p y1 tpb tp vdd vss shaper_tie
-XCs1bb2 y1 Cs1bb2_p sky130_fd_pr__cap_mim_m3_1 w=20.40 l=20.40
+XCs1bb2 y1 Cs1bb2_p sky130_fd_pr__cap_mim_m3_1 w=18.43 l=18.43
 XMCs1bb2 Cs1bb2_p tau2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1bb2 Cs1bb2_p y1 tau2b tau2 vdd vss shaper_tie
-XCs1btpb2 y1 Cs1btpb2_p sky130_fd_pr__cap_mim_m3_1 w=25.28 l=25.28
+XCs1btpb2 y1 Cs1btpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.84 l=22.84
 XMCs1btpb2 Cs1btpb2_p tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs1btpb2 Cs1btpb2_p y1 tb2b tb2 vdd vss shaper_tie
 XRa1 fb1 vblr vss sky130_fd_pr__res_high_po w=0.5 l=75.86
@@ -361,40 +353,40 @@ Xa3 fb1 y1 o1 nbf pbf vdd vss shaper_a3
 * ---- section 2: unity Sallen-Key pair (w0 5.421/tp, Q 0.66); vsh (port out) is its grounded
 *      capacitor's node y2, where A4's own noise arrives through the section's roll-off.
 *      C1s 3.045 pF (x2 to o2), C2s 1.6 pF MIM + ~0.1 pF of vsh's load (disc, pkd, blh, wire)
-XRs2a0 o1 Rs2a_1 vss sky130_fd_pr__res_high_po w=0.5 l=60.90
+XRs2a0 o1 Rs2a_1 vss sky130_fd_pr__res_high_po w=0.5 l=70.27
 * R1s 73.6 kOhm nominal
-XRs2a1 Rs2a_1 Rs2a_2 vss sky130_fd_pr__res_high_po w=0.5 l=10.29
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRs2a1 Rs2a_1 Rs2a_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.50
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs2a1 Rs2a_1 Rs2a_2 tau0b tau0 vdd vss shaper_tgc
-XRs2a2 Rs2a_2 x2 vss sky130_fd_pr__res_high_po w=0.5 l=20.74
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRs2a2 Rs2a_2 x2 vss sky130_fd_pr__res_high_po w=0.5 l=17.09
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs2a2 Rs2a_2 x2 tau1b tau1 vdd vss shaper_tgc
-XRs2b0 x2 Rs2b_1 vss sky130_fd_pr__res_high_po w=0.5 l=60.90
+XRs2b0 x2 Rs2b_1 vss sky130_fd_pr__res_high_po w=0.5 l=70.27
 * R2s 73.6 kOhm nominal
-XRs2b1 Rs2b_1 Rs2b_2 vss sky130_fd_pr__res_high_po w=0.5 l=10.29
-* TAU0 segment (x7/6 of the base): shorted while TAU0 = 0
+XRs2b1 Rs2b_1 Rs2b_2 vss sky130_fd_pr__res_high_po w=0.5 l=7.50
+* TAU0 segment (x1.12): shorted while TAU0 = 0
 XTRs2b1 Rs2b_1 Rs2b_2 tau0b tau0 vdd vss shaper_tgc
-XRs2b2 Rs2b_2 out vss sky130_fd_pr__res_high_po w=0.5 l=20.74
-* TAU1 segment (x4/3 of the base): shorted while TAU1 = 0
+XRs2b2 Rs2b_2 out vss sky130_fd_pr__res_high_po w=0.5 l=17.09
+* TAU1 segment (x1.2544): shorted while TAU1 = 0
 XTRs2b2 Rs2b_2 out tau1b tau1 vdd vss shaper_tgc
 XCs2ak x2 o2 sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
 XCs2atp x2 Cs2atp_p sky130_fd_pr__cap_mim_m3_1 w=21.31 l=21.31 m=2
 XTCs2atp Cs2atp_p o2 tp tpb vdd vss shaper_tgc
 XKCs2atp Cs2atp_p x2 tpb tp vdd vss shaper_tie
-XCs2ab2 x2 Cs2ab2_p sky130_fd_pr__cap_mim_m3_1 w=19.77 l=19.77
+XCs2ab2 x2 Cs2ab2_p sky130_fd_pr__cap_mim_m3_1 w=17.86 l=17.86
 XTCs2ab2 Cs2ab2_p o2 tau2 tau2b vdd vss shaper_tgc
 XKCs2ab2 Cs2ab2_p x2 tau2b tau2 vdd vss shaper_tie
-XCs2atpb2 x2 Cs2atpb2_p sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
+XCs2atpb2 x2 Cs2atpb2_p sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
 XTCs2atpb2 Cs2atpb2_p o2 tb2 tb2b vdd vss shaper_tgc
 XKCs2atpb2 Cs2atpb2_p x2 tb2b tb2 vdd vss shaper_tie
 XCs2bk out vss sky130_fd_pr__cap_mim_m3_1 w=17.63 l=17.63
 XCs2btp out Cs2btp_p sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
 XMCs2btp Cs2btp_p tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2btp Cs2btp_p out tpb tp vdd vss shaper_tie
-XCs2bb2 out Cs2bb2_p sky130_fd_pr__cap_mim_m3_1 w=14.29 l=14.29
+XCs2bb2 out Cs2bb2_p sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
 XMCs2bb2 Cs2bb2_p tau2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2bb2 Cs2bb2_p out tau2b tau2 vdd vss shaper_tie
-XCs2btpb2 out Cs2btpb2_p sky130_fd_pr__cap_mim_m3_1 w=17.73 l=17.73
+XCs2btpb2 out Cs2btpb2_p sky130_fd_pr__cap_mim_m3_1 w=16.01 l=16.01
 XMCs2btpb2 Cs2btpb2_p tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKCs2btpb2 Cs2btpb2_p out tb2b tb2 vdd vss shaper_tie
 XRfb2 o2 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=2.02

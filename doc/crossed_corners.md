@@ -43,11 +43,7 @@ to 29 s, shape 124 s, stab 38 to 56 s, pkd_hold 18 to 21 s a crossing.
   85 C give the 1 us setting's slowest shaping; at TAU code 0, the fastest, the calibration reads
   1156 ns, outside the tpeak_10 row's 900 to 1100 ns, and the gain falls to 4.54 mV/fC. The
   trim's range (0.63 to 1.33 of code 3's time constants) covers the locked corners (codes 0 to
-  6) but not this crossing. Mended in the front end's third cut (TAU factor 0.54 to 1.345,
-  doc/shaper_plan.md section 12): the shape bench at the three crossings (`signoff sim
-  doc/crossed/crossed_corners.toml shape --corner C --samples 0 -j 1`) reads code 0, 962 / 527 ns
-  and 4.67 mV/fC at x_ff_highrc; code 5, 983 / 488 ns at x_ff_hot_lowv; code 6, 972 / 465 ns at
-  x_ss_lowrc (1 us / 0.5 us peaking times at the calibrated code; 98 to 115 CPU-s a crossing).
+  6) but not this crossing. Not mended yet: listed in signoff/pending (crossed_ff_highrc).
 - **Peak-detector loop, drawn block**: pm_pkd -14.8, 32.3 and 41.4 deg at the three crossings,
   each at Mh's lowest tracking currents (2 nA to 0.1 uA); the same drawn block reads 11.3 deg at
   tt (signoff sim stab, commit 56f90c1), where the schematic read 55 deg: the extracted wiring on

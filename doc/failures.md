@@ -431,6 +431,14 @@ CI run of commit aebfc57), and from `signoff sim` of the benches named.
 
 ## Front end: third cut
 
+Held back from the main line (branch fe3): in the whole CI run of commit 245f7b4, which had it,
+the sequences bench at ss_cold lost every small event after a held 100 fC peak (rearm_lost 3,
+dr1_small_after_large 1, both 0 before). vsh's tail 3.8 us after that 100 fC event stood 6.1 mV
+above VBLR (2.9 mV with the second-cut front end at the same time, same peak detector), over the
+1 fC threshold with the untrimmed discriminator, so disc never fell and no later edge armed the
+channel. The cause of the larger tail is not yet found (candidates: A2's regular-Vt output device
+at 1.7 V and -20 C, the baseline holder's pair behind 5 MOhm). The figures below are that cut's.
+
 Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` (crossed corners from
 `doc/crossed/crossed_corners.toml`), and from plain operating-point decks of the front-end fixture
 with the kit's corner files, as signoff writes them (design runs, not kept).
