@@ -85,12 +85,27 @@ met, and the parts not built, are listed with their figures in `signoff/pending`
 | vsh's DC baseline less VBLR at 1 nA, 1 us, front end: mean -+ 3 sigma over fixed-seed mismatch | at least -7.2, at most 7.2 | 13.273 | mV | tt, 3sigma of 30 samples | -12.555 | 13.273 | missed on the schematic |
 | Undershoot after 100 fC (fast charge, 1 us), % of the peak: 1 sigma over fixed-seed mismatch (reported) | no limit | 0.042429 | % | tt, sigma of 30 samples | 0.042429 | 0.042429 | measured on the schematic (stretch) |
 
-The drawn peak detector alone (`signoff run signoff/pkd.toml`, commit 56f90c1): zero DRC errors,
-LVS match, pkd_inl 0.025 to 0.075% of full scale over the five corners; pf's delay after the
-peak at 5 fC less that at 100 fC (row pkd_tpf_walk, at most 20 ns) 26.1 ns at ss_hot, missed;
-area 11530 um2; the planted layout fault (a pair's drain wired to the other side) caught by LVS.
+Since that run the peak detector has its third cut (the table above is of the second): its loop
+is stable at nA. Figures of the main line's blocks, each from the run named:
 
-Figures from the same CI run, not rows: TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold),
+- pm_pkd 53.4 (tt), 54.8 (ss_cold), 60.9 (ss_hot), 49.3 (ff_cold), 58.0 deg (ff_hot), and every
+  other pm row met (`signoff sim signoff/kazan_anode.toml stab --corner C` on this commit's
+  cells); 57.7 deg at ff_hot on 1.7 V (project row pm_pkd_ff_hot_1v7, commit 245f7b4).
+- function 12 of 12 at tt (commit 00863d2) and 6 at ff_hot (the baseline holder's range, as
+  before); sequences rows all met at the five corners, including dr3_midpulse_lost and
+  dr3_second_event (0.03 to 0.26 mV) (`signoff sim signoff/kazan_anode.toml sequences --corner
+  C` on this commit's cells).
+- From the whole CI run of commit 245f7b4, which also held a third-cut front end that is not on
+  the main line (doc/failures.md): walk 26.5 to 54.9 ns, missed; pkd_pf_walk 131.6 ns, missed;
+  pkd_held_inl 0.26% FS, met; the planted circuit fault (the TAC's ramp copy doubled) caught by
+  tac_slope_match.
+- The drawn peak detector alone (`signoff run -j 1 signoff/pkd.toml`, commit 00863d2): zero
+  DRC errors, LVS match, pkd_inl 0.038 to 0.292% of full scale over the five corners; pf's delay
+  after the peak at 5 fC less that at 100 fC (row pkd_tpf_walk, at most 20 ns) -99.7 ns at
+  ff_hot, missed; the planted layout fault (a pair's drain wired to the other side) caught by
+  LVS. Its datasheet: `doc/pkd_datasheet.md`.
+
+Figures from the c5c0469 run, not rows: TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold),
 4 (ff_hot); ENC at tt 288 e, of which input device 126, reset 45, fold and load 85, shaper 228,
 baseline holder 32, bias 18, leakage 66 and the bench's own sources 22 e (each in quadrature);
 at ss_hot 359 e with the shaper's share 295 e and a gain of 4.94 mV/fC at TAU code 0; threshold
