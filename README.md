@@ -91,8 +91,8 @@ is stable at nA. Figures of the main line's blocks, each from the run named:
 - pm_pkd 53.4 (tt), 54.8 (ss_cold), 60.9 (ss_hot), 49.3 (ff_cold), 58.0 deg (ff_hot), and every
   other pm row met (`signoff sim signoff/kazan_anode.toml stab --corner C` on this commit's
   cells); 57.7 deg at ff_hot on 1.7 V (project row pm_pkd_ff_hot_1v7, commit 245f7b4).
-- function 12 of 12 at tt (commit 00863d2), 10 at ss_cold and 6 at ff_hot (the baseline holder's range, as
-  before); sequences rows all met at the five corners, including dr3_midpulse_lost and
+- function 12 of 12 at tt (commit 00863d2), 10 at ss_cold and 6 at ff_hot (the baseline
+  holder's range, as before); sequences rows all met at the five corners, including dr3_midpulse_lost and
   dr3_second_event (0.03 to 0.26 mV) (`signoff sim signoff/kazan_anode.toml sequences --corner
   C` on this commit's cells).
 - From the whole CI run of commit 245f7b4, which also held a third-cut front end that is not on
