@@ -17,7 +17,7 @@ cut's. Figures of this revision (the other sections are of commit a30f78a and we
 |---|---|
 | `signoff sim signoff/kazan_anode.toml function --corner tt -j 1` | 12 of 12; the 2 fC events at 0.5 us: pf 139 and 124 ns after arming (fast, ramp), 67 and 43 ns after vsh's true top; the bench reads vsh's maximum at the kick of pf's hld edge (-3.2 and -3.6 ns); held error 1.66 and 1.00 mV |
 | `signoff run -j 1 signoff/pkd.toml` | DRC 0, LVS match, layout fault caught; pkd_inl INL 0.062 (tt), 0.052 (ss_cold), 0.038 (ss_hot), 0.212 (ff_cold), 0.292 (ff_hot) %; t_pf - t_peak at 5 fC less at 100 fC -38.6, 0.5, -9.9, -84.4, -99.7 ns (pkd_tpf_walk missed at tt, ff_cold, ff_hot); pf up to 108 ns (tt) and 318 ns (ff_hot) before the top of the 12 mV ramp |
-| `signoff sim signoff/kazan_anode.toml stab --corner C -j 1` | pm_pkd 53.4 (tt), 54.8 (ss_cold), 60.9 (ss_hot), 49.3 (ff_cold), 58.0 (ff_hot) deg, worst at 2 nA or 0.1 uA as in the table under Loop (third cut: 52.9, 54.0, 60.8, 48.8, 58.0); crossed corners not re-run |
+| `signoff sim signoff/kazan_anode.toml stab --corner C -j 1` | pm_pkd 53.4 (tt), 54.8 (ss_cold), 60.9 (ss_hot), 49.3 (ff_cold), 58.0 (ff_hot) deg, worst at 2 nA or 0.1 uA as in the table under Loop (third cut: 52.9, 54.0, 60.8, 48.8, 58.0); crossed corners 47.6 (x_ss_lowrc), 57.7 (x_ff_hot_lowv), 63.8 (x_ff_highrc) deg (`signoff sim doc/crossed/crossed_corners.toml stab --corner C --samples 0 -j 1`, commit 245f7b4) |
 
 ## Pins
 
