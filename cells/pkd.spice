@@ -71,8 +71,8 @@ XMqb vdd vin qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 XMqd qa qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the vh side's current
 XMqc s1 qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies it to s1, matched to Mqd
 XMsr s1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.46 l=2 nf=1 ad=0.7134 as=0.7134 pd=5.9 ps=5.9 $ takes 0.62 uA (52% of the tail) from the copy: below that s1 sits at 0 and the sink is off (vh up to about 3 mV above vin); 55% (W=2.6) left vh 8 mV above vin 1.05 us after RST at ss_cold, with pf still high, so the next disc edge did not arm (doc/failures.md, third cut)
-XMsd s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the copy's excess over Msr (0 to 0.55 uA)
-XMss bw s1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ proportional sink, 6x the excess: up to 3.3 uA (0.6 V on 2 pF in 0.4 us)
+XMsd s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the copy's excess over Msr (0 to 0.58 uA with Msr at 52%)
+XMss bw s1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ proportional sink, 6x the excess: up to 3.5 uA (0.7 V on 2 pF in 0.4 us)
 XMbw vh trk bw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ proportional-sink trk switch, on vh: L=0.5 for low off-leakage in hold
 * --- hold: x to vdd, Mh off ---
 XMhi_n hldb hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hld inverter
