@@ -6,6 +6,12 @@
 * VTH absolute threshold; TP 0: 0.5 us, 1: 1 us; TAU[2:0] time-constant trim; TRIM[3:0]
 * threshold trim (code 8 zero, 0.3 fC a step); RST clear; STOP stops the TAC; PK_OUT and
 * TAC_OUT into the readout bus; FLAG peak found while armed; VALID TAC stopped after a found peak.
+* TAU[2:0] is set on each chip by a test-pulse calibration at its operating supply and
+* temperature (the code whose 1 us peaking time is nearest 1 us, kept for 0.5 us), and set again
+* when the temperature moves. A code set at 27 C and held gives a peaking time more than 10% long
+* at 85 C on a fast die.
+* RST is held for at least 0.3 us. A 20 ns RST leaves TAC_OUT below its reset level for the next
+* event.
 .subckt kazan_anode in vblr vth tp tau2 tau1 tau0 trim3 trim2 trim1 trim0 rst stop
 + pk_out tac_out flag valid vdd vss
 

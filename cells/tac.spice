@@ -58,9 +58,9 @@ XM3B out n t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16
 XM3C a3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load diode; small: its pole stays fast (2/4 slowed the reset to 110 ns)
 XM3D out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load output
 * --- slew boost for AMP just after clr rises: clr's rising edge lifts gb ~1.1 V through XCK;
-*     MBST adds some uA of tail current until MGD (~1.7 uA) drains gb below its Vt (~15 ns),
-*     so n and out are back at VL before a 20 ns clr opens (residue < 1 mV). A short clr ends it
-*     early (its falling edge kicks gb below 0; MGD, reversed, restores 0 V). No static current.
+*     MBST adds some uA of tail current until MGD (~1.7 uA) drains gb below its Vt (~15 ns);
+*     a 20 ns clr leaves n and out short of VL. A short clr ends it early (its falling edge
+*     kicks gb below 0; MGD, reversed, restores 0 V). No static current.
 XCK clr gb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ ~20 fF coupling cap: gb jumps ~1.1 V on clr's rising edge
 XMGD gb bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ~1.7 uA drain of gb: sets the boost's length (~15 ns); also pulls gb back up from below 0 after clr falls
 XMBST t3 gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost tail: a few uA while gb is high; L=4 keeps it moderate so VL is not kicked

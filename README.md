@@ -18,17 +18,34 @@ peaking times, 0.5 and 1 us, are selected by the TP pin.
                                    every block        └─►[tac]──[outbuf]── TAC_OUT
 ```
 
-Blocks (one subcircuit a file in `cells/`, hand-written SPICE): `csa` charge amplifier (PMOS
-input, folded cascode, Cf 0.5 pF, a saturated lvt PMOS reset stack with a replica gate bias),
-`shaper` (A1 with the pole-zero legs, a real pole and the CR around A2, then two Sallen-Key
-complex-pole sections; TP and TAU switch resistor and capacitor banks; its level and noise plan
-is `doc/shaper_plan.md`), `blh` baseline holder, `disc` discriminator with 4-bit threshold trim,
-`pkd` peak detector with peak-found output (drawn in Magic from the kit's device generators,
-`layout/pkd.tcl`; picture `doc/pkd_layout.png`), `tac` current-ramp time-to-amplitude
-converter, `outbuf` output buffer (used twice), `bias` self-biased constant-gm reference, and
-the top `kazan_anode`. The event sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`),
-mapped by Yosys to sky130_fd_sc_hd and simulated from the kit's transistor-level cell netlists in
-every channel bench.
+Blocks (one subcircuit a file in `cells/`, hand-written SPICE):
+
+- `csa` charge amplifier: PMOS input, folded cascode, Cf 0.5 pF, a saturated lvt PMOS reset
+  stack with a replica gate bias.
+- `shaper`: A1 with the pole-zero legs, a real pole and the CR around A2, then two Sallen-Key
+  complex-pole sections; its level and noise plan is `doc/shaper_plan.md`. TP and TAU switch
+  resistor and capacitor banks. TAU[2:0] is set on each chip by a test-pulse calibration at its
+  operating supply and temperature (the code whose 1 us peaking time is nearest 1 us, kept for
+  0.5 us), and set again when the temperature moves. A code set at 27 C and held gives a peaking
+  time more than 10% long at 85 C on a fast die.
+- `blh` baseline holder; `disc` discriminator with 4-bit threshold trim.
+- `pkd` peak detector with peak-found output, drawn in Magic from the kit's device generators
+  (`layout/pkd.tcl`; picture `doc/pkd_layout.png`).
+- `tac` current-ramp time-to-amplitude converter; `outbuf` output buffer (used twice); `bias`
+  self-biased constant-gm reference; and the top `kazan_anode`.
+
+The event sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`), mapped by Yosys to
+sky130_fd_sc_hd and simulated from the kit's transistor-level cell netlists in every channel
+bench.
+
+## Operation
+
+- RST (active high) clears the sequencer, resets the TAC and returns the peak detector to
+  tracking. RST is held for at least 0.3 us. A 20 ns RST leaves TAC_OUT below its reset level for
+  the next event.
+- After power-up, or a change of TP, the baseline holder takes far longer than the bias to bring
+  vsh back to VBLR. Events are taken, and RST asserted before them, only once it has settled. An
+  event before then can be lost.
 
 ## Results
 
