@@ -43,6 +43,21 @@ def test_known_times_and_samples_add_up(tmp_path):
     assert "| threshold | 3.0 | - |" in md
 
 
+def test_a_rows_own_setting_adds_to_its_corner(tmp_path):
+    top = tmp_path / "kazan_anode"
+    s = top / "spec"
+    make_run(str(s / "stab" / "ff_hot"), 1000, 60)
+    make_run(str(s / "stab" / "ff_hot_vdd_1.7"), 2000, 30)
+    make_run(str(s / "stab" / "ss_cold"), 1000, 45)
+    make_report(str(top))
+    table, _ = cpu_table.bench_table(str(s))
+    assert table["stab"] == {"ff_hot": 90, "ss_cold": 45}
+    assert cpu_table.run_corner("ss_cold_temp_-20") == "ss_cold"
+    assert cpu_table.run_corner("tt_sample_3") == "tt"
+    for bad in ("ff_hot_vdd", "ff_hotter", "xx_vdd_1.7", "tt_vdd_1.7_x"):
+        assert cpu_table.run_corner(bad) is None
+
+
 def test_a_run_stopped_at_its_limit_counts_at_the_limit(tmp_path):
     top = tmp_path / "kazan_anode"
     s = top / "spec"
