@@ -177,7 +177,7 @@ logs at ss_cold. Figures below name the run that made them; "open" rows are stil
        bias, its noise under the leakage's own shot noise; the shaper's input stage A1 at the
        signal's largest level. The noise bench prints each part's share (enc_m1_e,
        enc_reset_e, enc_fold_e, enc_shaper_e, enc_blh_e, enc_bias_e, enc_leak_e). A1's tail
-       was cut from 24 to 20 uA for the power row.
+       was cut from W 48 to W 40 for the power row (12.6 uA at tt in the kit's models).
      - noise bench, row enc at every corner (whole CI run of commit c5c0469); stretch row
        enc_stretch (300 e at tt) missed.
    * - RV-6
@@ -271,3 +271,30 @@ real switches at ss_cold. The plan's section 11 keeps each finding's fix and the
      - The 0.5 us setting's time constants at k 0.395 of the 1 us ones (the fixed delay taken
        up), a finer TAU step.
      - shape bench, row tpeak_05 at every corner.
+
+Review of the landed main
+-------------------------
+
+Cases found on the landed main (commit 3527386) by runs of the whole channel and its blocks at
+tt and at the corners; each row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-10
+     - Waiting for events (TRIM 15): 360.8, 361.1 uW; the bench averaged a cycle with a hold.
+     - blocker
+     - Rows read the waiting state; A3's, A4's output stages 5.5 uA.
+     - power: 340.9, 341.2 uW (CI, commit f50059c).
+   * - RV-17
+     - Unstated: TAU calibration, function rows' VTH, settling after power-up or TP change,
+       least RST; TAC comment claimed under 1 mV after 20 ns clr.
+     - minor
+     - Stated in README, top cell's pins, TAC comment.
+     - Runs in the commit message.

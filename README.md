@@ -49,33 +49,36 @@ bench.
 
 ## Results
 
-From the whole CI run (`make test` on a clean clone) of commit c5c0469: every bench at every
-corner. The peak detector is drawn and extracted in every channel bench and in the blocks'
-benches that use it (signoff's table says "on the schematic" for the channel, a configuration of
-kind models, whose other blocks are transistor-level netlists with estimated wire loads). The
-verdict was SIGNOFF FAIL on that commit for the reasons the next commit mends (the pending list
-named rows that were met, and the VBLR kick's few microvolts needed `as_printed`); what is not
-met, and the parts not built, are listed with their figures in `signoff/pending`.
+From the whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs `make test`) of
+commit f50059c: every bench at every corner, both configurations, verdict SIGNOFF OPEN for each
+(everything that failed is listed in `signoff/pending`). The peak detector is drawn and extracted
+in every channel bench and in the blocks' benches that use it (signoff's table says "on the
+schematic" for the channel, a configuration of kind models, whose other blocks are
+transistor-level netlists with estimated wire loads). The whole-channel rows (function) run with
+VTH 0.706 V, about 1 fC over VBLR. A 2 fC event needs VTH below 2 fC. The power rows read the
+channel waiting for events (RST low after a clear, tracking, no charge) at TRIM code 15, the code
+that draws the most; over a 20 us cycle with one 50 fC event the same bench reads 336.95 uW
+(0.5 us) and 337.99 uW (1 us).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole channel on transistors: of 12 events (2, 20, 100 fC; fast pulse and 500 ns ramp; 0.5 and 1 us), those armed, held and timed | at least 12 | 12 | events | tt | 12 | 12 | met on the schematic |
 | Whole channel on transistors, every corner: events armed, held and timed, of 12 | at least 12 | 6 | events | ff_hot | 6 | 12 | missed on the schematic |
-| Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 | 0.37153 | % FS | ss_hot | 0.10597 | 0.37153 | met on the schematic |
-| ENC estimate from .noise at 3 pF, 1 nA, 1 us, worst corner | at most 400 | 358.67 | e rms | ss_hot | 224.25 | 358.67 | met on the schematic |
-| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 50.248 | ns | ff_hot | 21.38 | 50.248 | missed on the schematic |
-| Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 | 538.09 | ns | ss_hot | 483.41 | 538.09 | met on the schematic |
-| Peaking time, 1 us setting, fast charge input | at least 900, at most 1100 | 965.98 | ns | ff_hot | 965.98 | 1013.2 | met on the schematic |
-| Discriminator threshold at 2 fC after the 4-bit trim: mean -+ 3 sigma over fixed-seed mismatch | at least 1.5, at most 2.5 | 2.3238 | fC | tt, 3sigma of 30 samples | 1.6793 | 2.3238 | met on the schematic |
-| Discriminator threshold spread before trim, 1 sigma (reported) | no limit | 0.87891 | fC | tt, sigma of 30 samples | 0.87891 | 0.87891 | measured on the schematic (stretch) |
-| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 356.05 | uW | tt | 356.05 | 356.05 | met on the schematic |
-| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 357.08 | uW | tt | 357.08 | 357.08 | met on the schematic |
+| Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 | 0.35909 | % FS | ss_hot | 0.070825 | 0.35909 | met on the schematic |
+| ENC estimate from .noise at 3 pF, 1 nA, 1 us, worst corner | at most 400 | 358.29 | e rms | ss_hot | 224.14 | 358.29 | met on the schematic |
+| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 52.851 | ns | ff_hot | 26.054 | 52.851 | missed on the schematic |
+| Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 | 541.99 | ns | ss_hot | 485.56 | 541.99 | met on the schematic |
+| Peaking time, 1 us setting, fast charge input | at least 900, at most 1100 | 972.53 | ns | ff_hot | 972.53 | 1017.6 | met on the schematic |
+| Discriminator threshold at 2 fC after the 4-bit trim: mean -+ 3 sigma over fixed-seed mismatch | at least 1.5, at most 2.5 | 2.3235 | fC | tt, 3sigma of 30 samples | 1.6787 | 2.3235 | met on the schematic |
+| Discriminator threshold spread before trim, 1 sigma (reported) | no limit | 0.87884 | fC | tt, sigma of 30 samples | 0.87884 | 0.87884 | measured on the schematic (stretch) |
+| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 340.88 | uW | tt | 340.88 | 340.88 | met on the schematic |
+| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 341.15 | uW | tt | 341.15 | 341.15 | met on the schematic |
 | Real-number model held amplitude against the transistors at 50 fC | at most 2 |  | % FS |  |  |  | not measured |
-| Phase margin, charge amplifier loop, 3 pF detector | at least 45 | 89.097 | deg | ss_cold | 89.097 | 101.9 | met on the schematic |
-| Phase margin, shaper section 1, both speeds | at least 45 | 53.893 | deg | ff_cold | 53.893 | 64.067 | met on the schematic |
-| Phase margin, shaper section 2, both speeds | at least 45 | 65.69 | deg | ff_hot | 65.69 | 76.562 | met on the schematic |
-| Phase margin, baseline-holder loop around the shaper | at least 45 | 88.917 | deg | ff_cold | 88.917 | 89.392 | met on the schematic |
-| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA) | at least 45 | -21.396 | deg | ss_cold | -21.396 | 33.667 | missed on the schematic |
+| Phase margin, charge amplifier loop, 3 pF detector | at least 45 | 89.099 | deg | ss_cold | 89.099 | 101.9 | met on the schematic |
+| Phase margin, shaper section 1, both speeds | at least 45 | 53.85 | deg | ff_cold | 53.85 | 62.191 | met on the schematic |
+| Phase margin, shaper section 2, both speeds | at least 45 | 62.413 | deg | ff_hot | 62.413 | 78.537 | met on the schematic |
+| Phase margin, baseline-holder loop around the shaper | at least 45 | 88.916 | deg | ff_cold | 88.916 | 89.391 | met on the schematic |
+| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA) | at least 45 | 49.29 | deg | ff_cold | 49.29 | 60.852 | met on the schematic |
 | Phase margin, held-amplitude output buffer, with its output load | at least 45 | 61.164 | deg | ff_hot | 61.164 | 76.4 | met on the schematic |
 | Phase margin, TAC output buffer, with its output load | at least 45 | 61.164 | deg | ff_hot | 61.164 | 76.4 | met on the schematic |
 | Self-biased reference: bias current within 5% of final, from the start of a 10 us supply ramp, all nodes at 0 | at most 50 | 11.902 | us | ss_cold | 9.8419 | 11.902 | met on the schematic |
@@ -84,50 +87,44 @@ met, and the parts not built, are listed with their figures in `signoff/pending`
 | Sequencer through the kit's stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| ENC estimate at typical (stretch) | at most 300 | 288.25 | e rms | tt | 288.25 | 288.25 | met on the schematic (stretch) |
-| Event-time walk (stretch) | at most 10 | 50.248 | ns | ff_hot | 21.38 | 50.248 | missed on the schematic (stretch) |
+| ENC estimate at typical (stretch) | at most 300 | 288.14 | e rms | tt | 288.14 | 288.14 | met on the schematic (stretch) |
+| Event-time walk (stretch) | at most 10 | 52.851 | ns | ff_hot | 26.054 | 52.851 | missed on the schematic (stretch) |
+| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA), fast transistors at 85 C and 1.7 V | at least 45 | 57.673 | deg | ff_hot vdd=1.7 | 57.673 | 57.673 | met on the schematic |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: runs that leave the channel armed with no FLAG | at most 0 | 0 | runs | tt | 0 | 0 | met on the schematic |
-| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 |  | mV |  |  |  | not measured |
+| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.0025478 | mV | ss_hot | 0.00090779 | 0.0025478 | met on the schematic |
 | disc or FLAG rising edges after a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: events lost (no FLAG), the peak detector not ready within 1 us of RST | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | 2 fC fast 1 us after a 0.3 us RST that follows a held 100 fC peak, 1 nA leakage: event lost (no FLAG) | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | RST released at the peak of a 100 fC pulse: FLAG rises before the next event | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| 20 fC fast 2.2 us after RST was released at the peak of a 100 fC pulse: event lost (no FLAG) | at most 0 | 1 | events | ss_cold | 0 | 1 | missed on the schematic |
-| A 100 fC ramp 1.7 us after a found 20 fC event, before RST: PK_OUT's move (0.2% of full scale, a fifth of the INL row) | at most 1.2 | 1.5173 | mV | ss_cold | 0.046434 | 1.5173 | missed on the schematic |
-| Peak detector alone, 500 ns ramp at 1 us: held amplitude's largest residual from a line over 2 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 0.5 | 0.10804 | % FS | tt, 3sigma of 30 samples | -0.02355 | 0.10804 | met on the schematic |
-| Peak detector alone, 500 ns ramp at 1 us: spread of pf's delay after the true peak over 5 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 20 | 26.503 | ns | tt, 3sigma of 30 samples | 0.82124 | 26.503 | missed on the schematic |
-| Peak detector alone: held error at 100 fC (600 mV), 1 sigma over fixed-seed mismatch (reported) | no limit | 0.3702 | mV | tt, sigma of 30 samples | 0.3702 | 0.3702 | measured on the schematic (stretch) |
-| Peak detector alone: pf's delay after the true peak at 5 fC, 1 sigma over fixed-seed mismatch (reported) | no limit | 13.387 | ns | tt, sigma of 30 samples | 13.387 | 13.387 | measured on the schematic (stretch) |
+| 20 fC fast 2.2 us after RST was released at the peak of a 100 fC pulse: event lost (no FLAG) | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
+| A 100 fC ramp 1.7 us after a found 20 fC event, before RST: PK_OUT's move (0.2% of full scale, a fifth of the INL row) | at most 1.2 | 0.26199 | mV | ss_hot | 0.026498 | 0.26199 | met on the schematic |
+| Peak detector alone, 500 ns ramp at 1 us: held amplitude's largest residual from a line over 2 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 0.5 | 0.26229 | % FS | tt, 3sigma of 30 samples | -0.10628 | 0.26229 | met on the schematic |
+| Peak detector alone, 500 ns ramp at 1 us: spread of pf's delay after the true peak over 5 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 20 | 131.6 | ns | tt, 3sigma of 30 samples | -23.449 | 131.6 | missed on the schematic |
+| Peak detector alone: held error at 100 fC (600 mV), 1 sigma over fixed-seed mismatch (reported) | no limit | 0.81821 | mV | tt, sigma of 30 samples | 0.81821 | 0.81821 | measured on the schematic (stretch) |
+| Peak detector alone: pf's delay after the true peak at 5 fC, 1 sigma over fixed-seed mismatch (reported) | no limit | 34.577 | ns | tt, sigma of 30 samples | 34.577 | 34.577 | measured on the schematic (stretch) |
 | TAC ramp slope read at TAC_OUT through its buffer and the bus: mean -+ 3 sigma over fixed-seed mismatch | at least 0.08, at most 0.18 | 0.10792 | mV/ns | tt, 3sigma of 30 samples | 0.10792 | 0.12908 | met on the schematic |
 | vsh's DC baseline less VBLR at 1 nA, 1 us, front end: mean -+ 3 sigma over fixed-seed mismatch | at least -7.2, at most 7.2 | 13.273 | mV | tt, 3sigma of 30 samples | -12.555 | 13.273 | missed on the schematic |
-| Undershoot after 100 fC (fast charge, 1 us), % of the peak: 1 sigma over fixed-seed mismatch (reported) | no limit | 0.042429 | % | tt, sigma of 30 samples | 0.042429 | 0.042429 | measured on the schematic (stretch) |
+| Undershoot after 100 fC (fast charge, 1 us), % of the peak: 1 sigma over fixed-seed mismatch (reported) | no limit | 0.043548 | % | tt, sigma of 30 samples | 0.043548 | 0.043548 | measured on the schematic (stretch) |
 
-Since that run the peak detector has its third cut (the table above is of the second): its loop
-is stable at nA. Figures of the main line's blocks, each from the run named:
+The same run, besides the table:
 
-- pm_pkd 53.4 (tt), 54.8 (ss_cold), 60.9 (ss_hot), 49.3 (ff_cold), 58.0 deg (ff_hot), and every
-  other pm row met (`signoff sim signoff/kazan_anode.toml stab --corner C` on this commit's
-  cells); 57.7 deg at ff_hot on 1.7 V (project row pm_pkd_ff_hot_1v7, commit 245f7b4).
-- function 12 of 12 at tt (commit 00863d2), 10 at ss_cold and 6 at ff_hot (the baseline
-  holder's range, as before); sequences rows all met at the five corners, including dr3_midpulse_lost and
-  dr3_second_event (0.03 to 0.26 mV) (`signoff sim signoff/kazan_anode.toml sequences --corner
-  C` on this commit's cells).
-- From the whole CI run of commit 245f7b4, which also held a third-cut front end that is not on
-  the main line (doc/failures.md): walk 26.5 to 54.9 ns, missed; pkd_pf_walk 131.6 ns, missed;
-  pkd_held_inl 0.26% FS, met; the planted circuit fault (the TAC's ramp copy doubled) caught by
-  tac_slope_match.
-- The drawn peak detector alone (`signoff run -j 1 signoff/pkd.toml`, commit 00863d2): zero
-  DRC errors, LVS match, pkd_inl 0.038 to 0.292% of full scale over the five corners; pf's delay
-  after the peak at 5 fC less that at 100 fC (row pkd_tpf_walk, at most 20 ns) -99.7 ns at
-  ff_hot, missed; the planted layout fault (a pair's drain wired to the other side) caught by
-  LVS. Its datasheet: `doc/pkd_datasheet.md`.
+- function 12 of 12 at tt, ss_hot and ff_cold; 10 at ss_cold (the two 100 fC events at 1 us:
+  PK_OUT 5.6 and 5.7 mV from its level after RST, against 5); 6 at ff_hot (every 0.5 us
+  event: vsh's baseline above VTH, the baseline holder's range). walk 26.1 (tt), 30.1 (ss_cold),
+  36.3 (ss_hot), 45.7 (ff_cold), 52.9 ns (ff_hot).
+- TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold), 4 (ff_hot). ENC at tt 288 e, of which
+  input device 126, reset 45, fold and load 85, shaper 228, baseline holder 32, bias 18, leakage
+  66 and the bench's own sources 22 e (each in quadrature); at ss_hot 358 e with the shaper's
+  share 294 e and a gain of 4.95 mV/fC at TAU code 0.
+- The drawn peak detector alone (`signoff run signoff/pkd.toml`): zero DRC errors, LVS match,
+  pkd_inl 0.038 to 0.292% of full scale over the five corners (met); pf's delay after the peak at
+  5 fC less that at 100 fC (row pkd_tpf_walk, -20 to 20 ns) -99.7 ns at ff_hot, missed. Its
+  datasheet: `doc/pkd_datasheet.md`.
+- Planted faults: the TAC's ramp copy doubled, caught by tac_slope_match (0.255 mV/ns against
+  0.18); a pair's drain wired to the other side in the peak detector's layout, caught by LVS.
 
-Figures from the c5c0469 run, not rows: TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold),
-4 (ff_hot); ENC at tt 288 e, of which input device 126, reset 45, fold and load 85, shaper 228,
-baseline holder 32, bias 18, leakage 66 and the bench's own sources 22 e (each in quadrature);
-at ss_hot 359 e with the shaper's share 295 e and a gain of 4.94 mV/fC at TAU code 0; threshold
-spread before trim 0.88 fC (1 sigma). The crossed corners, run outside CI, are in
-`doc/crossed_corners.md`. CPU time of each bench at each corner: `doc/cpu_time.md`.
+The crossed corners, run outside CI, are in `doc/crossed_corners.md`. CPU time of each bench at
+each corner: `doc/cpu_time.md`.
 
 ## Commands
 

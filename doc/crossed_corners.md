@@ -18,7 +18,7 @@ The locked corners stay as they are; nothing here gates CI.
 ## What each block did
 
 Front-end benches, startup and tac_slope on commit d2ac1de (the second-cut front end, which is
-the main line's; A1's tail was 24 uA there, 20 uA now); the stability bench and pkd_hold on commit
+the main line's; A1's tail W 48 there, W 40 now, 12.6 uA at tt); the stability bench and pkd_hold on commit
 245f7b4 (the third-cut peak detector, drawn and extracted; its loop deck and pkd_hold hold the
 peak detector without the front end). Limits are the locked rows' where a row reads the figure.
 
@@ -32,6 +32,7 @@ peak detector without the front end). Limits are the locked rows' where a row re
 | shaper (shape: tpeak_10 / tpeak_05 ns at the calibrated code) | 1025 / 478 | not run | not run |
 | loops (stab, commit 245f7b4: pm_pkd, worst case, row at least 45 deg) | 47.6 | 57.7 | 63.8 |
 | loops (stab, commit 245f7b4: the other six rows, worst) | 51.6 | 50.8 | 55.1 |
+| loops (stab, commit f50059c, A3's and A4's output stages at 5.5 uA: the other six rows, worst) | 52.0 | 59.2 | 62.6 |
 | peak detector (pkd_hold, commit 245f7b4: pf_walk_ns; held_inl_pct) | 65.6; 0.067 | 101.9; 0.216 | 42.5; 0.044 |
 
 The commit 245f7b4 runs held the third-cut front end (branch fe3), which does not bear on the

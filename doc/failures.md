@@ -588,3 +588,46 @@ pulses), not kept in the repository.
   arming is within 150 but not the 130 aimed at; the kick at arming is the discriminator's and
   trk's coupling to vsh, which a quieter arming (or a measurement of vsh's top that is not a
   kick) would remove.
+
+## Channel power while waiting for events
+
+Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` on the cells named: the
+power bench that reads the waiting state (TRIM code 15), shape at ss_hot, stab and function at
+the five corners, startup.
+
+- **The power rows read a cycle average.** The power bench averaged vdd's current over a 20 us
+  cycle with one 50 fC event, about 6 us of it in hold, where the peak detector's folded stage
+  and comparator draw some 20 uW less (x at vdd), and it ran TRIM code 8 alone. A channel in an
+  array waits for events nearly all its life. Waiting for events at TRIM code 15 (every trim unit
+  on), commit 3527386's cells drew 360.83 uW (0.5 us) and 361.11 uW (1 us) against 360; the cycle
+  average read 356.91 and 357.96 at the same code. Fix: rows power_05 and power_10 read the
+  waiting state (2.0 to 2.9 us, RST low after a clear, tracking, no charge) at TRIM code 15, and
+  the bench prints a row's figure only if trk is high and disc, FLAG, hld and tac_run are low over
+  that window; the cycle average is printed beside them (p05_cycle_uw, p10_cycle_uw).
+- **Where the current went.** An operating point with RST held (tt, TP 1, TRIM 15), each block's
+  vdd through its own meter in a copy of the top cell made outside the project: shaper 83.5 uA,
+  charge amplifier 57.6, peak detector 31.8, bias 11.4, each output buffer 5.1, discriminator
+  3.4, TAC 1.8, baseline holder 0.9. The shaper's mirrors from its 1 uA NMOS diode run 18 to 22%
+  above their width ratios (the kit's models are binned by width), and A1's tail, a single 40 um
+  PMOS against a 2 um diode, copies x12.6, not x20: A4's output stage drew 14.7 uA, A3's 7.3,
+  A2's 12.2, A1's 3.9.
+- **Cuts that cost a row's margin** (tpeak_05 read 538.1 ns at ss_hot against at most 550, at
+  TAU code 0, the trim's end, so delay in the signal path is spent there first):
+  - A1's output stage at 2 uA (W halved): tpeak_05 557.1 ns at ss_hot. Its gm against Rd's
+    8.7 kOhm at TP=0 holds A1's gain in the band; at 5.3 uA the same figure is 532.2 ns.
+  - A2's output stage at 9.8 uA: pm_shaper1 47.4 deg at ff_cold (A2's loop); with its Miller
+    resistor doubled 58.2 deg, but about 4 ns more delay at ss_hot.
+  - The output buffers' sink from 3.5 to 2.4 uA (Mo scaled with it): pm_tacbuf 27.9 deg at
+    ss_cold.
+  - The bias block's cascode-gate branch at a quarter of its 1.1 uA: start-up 18.0 us at ss_cold
+    against 11.9 (met, but slower for 0.8 uA).
+- **Fix kept**: A4's output stage from 14.7 to 5.5 uA (W 24 to 9) and A3's from 7.3 to 5.5 uA (W
+  12 to 9), both devices of each stage at their old current density, so that the mirror's output
+  node keeps its level (1.34 V at tt); their Miller resistors raised for the lower output gm (A4
+  7.8 to 20.5 kOhm, A3 9.8 to 13 kOhm). A4 drives only C1s: cut to 8 uA (runs with and without it,
+  both with the A1 cut above) it moved tpeak_05 at ss_hot by 0.3 ns. Waiting power 340.88 uW (0.5
+  us) and 341.15 uW (1 us), 5.2% under the row; tpeak_05 542.0 ns at ss_hot; pm_shaper2 62.4 deg
+  (ff_hot, was 65.7) and pm_shaper1 53.85 deg (ff_cold, A2's loop as before). In the whole CI run
+  of commit f50059c every row met before is met; function 12 of 12 at tt, ss_hot and ff_cold, 10
+  at ss_cold and 6 at ff_hot, as before; walk 26.1 to 52.9 ns (25.2 to 53.5 on commit 3527386's
+  cells, run with the same bench); blh_baseline_match -12.6 to +13.3 mV, as before.
