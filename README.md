@@ -110,7 +110,8 @@ The same run, besides the table:
 
 - function 12 of 12 at tt, ss_hot and ff_cold; 10 at ss_cold (the two 100 fC events at 1 us:
   PK_OUT 5.6 and 5.7 mV from its level after RST, against 5); 6 at ff_hot (every 0.5 us
-  event: vsh's baseline above VTH, the baseline holder's range). walk 26.1 (tt), 30.1 (ss_cold),
+  event: the 2 and 20 fC events never arm, as vsh's baseline sits above VTH and disc never
+  rises; the 100 fC events fire pf 1.3 us after vsh's maximum). walk 26.1 (tt), 30.1 (ss_cold),
   36.3 (ss_hot), 45.7 (ff_cold), 52.9 ns (ff_hot).
 - TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold), 4 (ff_hot). ENC at tt 288 e, of which
   input device 126, reset 45, fold and load 85, shaper 228, baseline holder 32, bias 18, leakage
