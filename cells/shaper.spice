@@ -106,8 +106,8 @@ XRz cz o1 vss sky130_fd_pr__res_high_po w=0.5 l=22.02
 
 .subckt shaper_a2 inm inp out nb pb vdd vss
 * A2: the CR amplifier, noise gain ~6 in the band (Cd+Cfb+Cn2 over Cfb): a fast amplifier
-* lvt NMOS pair (inputs 0.7 to 1.35 V), degenerated lvt PMOS mirror, lvt PMOS common-source
-* output (sources the rising signal's current by gate drive), NMOS sink
+* lvt NMOS pair (inputs 0.7 to 1.35 V), degenerated lvt PMOS mirror, regular-Vt PMOS
+* common-source output (sources the rising signal's current by gate drive), NMOS sink
 XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * tail 16.6 uA at tt (x14 of the 1 uA diode by W, x16.6 in the kit's models): the pair's
 * noise, times the summing node's noise gain (~8), is A2's share
@@ -123,8 +123,10 @@ XM4 o1 d1 s4 s4 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.
 XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
 * 30 kOhm
 XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
-XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* output 12.1 uA at rest at tt, short L: its gm over the output load is the second pole
+XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output 12.1 uA at rest at tt, short L: its gm over the output load is the second pole.
+* Regular Vt: Vsg 1.04 V at tt, 0.93 V at ff_hot, 1.13 V at ss_cold puts o1 0.78, 0.65 and
+* 0.89 V under the mirror's source (s4), so M4 stays saturated (M3 and M4 within 0.2%)
 XM6 out nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * output sink 12.1 uA at tt
 XCc out cz sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
