@@ -5,7 +5,7 @@
 *   reset gate (the PZ copy of Mf shares it); tp 1: 1 us, 0: 0.5 us; tau2..0 the
 *   time-constant code.
 * Chain (gains for a charge at the input, csa 2 mV/fC with Cf 0.5 pF):
-*   PZ1 (4 x 0.5 pF || 4 Mf widths) -> A1 (C1 1.33 pF || R1 15 MOhm): x1.5, inverting -> v1
+*   PZ1 (4 x 0.5 pF || 4 Mf units) -> A1 (C1 1.33 pF || R1 15 MOhm): x1.5, inverting -> v1
 *   -> Rd into Cd (real pole) || Rz (PZ2 cancels R1*C1) -> A2 (Cfb || Rf, the CR; 8 pF on its
 *   summing node): Cd/Cfb = 5,
 *   inverting -> a2 -> section 1, Sallen-Key pair, K1 = 1.746 -> o1 -> section 2, unity
@@ -221,15 +221,20 @@ XCpz1 in s1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCpz2 in s1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCpz3 in s1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCpz4 in s1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XMpz1 pz1 vmf in in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* the four Mf copies as one stack of four Mf widths (W 1.68): the same saturated stack, source and n-well on vcsa, drain on s1 (held at in's level by A1), so it carries four times Mf's current and the pole-zero cancellation holds at every amplitude; one stack, not four, gives its internal nodes four times the conductance (the operating point at ss_cold failed with four)
-XMpz2 pz2 vmf pz1 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMpz3 pz3 vmf pz2 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMpz4 pz4 vmf pz3 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMpz5 pz5 vmf pz4 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMpz6 pz6 vmf pz5 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMpz7 pz7 vmf pz6 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMpz8 s1 vmf pz7 in sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMpz1 pz1 vmf in in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+* the four Mf copies: four of Mf's own unit (W 0.42 L 16, m=4; mult=4 gives the kit's mismatch
+* their area) in one stack of eight, source and n-well on vcsa, drain on s1 (held at in's level
+* by A1): 4.00 times Mf's current at 1 nA (tt, ss_cold) and of its excess after a charge, so PZ1
+* leaves no slow charge on C1. Mf's width, not a wider device: the kit's narrow-width terms move
+* Mf against a wider one with the corner. The four share their internal nodes (four times the
+* conductance at each; the operating point at ss_cold needs it)
+XMpz2 pz2 vmf pz1 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+XMpz3 pz3 vmf pz2 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+XMpz4 pz4 vmf pz3 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+XMpz5 pz5 vmf pz4 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+XMpz6 pz6 vmf pz5 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+XMpz7 pz7 vmf pz6 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
+XMpz8 s1 vmf pz7 in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 * ---- A1: charge amplifier on s1, C1 || R1, reference at in's level
 XMrp rps rps vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.6 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * M1's density at 1 uA: rps sits at the csa input's level, so s1 (held there by A1) gives the Mf copies Mf's Vsd
@@ -239,9 +244,11 @@ XRrf rps rpf vss sky130_fd_pr__res_high_po w=0.5 l=7691.25
 * 5 MOhm + 10 pF (3 kHz): the replica's noise, which A1 passes as its own, off the band
 XCrf rpf vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 m=6
 XC1 v1 s1 sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
-* C1 1.33 pF: v1 step = 4 x 0.5 pF x vcsa step / C1, -0.3 V at 100 fC (down; v1 >= 0.27 V at ss_cold)
+* C1 1.33 pF: v1 step = 4 x 0.5 pF x vcsa step / C1 at 100 fC: -0.29 V at tt, -0.26 V at ss_cold,
+* where v1's lowest is 0.30 V (1 nA, 1 us, code 1); s1 moves at most 19 mV on the charge's edge
+* and is back within 1.2 mV of its level 0.5 us after it (A1 does not clip)
 XR1 v1 s1 vss sky130_fd_pr__res_high_po w=0.5 l=23075.86
-* R1 15 MOhm: decay R1*C1 = 20 us, cancelled by PZ2; its 4kT/R1 at s1 is /N^2 at the input (21% of 2qI); the copies' 4 nA at 1 nA put v1 60 mV below s1
+* R1 15 MOhm: decay R1*C1 = 20 us, cancelled by PZ2; its 4kT/R1 at s1 is /N^2 at the input (21% of 2qI); the copies' 4 nA at 1 nA put v1 62 mV (tt) to 67 mV (ss_cold) below s1
 Xa1 s1 rpf v1 nbf pbf vdd vss shaper_a1
 * v1 falls with the signal; A1's NMOS output sinks the real pole's peak current
 * ---- real pole Rd*Cd and PZ2 (Rz): v1 -> d -> Cd -> n2 (port blh, A2's summing node)

@@ -631,3 +631,34 @@ the five corners, startup.
   of commit f50059c every row met before is met; function 12 of 12 at tt, ss_hot and ff_cold, 10
   at ss_cold and 6 at ff_hot, as before; walk 26.1 to 52.9 ns (25.2 to 53.5 on commit 3527386's
   cells, run with the same bench); blh_baseline_match -12.6 to +13.3 mV, as before.
+
+## Front end: slow tail after 100 fC at ss_cold
+
+Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` and from plain transient
+decks of the front-end fixture (the signoff deck's corner header and cells, 100 fC fast at 0.3 us,
+1 nA, 1 us), with 0 V meters on Mf's and the copies' drains (design runs, not kept).
+
+- **vsh 3.3 mV above VBLR 4.75 us after 100 fC at ss_cold (TP 1, code 1)**, +3.8 mV at 4 us;
+  with the peak detector's own offset, PK_OUT 5.6 and 5.7 mV from its level 1.05 us after RST
+  (function at ss_cold, 10 of 12). Not A1 clipping: s1 is back within 1.2 mV of its level 0.5 us
+  after the charge, and the tail grows smoothly with the charge (0.34, 0.51, 0.58, 0.65% of the
+  peak at 20, 60, 80, 100 fC, no knee). Cause: the four Mf copies of PZ1 were one W 1.68 stack,
+  not four of Mf's W 0.42 unit; the kit's width-binned models and narrow-width terms gave it 4.71
+  times Mf's current at rest at ss_cold (3.79 at tt) and 4.9 times Mf's excess after the charge
+  (4.2 at tt). The surplus (12.5 fC on s1 by 5 us at ss_cold, 3.2 fC at tt) kept v1 low (0.294
+  to 0.298 V from 1 to 1.5 us, then 7 mV/us against R1*C1's 9 mV/us), PZ2 cancelled only
+  R1*C1, and the difference stood at a2 (+1.7 mV) and, x K1, at vsh. Fix: the copies are Mf's
+  unit at m=4 (mult=4 for the kit's mismatch), one stack with shared internal nodes: 4.00 times
+  Mf's current and excess at tt and ss_cold. vsh - VBLR 3 to 5 us after 100 fC: -3.3 to -0.2 mV
+  at ss_cold, -3.9 to -0.7 mV at tt (with the baseline holder's vh frozen, +0.15 to +0.3 mV from
+  4 to 5 us: its integrator takes about 0.45 mV); function at ss_cold 12 of 12 (PK_OUT 1.7 and
+  1.9 mV from its level on those two events); sequences at ss_cold (code 3) every row met, vsh
+  0.5 mV under VBLR in dr1 just before its 2 fC event. noise, shape and stab unchanged (enc_e at
+  ss_hot 356.0 against 356.1 e; pm rows at ff_cold within 0.12 deg).
+- **What the surplus hid: pz_under's undershoot is 1.06 to 1.76% at every corner** (after the
+  fix, TAU code 3, 100 fC fast; 0.19 to 1.80% before, its sign moving with the corner). a2 dips
+  4.7 mV (ss_cold) and 6.3 mV (tt) under its rest after the peak; with A2 replaced by an ideal
+  amplifier in a design deck, vsh's dip 2.5 us after the charge falls from 5.8 to 2.7 mV
+  (ss_cold, code 1) and from 8.1 to 5.2 mV (tt, code 3): A2's finite in-band loop gain (its
+  summing node moves up to 8 mV in the pulse) is about half of it, the rest is not traced. Open;
+  no row reads it (pz_undershoot_spread's sigma 0.052% at tt, 0.055% before).
