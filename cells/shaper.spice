@@ -145,14 +145,16 @@ XM1 d1 inm t vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=
 * inverting input, weak inversion (gm/I ~ 21 hot, 27 cold)
 XM2 o1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * non-inverting input
-XM3 d1 d1 s3 s3 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* mirror diode, lvt, degenerated: Vsg ~ 0.6 V keeps the pair saturated with inputs up to
-* ~1.3 V at ss_cold; the source resistor's 4kT/R sets its noise
-XM4 o1 d1 s4 s4 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* mirror
-XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
-* 30 kOhm
-XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
+XM3 d1 d1 s3 s3 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror diode, lvt, degenerated: Vsg 0.49 V at tt, 0.65 V at ss_cold, where d1 sits at 0.98 V,
+* 0.78 V over the pair's common source at rest (room for inputs up to 1.35 V); the source
+* resistor's 4kT/R sets its noise
+XM4 o1 d1 s4 s4 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror, W 24 L 1 (Vdsat 0.11 V at ff_hot): o1 sits 0.20 V under s4 at ff_hot (0.39 V at tt),
+* so M4 stays saturated where the lvt output device needs little Vsg
+XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=30.06
+* 20 kOhm: 0.08 V at ff_hot's 4.4 uA
+XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=30.06
 XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * output 5.5 uA at rest at tt; drives C1s (2.1 pF) and section 2's input; its gm over that
 * load is the second pole
@@ -174,14 +176,16 @@ XM1 d1 inm t vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=
 * inverting input, weak inversion (gm/I ~ 21 hot, 27 cold)
 XM2 o1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * non-inverting input
-XM3 d1 d1 s3 s3 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* mirror diode, lvt, degenerated: Vsg ~ 0.6 V keeps the pair saturated with inputs up to
-* ~1.3 V at ss_cold; the source resistor's 4kT/R sets its noise
-XM4 o1 d1 s4 s4 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* mirror
-XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
-* 30 kOhm
-XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
+XM3 d1 d1 s3 s3 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror diode, lvt, degenerated: Vsg 0.49 V at tt, 0.65 V at ss_cold, where d1 sits at 0.98 V,
+* 0.78 V over the pair's common source at rest (room for inputs up to 1.35 V); the source
+* resistor's 4kT/R sets its noise
+XM4 o1 d1 s4 s4 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror, W 24 L 1 (Vdsat 0.11 V at ff_hot): o1 sits 0.20 V under s4 at ff_hot (0.39 V at tt),
+* so M4 stays saturated where the lvt output device needs little Vsg
+XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=30.06
+* 20 kOhm: 0.08 V at ff_hot's 4.4 uA
+XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=30.06
 XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * output 5.5 uA at rest at tt: its gm over C1s (3 pF) is the second pole; o2 drives only C1s,
 * so more current here buys the signal almost no delay (unlike A1's and A2's output stages)
