@@ -662,3 +662,31 @@ decks of the front-end fixture (the signoff deck's corner header and cells, 100 
   (ss_cold, code 1) and from 8.1 to 5.2 mV (tt, code 3): A2's finite in-band loop gain (its
   summing node moves up to 8 mV in the pulse) is about half of it, the rest is not traced. Open;
   no row reads it (pz_undershoot_spread's sigma 0.052% at tt, 0.055% before).
+
+## Baseline holder: matching
+
+Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` (blh_base with its 30
+mismatch samples at tt), and from plain decks of the front-end fixture and of the cell alone
+with the kit's corner files (design runs, not kept).
+
+- **blh_baseline_match: -12.6 to +13.3 mV (sigma 4.3 mV at tt) against +-7.2.** Cause: the lvt
+  PMOS pair (W 2 L 8), whose threshold mismatch, 10.9 mV um in the kit, gives 2.7 mV a device.
+  The third cut's fix (the pair at 128 um2 a side behind 5 MOhm, so that its gate would not sit
+  on section 2's grounded capacitor) lost the small events after a held 100 fC peak at ss_cold:
+  the filtered gate lagged vsh and fed current back into it. Fix: the pair regular-Vt NMOS
+  (3.36 mV um) at the same 16 um2 a side, W 4 L 4, with a PMOS mirror (W 4 L 20, 80 um2 a side:
+  its 5.86 mV um reaches the input through gm over the pair's, ~0.67) and a PMOS second stage
+  with an NMOS 1 uA load, so the loop keeps its sense with vsh on the output side; the tail from
+  its own weak-inversion diode (0.15 V across it at ss_cold). blh_baseline_match -3.91 to +3.52
+  mV (mean -0.19, sigma 1.24); with the mirror at W 2 L 16 sigma was 1.41 mV. No filter: vsh's
+  tail after 100 fC at ss_cold is as before (3.97 mV 5 us after the event against 3.92), and the
+  sequences bench meets every row at ss_cold and tt.
+- **Not kept: the pair at W 8 L 4** (32 um2 a side): sigma 0.94 mV (-2.97 to +2.67), but its gate
+  adds ~58 fF to vsh at the baseline (87 against 29 fF, falling to 42 fF above 0.85 V): tpeak_05
+  +6.3 ns and G -1.8% at 0.5 us (tt), against +2.4 ns and -0.5% with W 4 L 4 (46 fF at the
+  baseline, 21 fF above 0.85 V). It would need section 2's grounded capacitor cut by the
+  baseline value, which leaves large pulses with ~45 fF less than small ones.
+- **Cost: the loop is faster.** The NMOS pair's gm/I (~25 against ~17) raises the integrator's gm:
+  crossover 0.12 to 1.24 kHz over the corners and speeds (ff_cold at 1 us the highest), against
+  0.19 to 0.77 kHz; time constant >= 128 tp, pm_blh 88.4 to 89.5 deg. The slew limit (tail
+  current over Ch) is unchanged.
