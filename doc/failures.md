@@ -679,7 +679,8 @@ with the kit's corner files (design runs, not kept).
   with an NMOS 1 uA load, so the loop keeps its sense with vsh on the output side; the tail from
   its own weak-inversion diode (0.15 V across it at ss_cold). blh_baseline_match -3.91 to +3.52
   mV (mean -0.19, sigma 1.24); with the mirror at W 2 L 16 sigma was 1.41 mV. No filter: vsh's
-  tail after 100 fC at ss_cold is as before (3.97 mV 5 us after the event against 3.92), and the
+  tail after 100 fC at ss_cold is as before (3.97 mV 5 us after the event against 3.92, on cells
+  without the pole-zero copies' fix above), and the
   sequences bench meets every row at ss_cold and tt.
 - **Not kept: the pair at W 8 L 4** (32 um2 a side): sigma 0.94 mV (-2.97 to +2.67), but its gate
   adds ~58 fF to vsh at the baseline (87 against 29 fF, falling to 42 fF above 0.85 V): tpeak_05
@@ -690,3 +691,39 @@ with the kit's corner files (design runs, not kept).
   crossover 0.12 to 1.24 kHz over the corners and speeds (ff_cold at 1 us the highest), against
   0.19 to 0.77 kHz; time constant >= 128 tp, pm_blh 88.4 to 89.5 deg. The slew limit (tail
   current over Ch) is unchanged.
+
+## Shaper mirrors at ff_hot (function at ff_hot)
+
+Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` on the cells named, and
+from operating-point decks of the front-end fixture with the kit's corner files (design runs, not
+kept).
+
+- **function at ff_hot, 6 of 12** (whole CI run of commit f50059c): the cause is the one found on
+  branch fe3 ("Front end: third cut" above): A2's lvt output device needs so little Vsg at ff_hot
+  that its mirror's output device is in triode, and A2's offset across Rf takes the baseline
+  holder out of range at TP = 0.
+- **The third cut's three parts, one at a time on commit cd18049's cells** (sequences at ss_cold,
+  the bench that held that cut back): the baseline holder's 128 um2 pair behind 5 MOhm alone
+  loses rearm (3), dr1 (1) and dr3 (1) events, dr3_second_event 11.2 mV; A2's regular-Vt output
+  alone, and the TAU bank of 0.54 to 1.345 alone, meet every row. The 5 MOhm and the pair's gate
+  make a slow node: 3 us after a 100 fC charge it stood 55 mV above vsh and fed about 11 nA back
+  into it, and vsh's tail 4.85 us after the charge read 6.2 mV against 3.9 (dr1 deck, code 3).
+- **The TAU bank of 0.54 to 1.345 costs an event at ss_cold**: the calibration picks code 1 at
+  949 ns there (1019 ns with the present bank), the 0.5 us pulse is smaller, and the 2 fC ramp
+  at 0.5 us fires pf 150.1 ns after vsh's maximum (109.2 ns with the present bank; the function
+  bench allows 150): function 9 at ss_cold. Not kept; at x_ff_highrc the present bank reads
+  tpeak_10 1072.9 ns at code 0 (met) and tpeak_05 572.2 ns (against at most 550).
+- **Fix kept, A2**: its output device regular-Vt (W 20 L 0.5): Vsg 0.93 V at ff_hot, the mirror's
+  output device 0.65 V across it against a Vdsat of 0.28 V. function 12 of 12 at tt, ss_hot,
+  ff_cold and ff_hot, 10 at ss_cold as before; sequences at ss_cold every row met; tpeak_05 at
+  ss_hot 526.7 ns (542.0 before); pm_shaper1 51.7 deg at ff_hot (53.85 at ff_cold before).
+- **A3's and A4's mirrors were in triode at ff_hot too** (Vsd 0.164 V against Vdsat 0.213 V, the
+  two sides at 4.53 and 4.15 uA). Their inputs follow the signal to 1.35 V, so a regular-Vt
+  output device (whose larger Vsg the first stage must give at the top of the swing) was not
+  tried. Fix: mirror W 24 L 1 (was W 12 L 2, the same area) over 20 kOhm (was 30): Vsd 0.20 V
+  against 0.11 V at ff_hot; pm_shaper2 68.1 deg at ff_hot (62.4); enc_e at ss_hot 356.4 e (356.1
+  with A2's change alone). W 24 L 2 over 15 kOhm gave the same INL with pm_shaper2 63.3 deg.
+- **The held-peak INL at ff_hot rose** from 0.24% (code 4, 5.91 mV/fC) to 0.39% with A2's change
+  (the calibration now picks code 5, 6.39 mV/fC) and to 0.51% with A3's and A4's (6.43 mV/fC),
+  against the row's 1%: the residual is vsh's own (the 100 fC point 0.5% under the line, vsh's top
+  at 1.34 V), not the peak detector's.
