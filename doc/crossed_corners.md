@@ -17,46 +17,37 @@ The locked corners stay as they are; nothing here gates CI.
 
 ## What each block did
 
-Front-end benches, startup and tac_slope on commit d2ac1de (the second-cut front end, which is
-the main line's; A1's tail W 48 there, W 40 now, 12.6 uA at tt); the stability bench and pkd_hold on commit
-245f7b4 (the third-cut peak detector, drawn and extracted; its loop deck and pkd_hold hold the
-peak detector without the front end). Limits are the locked rows' where a row reads the figure.
+Every figure below is from one run of each bench at each crossing on the cells of commit 7312c80
+(A2's regular-Vt output device, A3's and A4's mirrors at W 24 L 1, the pole-zero copies of Mf
+at Mf's own unit, the baseline holder's NMOS input pair). The stability bench holds each loop
+with only its own blocks; pkd_hold holds the drawn peak detector alone. Limits are the locked
+rows' where a row reads the figure.
 
 | block (bench) | x_ss_lowrc | x_ff_hot_lowv | x_ff_highrc |
 |---|---|---|---|
 | bias (startup: t_bias_us, row at most 50) | 11.75 | 10.65 | 9.94 |
 | TAC (tac_slope: slope mV/ns; top V) | 0.164; 1.28 | 0.141; 1.17 | 0.087; 1.02 |
-| baseline holder (blh_base: vsh - VBLR, mV, 0 and 1 nA, both speeds) | +0.02 to +0.18 | -0.41 to +0.39 | -0.41 to +0.41 |
-| pole-zero (pz_under: undershoot %, fast / ramp) | 1.05 / 0.82 | 2.49 / 2.34 | 2.18 / 2.13 |
-| front end (noise: TAU code, calibrated peaking ns, gain mV/fC, enc_e, row at most 400) | 7, 1025, 6.91, 216 | 4, 975, 5.87, 295 | **0, 1156**, 4.54, 366 |
-| shaper (shape: tpeak_10 / tpeak_05 ns at the calibrated code) | 1025 / 478 | not run | not run |
-| loops (stab, commit 245f7b4: pm_pkd, worst case, row at least 45 deg) | 47.6 | 57.7 | 63.8 |
-| loops (stab, commit 245f7b4: the other six rows, worst) | 51.6 | 50.8 | 55.1 |
-| loops (stab, commit f50059c, A3's and A4's output stages at 5.5 uA: the other six rows, worst) | 52.0 | 59.2 | 62.6 |
-| peak detector (pkd_hold, commit 245f7b4: pf_walk_ns; held_inl_pct) | 65.6; 0.067 | 101.9; 0.216 | 42.5; 0.044 |
-
-The commit 245f7b4 runs held the third-cut front end (branch fe3), which does not bear on the
-peak detector's loop deck or pkd_hold. CPU time (CPU-s a crossing): startup 12 to 15, tac_slope 5,
-blh_base 8 to 13, pz_under 13 to 16, noise 19 to 29, shape 124, stab 43 to 61, pkd_hold 25 to 31.
+| baseline holder (blh_base: vsh - VBLR, mV, 0 and 1 nA, both speeds) | +0.02 to +0.03 | +0.05 to +0.07 | -0.02 to -0.00 |
+| pole-zero (pz_under: undershoot %, fast / ramp) | 1.70 / 1.55 | 1.64 / 1.51 | 1.15 / 1.10 |
+| front end (noise: TAU code, calibrated peaking ns, gain mV/fC, enc_e, row at most 400) | 7, 1030, 6.88, 220 | 5, 982, 6.54, 279 | 0, 1058, 4.92, 355 |
+| shaper (shape: tpeak_10 / tpeak_05 ns at the calibrated code, rows 900 to 1100 / 450 to 550) | 1030 / 484 | 982 / 485 | 1058 / **563** |
+| loops (stab: pm_pkd, worst case, row at least 45 deg) | 47.6 | 57.7 | 63.8 |
+| loops (stab: the other six rows, worst, deg) | 52.0 (shaper 1) | 51.3 (shaper 1) | 55.7 (shaper 1) |
+| peak detector (pkd_hold: pf_walk_ns; held_inl_pct) | 65.6; 0.067 | 101.9; 0.216 | 42.5; 0.044 |
 
 ## Misses and what was done
 
-- **x_ff_highrc, the TAU trim runs out**: fast transistors with high resistors and capacitors at
-  85 C give the 1 us setting's slowest shaping; at TAU code 0, the fastest, the calibration reads
-  1156 ns, outside the tpeak_10 row's 900 to 1100 ns, and the gain falls to 4.54 mV/fC. The
-  trim's range (0.63 to 1.33 of code 3's time constants) covers the locked corners (codes 0 to
-  6) but not this crossing. A third-cut front end with a TAU factor of 0.54 to 1.345 reads code
-  0, 962 / 527 ns there (`signoff sim doc/crossed/crossed_corners.toml shape --corner
-  x_ff_highrc --samples 0 -j 1`, branch fe3), but it is held back from the main line (it lost
-  small events after RST at ss_cold, doc/failures.md). Open: signoff/pending, crossed_ff_highrc.
-  A row cannot hold this crossing (a row's `at` sets deck parameters, not the kit's resistor and
-  capacitor corners).
-- **The drawn peak detector's loop** read -14.8, 32.3 and 41.4 deg at the three crossings on the
-  second cut (commit 56f90c1). Mended in its third cut (the x-to-vh coupling drawn away, a
-  current-limited diode copy of Mh on x): 47.6, 57.7 and 63.8 deg. The crossing at 1.7 V with
-  fast transistors is kept as the project row pm_pkd_ff_hot_1v7 (ff_hot at 1.7 V); the other
-  two pair the passives against the transistors and are run here only.
+- **x_ff_highrc, the 0.5 us setting at the trim's end**: fast transistors with high resistors
+  and capacitors at 85 C give the slowest shaping; at TAU code 0, the fastest, the 1 us setting
+  reads 1058 ns (met) and the 0.5 us setting 563 ns against at most 550. The 0.5 us setting's
+  time constants are a fixed fraction of the 1 us setting's, and the calibration sets the code at
+  1 us, so the fixed delay of the charge amplifier and the four amplifiers (larger at this
+  crossing) shows at 0.5 us. A TAU bank of 0.54 to 1.345 reaches this crossing but costs an event
+  at ss_cold (doc/failures.md, "Shaper mirrors at ff_hot"). Open: signoff/pending,
+  crossed_ff_highrc. A row cannot hold this crossing (a row's `at` sets deck parameters, not the
+  kit's resistor and capacitor corners).
 - **pf's walk on the peak detector alone** is 42 to 102 ns at the crossings, like the locked
   corners' (pkd_pf_walk and walk are in signoff/pending).
-- The second-cut front end finds its operating point at x_ss_lowrc (the first cut's stability
-  deck did not, commit 400f643), and every other loop is met at the three crossings.
+- The crossing at 1.7 V with fast transistors is kept as the project row pm_pkd_ff_hot_1v7 (ff_hot
+  at 1.7 V); the other two pair the passives against the transistors and are run here only.
+- Every other block works at the three crossings and every other row that its bench reads is met.
