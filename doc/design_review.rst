@@ -275,8 +275,8 @@ real switches at ss_cold. The plan's section 11 keeps each finding's fix and the
 Review of the landed main
 -------------------------
 
-Cases found on the landed main (commit 3527386) by runs of the whole channel and its blocks at
-tt and at the corners; each row names the run that covers it.
+Cases found on the landed main (commits 3527386 and cd18049) by runs of the whole channel and
+its blocks at tt and at the corners; each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +298,28 @@ tt and at the corners; each row names the run that covers it.
      - minor
      - Stated in README, top cell's pins, TAC comment.
      - Runs in the commit message.
+   * - RV-13
+     - Mirrors in triode at ff_hot: A2's (its lvt output device's small Vsg) gave a 33 mV
+       offset across Rf, the baseline holder ran out of range at 0.5 us, function 6 of 12;
+       A3's and A4's had Vsd 0.164 V against Vdsat 0.213 V.
+     - serious
+     - A2's output device regular-Vt; A3's and A4's mirrors W 24 L 1 over 20 kOhm (Vsd 0.20
+       V against 0.11 V at ff_hot). Not done: a bench printing every signal-path device's
+       margin over Vdsat, at rest and at full scale.
+     - function 12 of 12 at every corner; pm_shaper1 51.9, pm_shaper2 68.7 deg at ff_hot (CI,
+       commit f3d8a3f).
+   * - RV-18
+     - PZ1's four Mf copies were one W 1.68 stack: the kit's width-binned models gave it 4.71
+       times Mf's current at ss_cold (3.79 at tt); vsh stood 3.3 mV over VBLR 4.75 us after a
+       100 fC charge, PK_OUT 5.6 mV from its level after RST: function 10 of 12 at ss_cold.
+     - serious
+     - The copies as Mf's own unit at m=4 (4.00 times Mf's current and its excess).
+     - function 12 of 12 at ss_cold (CI, commit f3d8a3f); pz_under's undershoot is now 1.1
+       to 1.8% at every corner (no row; doc/failures.md).
+   * - RV-19
+     - blh_baseline_match -12.6 to +13.3 mV against +-7.2: the lvt PMOS input pair's
+       threshold mismatch; the third cut's large pair behind 5 MOhm lost events at ss_cold.
+     - serious
+     - Regular-Vt NMOS input pair W 4 L 4, PMOS mirror W 4 L 20, PMOS second stage.
+     - blh_baseline_match -3.92 to +3.52 mV; sequences every row met at every corner (CI,
+       commit f3d8a3f).

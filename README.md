@@ -50,34 +50,34 @@ bench.
 ## Results
 
 From the whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs `make test`) of
-commit f50059c: every bench at every corner, both configurations, verdict SIGNOFF OPEN for each
+commit f3d8a3f: every bench at every corner, both configurations, verdict SIGNOFF OPEN for each
 (everything that failed is listed in `signoff/pending`). The peak detector is drawn and extracted
 in every channel bench and in the blocks' benches that use it (signoff's table says "on the
 schematic" for the channel, a configuration of kind models, whose other blocks are
 transistor-level netlists with estimated wire loads). The whole-channel rows (function) run with
 VTH 0.706 V, about 1 fC over VBLR. A 2 fC event needs VTH below 2 fC. The power rows read the
 channel waiting for events (RST low after a clear, tracking, no charge) at TRIM code 15, the code
-that draws the most; over a 20 us cycle with one 50 fC event the same bench reads 336.95 uW
-(0.5 us) and 337.99 uW (1 us).
+that draws the most; over a 20 us cycle with one 50 fC event the same bench reads 337.88 uW
+(0.5 us) and 338.64 uW (1 us).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole channel on transistors: of 12 events (2, 20, 100 fC; fast pulse and 500 ns ramp; 0.5 and 1 us), those armed, held and timed | at least 12 | 12 | events | tt | 12 | 12 | met on the schematic |
-| Whole channel on transistors, every corner: events armed, held and timed, of 12 | at least 12 | 6 | events | ff_hot | 6 | 12 | missed on the schematic |
-| Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 | 0.35909 | % FS | ss_hot | 0.070825 | 0.35909 | met on the schematic |
-| ENC estimate from .noise at 3 pF, 1 nA, 1 us, worst corner | at most 400 | 358.29 | e rms | ss_hot | 224.14 | 358.29 | met on the schematic |
-| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 52.851 | ns | ff_hot | 26.054 | 52.851 | missed on the schematic |
-| Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 | 541.99 | ns | ss_hot | 485.56 | 541.99 | met on the schematic |
-| Peaking time, 1 us setting, fast charge input | at least 900, at most 1100 | 972.53 | ns | ff_hot | 972.53 | 1017.6 | met on the schematic |
-| Discriminator threshold at 2 fC after the 4-bit trim: mean -+ 3 sigma over fixed-seed mismatch | at least 1.5, at most 2.5 | 2.3235 | fC | tt, 3sigma of 30 samples | 1.6787 | 2.3235 | met on the schematic |
-| Discriminator threshold spread before trim, 1 sigma (reported) | no limit | 0.87884 | fC | tt, sigma of 30 samples | 0.87884 | 0.87884 | measured on the schematic (stretch) |
-| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 340.88 | uW | tt | 340.88 | 340.88 | met on the schematic |
-| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 341.15 | uW | tt | 341.15 | 341.15 | met on the schematic |
+| Whole channel on transistors, every corner: events armed, held and timed, of 12 | at least 12 | 12 | events | tt | 12 | 12 | met on the schematic |
+| Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 | 0.506 | % FS | ff_hot | 0.064239 | 0.506 | met on the schematic |
+| ENC estimate from .noise at 3 pF, 1 nA, 1 us, worst corner | at most 400 | 355.91 | e rms | ss_hot | 224.37 | 355.91 | met on the schematic |
+| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 51.414 | ns | ff_hot | 26.276 | 51.414 | missed on the schematic |
+| Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 | 529 | ns | ss_hot | 475.5 | 529 | met on the schematic |
+| Peaking time, 1 us setting, fast charge input | at least 900, at most 1100 | 971.63 | ns | ff_hot | 971.63 | 1013.7 | met on the schematic |
+| Discriminator threshold at 2 fC after the 4-bit trim: mean -+ 3 sigma over fixed-seed mismatch | at least 1.5, at most 2.5 | 1.663 | fC | tt, 3sigma of 30 samples | 1.663 | 2.3329 | met on the schematic |
+| Discriminator threshold spread before trim, 1 sigma (reported) | no limit | 0.4204 | fC | tt, sigma of 30 samples | 0.4204 | 0.4204 | measured on the schematic (stretch) |
+| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 341.82 | uW | tt | 341.82 | 341.82 | met on the schematic |
+| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 341.82 | uW | tt | 341.82 | 341.82 | met on the schematic |
 | Real-number model held amplitude against the transistors at 50 fC | at most 2 |  | % FS |  |  |  | not measured |
-| Phase margin, charge amplifier loop, 3 pF detector | at least 45 | 89.099 | deg | ss_cold | 89.099 | 101.9 | met on the schematic |
-| Phase margin, shaper section 1, both speeds | at least 45 | 53.85 | deg | ff_cold | 53.85 | 62.191 | met on the schematic |
-| Phase margin, shaper section 2, both speeds | at least 45 | 62.413 | deg | ff_hot | 62.413 | 78.537 | met on the schematic |
-| Phase margin, baseline-holder loop around the shaper | at least 45 | 88.916 | deg | ff_cold | 88.916 | 89.391 | met on the schematic |
+| Phase margin, charge amplifier loop, 3 pF detector | at least 45 | 89.151 | deg | ss_cold | 89.151 | 101.21 | met on the schematic |
+| Phase margin, shaper section 1, both speeds | at least 45 | 51.896 | deg | ff_hot | 51.896 | 56.257 | met on the schematic |
+| Phase margin, shaper section 2, both speeds | at least 45 | 68.679 | deg | ff_hot | 68.679 | 81.377 | met on the schematic |
+| Phase margin, baseline-holder loop around the shaper | at least 45 | 88.393 | deg | ff_cold | 88.393 | 89.097 | met on the schematic |
 | Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA) | at least 45 | 49.29 | deg | ff_cold | 49.29 | 60.852 | met on the schematic |
 | Phase margin, held-amplitude output buffer, with its output load | at least 45 | 61.164 | deg | ff_hot | 61.164 | 76.4 | met on the schematic |
 | Phase margin, TAC output buffer, with its output load | at least 45 | 61.164 | deg | ff_hot | 61.164 | 76.4 | met on the schematic |
@@ -87,42 +87,41 @@ that draws the most; over a 20 us cycle with one 50 fC event the same bench read
 | Sequencer through the kit's stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| ENC estimate at typical (stretch) | at most 300 | 288.14 | e rms | tt | 288.14 | 288.14 | met on the schematic (stretch) |
-| Event-time walk (stretch) | at most 10 | 52.851 | ns | ff_hot | 26.054 | 52.851 | missed on the schematic (stretch) |
+| ENC estimate at typical (stretch) | at most 300 | 287.54 | e rms | tt | 287.54 | 287.54 | met on the schematic (stretch) |
+| Event-time walk (stretch) | at most 10 | 51.414 | ns | ff_hot | 26.276 | 51.414 | missed on the schematic (stretch) |
 | Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA), fast transistors at 85 C and 1.7 V | at least 45 | 57.673 | deg | ff_hot vdd=1.7 | 57.673 | 57.673 | met on the schematic |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: runs that leave the channel armed with no FLAG | at most 0 | 0 | runs | tt | 0 | 0 | met on the schematic |
-| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.0025478 | mV | ss_hot | 0.00090779 | 0.0025478 | met on the schematic |
+| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.0016437 | mV | ss_hot | 0.00070713 | 0.0016437 | met on the schematic |
 | disc or FLAG rising edges after a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: events lost (no FLAG), the peak detector not ready within 1 us of RST | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | 2 fC fast 1 us after a 0.3 us RST that follows a held 100 fC peak, 1 nA leakage: event lost (no FLAG) | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | RST released at the peak of a 100 fC pulse: FLAG rises before the next event | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | 20 fC fast 2.2 us after RST was released at the peak of a 100 fC pulse: event lost (no FLAG) | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
-| A 100 fC ramp 1.7 us after a found 20 fC event, before RST: PK_OUT's move (0.2% of full scale, a fifth of the INL row) | at most 1.2 | 0.26199 | mV | ss_hot | 0.026498 | 0.26199 | met on the schematic |
+| A 100 fC ramp 1.7 us after a found 20 fC event, before RST: PK_OUT's move (0.2% of full scale, a fifth of the INL row) | at most 1.2 | 0.25992 | mV | ss_cold | 0.024157 | 0.25992 | met on the schematic |
 | Peak detector alone, 500 ns ramp at 1 us: held amplitude's largest residual from a line over 2 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 0.5 | 0.26229 | % FS | tt, 3sigma of 30 samples | -0.10628 | 0.26229 | met on the schematic |
 | Peak detector alone, 500 ns ramp at 1 us: spread of pf's delay after the true peak over 5 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 20 | 131.6 | ns | tt, 3sigma of 30 samples | -23.449 | 131.6 | missed on the schematic |
 | Peak detector alone: held error at 100 fC (600 mV), 1 sigma over fixed-seed mismatch (reported) | no limit | 0.81821 | mV | tt, sigma of 30 samples | 0.81821 | 0.81821 | measured on the schematic (stretch) |
 | Peak detector alone: pf's delay after the true peak at 5 fC, 1 sigma over fixed-seed mismatch (reported) | no limit | 34.577 | ns | tt, sigma of 30 samples | 34.577 | 34.577 | measured on the schematic (stretch) |
 | TAC ramp slope read at TAC_OUT through its buffer and the bus: mean -+ 3 sigma over fixed-seed mismatch | at least 0.08, at most 0.18 | 0.10792 | mV/ns | tt, 3sigma of 30 samples | 0.10792 | 0.12908 | met on the schematic |
-| vsh's DC baseline less VBLR at 1 nA, 1 us, front end: mean -+ 3 sigma over fixed-seed mismatch | at least -7.2, at most 7.2 | 13.273 | mV | tt, 3sigma of 30 samples | -12.555 | 13.273 | missed on the schematic |
-| Undershoot after 100 fC (fast charge, 1 us), % of the peak: 1 sigma over fixed-seed mismatch (reported) | no limit | 0.043548 | % | tt, sigma of 30 samples | 0.043548 | 0.043548 | measured on the schematic (stretch) |
+| vsh's DC baseline less VBLR at 1 nA, 1 us, front end: mean -+ 3 sigma over fixed-seed mismatch | at least -7.2, at most 7.2 | -3.9163 | mV | tt, 3sigma of 30 samples | -3.9163 | 3.5189 | met on the schematic |
+| Undershoot after 100 fC (fast charge, 1 us), % of the peak: 1 sigma over fixed-seed mismatch (reported) | no limit | 0.054928 | % | tt, sigma of 30 samples | 0.054928 | 0.054928 | measured on the schematic (stretch) |
 
 The same run, besides the table:
 
-- function 12 of 12 at tt, ss_hot and ff_cold; 10 at ss_cold (the two 100 fC events at 1 us:
-  PK_OUT 5.6 and 5.7 mV from its level after RST, against 5); 6 at ff_hot (every 0.5 us
-  event: the 2 and 20 fC events never arm, as vsh's baseline sits above VTH and disc never
-  rises; the 100 fC events fire pf 1.3 us after vsh's maximum). walk 26.1 (tt), 30.1 (ss_cold),
-  36.3 (ss_hot), 45.7 (ff_cold), 52.9 ns (ff_hot).
-- TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold), 4 (ff_hot). ENC at tt 288 e, of which
-  input device 126, reset 45, fold and load 85, shaper 228, baseline holder 32, bias 18, leakage
-  66 and the bench's own sources 22 e (each in quadrature); at ss_hot 358 e with the shaper's
-  share 294 e and a gain of 4.95 mV/fC at TAU code 0.
+- function 12 of 12 at every corner. walk 26.3 (tt), 32.5 (ss_cold), 33.1 (ss_hot), 45.2
+  (ff_cold), 51.4 ns (ff_hot).
+- TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold), 5 (ff_hot). ENC at tt 288 e, of which
+  input device 125, reset 45, fold and load 85, shaper 227, baseline holder 25, bias 32, leakage
+  66 and the bench's own sources 21 e (each in quadrature); at ss_hot 356 e with the shaper's
+  share 291 e and a gain of 4.96 mV/fC at TAU code 0.
 - The drawn peak detector alone (`signoff run signoff/pkd.toml`): zero DRC errors, LVS match,
-  pkd_inl 0.038 to 0.292% of full scale over the five corners (met); pf's delay after the peak at
+  pkd_inl at most 0.292% of full scale over the five corners (met); pf's delay after the peak at
   5 fC less that at 100 fC (row pkd_tpf_walk, -20 to 20 ns) -99.7 ns at ff_hot, missed. Its
   datasheet: `doc/pkd_datasheet.md`.
 - Planted faults: the TAC's ramp copy doubled, caught by tac_slope_match (0.255 mV/ns against
   0.18); a pair's drain wired to the other side in the peak detector's layout, caught by LVS.
+- On the machine that ran it, the whole `.ci/run` took 12.4 minutes of wall time and 91
+  CPU-minutes on 8 cores.
 
 The crossed corners, run outside CI, are in `doc/crossed_corners.md`. CPU time of each bench at
 each corner: `doc/cpu_time.md`.

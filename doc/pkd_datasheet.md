@@ -87,4 +87,4 @@ sigma 17.9 ns at 5 fC; held error sigma 0.78 mV at 100 fC.
 | function (`--corner ss_cold -j 1`) | 8 of 12 events: the 2 fC events at 0.5 us (pf 180 and 181 ns after vsh's maximum) and the 100 fC events at 1 us (PK_OUT 5.7 and 5.8 mV from its level 1 us after RST, against 5; vsh itself was 3.4 mV above its baseline) lost |
 | sequences (`--corner ss_cold -j 1`, and tt) | every row met: dr3_midpulse_lost 0, dr3_second_event 0.21 mV (0.20 at tt) |
 | walk (`--corner tt -j 1`) | 49.1 ns (500 ns ramp; at most 20); ss_hot 69.9 ns (commit 3458b3f) |
-| power (whole CI run of commit f50059c) | 340.88 and 341.15 uW at 0.5 and 1 us while the channel waits for events, TRIM code 15 (at most 360); 336.95 and 337.99 uW averaged over a 20 us cycle with one 50 fC event |
+| power (whole CI run of commit f3d8a3f) | 341.82 uW at both 0.5 and 1 us while the channel waits for events, TRIM code 15 (at most 360); 337.88 and 338.64 uW averaged over a 20 us cycle with one 50 fC event |
