@@ -691,6 +691,11 @@ with the kit's corner files (design runs, not kept).
   crossover 0.12 to 1.24 kHz over the corners and speeds (ff_cold at 1 us the highest), against
   0.19 to 0.77 kHz; time constant >= 128 tp, pm_blh 88.4 to 89.5 deg. The slew limit (tail
   current over Ch) is unchanged.
+- **Open: the bias block's noise share rose** from 17.4 to 31.7 e at ss_hot (noise bench, this cell
+  against the old one; 32 e at tt in the whole CI run of commit f3d8a3f, 18 before) while the
+  baseline holder's own fell from 30.7 to 23.7 e: ENC is unchanged (355.7 against 356.1 e). The
+  second stage's load copies the bias pin's 1 uA diode with no filter on its gate, which is the
+  likely path; not traced.
 
 ## Shaper mirrors at ff_hot (function at ff_hot)
 
