@@ -87,7 +87,7 @@ def bench_table(spec_dir):
             if corner is None:
                 raise TableError(f"{bdir}/{run}: not a run at one of {CORNERS}")
             if (bench, run) in stopped:
-                row[corner] = stopped[(bench, run)]
+                row[corner] = row.get(corner, 0.0) + stopped[(bench, run)]
             else:
                 row[corner] = row.get(corner, 0.0) + run_seconds(os.path.join(bdir, run))
         if not row:

@@ -26,15 +26,21 @@ def make_report(top, text=""):
         json.dump({"checks": {"spec": {"items": [{"text": text}]}}}, f)
 
 
-def test_known_times_and_samples_add_up(tmp_path):
+def make_spec(tmp_path, runs, text=""):
+    """A run's spec folder: runs is [(bench, run folder, start, seconds)]; report text `text`."""
     top = tmp_path / "kazan_anode"
     s = top / "spec"
-    make_run(str(s / "function" / "tt"), 1000, 600)
-    make_run(str(s / "function" / "ss_cold"), 1000, 900)
-    make_run(str(s / "threshold" / "tt_sample_1"), 1000, 60)
-    make_run(str(s / "threshold" / "tt_sample_2"), 5000, 120)
-    make_report(str(top))
-    table, stopped = cpu_table.bench_table(str(s))
+    for bench, run, start, seconds in runs:
+        make_run(str(s / bench / run), start, seconds)
+    make_report(str(top), text)
+    return str(s)
+
+
+def test_known_times_and_samples_add_up(tmp_path):
+    s = make_spec(tmp_path, [("function", "tt", 1000, 600), ("function", "ss_cold", 1000, 900),
+                             ("threshold", "tt_sample_1", 1000, 60),
+                             ("threshold", "tt_sample_2", 5000, 120)])
+    table, stopped = cpu_table.bench_table(s)
     assert table["function"] == {"tt": 600, "ss_cold": 900}
     assert table["threshold"] == {"tt": 180}
     assert not stopped
@@ -44,13 +50,9 @@ def test_known_times_and_samples_add_up(tmp_path):
 
 
 def test_a_rows_own_setting_adds_to_its_corner(tmp_path):
-    top = tmp_path / "kazan_anode"
-    s = top / "spec"
-    make_run(str(s / "stab" / "ff_hot"), 1000, 60)
-    make_run(str(s / "stab" / "ff_hot_vdd_1.7"), 2000, 30)
-    make_run(str(s / "stab" / "ss_cold"), 1000, 45)
-    make_report(str(top))
-    table, _ = cpu_table.bench_table(str(s))
+    s = make_spec(tmp_path, [("stab", "ff_hot", 1000, 60), ("stab", "ff_hot_vdd_1.7", 2000, 30),
+                             ("stab", "ss_cold", 1000, 45)])
+    table, _ = cpu_table.bench_table(s)
     assert table["stab"] == {"ff_hot": 90, "ss_cold": 45}
     assert cpu_table.run_corner("ss_cold_temp_-20") == "ss_cold"
     assert cpu_table.run_corner("tt_sample_3") == "tt"
@@ -59,17 +61,16 @@ def test_a_rows_own_setting_adds_to_its_corner(tmp_path):
 
 
 def test_a_run_stopped_at_its_limit_counts_at_the_limit(tmp_path):
-    top = tmp_path / "kazan_anode"
-    s = top / "spec"
-    make_run(str(s / "stab" / "tt"), 1000, 700)
-    make_run(str(s / "stab" / "ss_cold"), 1000, 100)   # killed: its files say nothing
-    make_report(str(top), "1 of 5 runs gave no value: at ss_cold, ngspice had not finished after "
-                "30 minutes (patience = 3 triples every time-out); see "
-                "build/signoff/kazan_anode/spec/stab/ss_cold/run.log")
-    table, stopped = cpu_table.bench_table(str(s))
-    assert table["stab"] == {"tt": 700, "ss_cold": 1800}
+    # the ss_cold run was killed (its files say nothing); its row's run at 1.7 V adds to it
+    s = make_spec(tmp_path, [("stab", "tt", 1000, 700), ("stab", "ss_cold", 1000, 100),
+                             ("stab", "ss_cold_vdd_1.7", 3000, 50)],
+                  "1 of 5 runs gave no value: at ss_cold, ngspice had not finished after "
+                  "30 minutes (patience = 3 triples every time-out); see "
+                  "build/signoff/kazan_anode/spec/stab/ss_cold/run.log")
+    table, stopped = cpu_table.bench_table(s)
+    assert table["stab"] == {"tt": 700, "ss_cold": 1850}
     assert ("stab", "ss_cold") in stopped
-    assert "30.0 (time-out)" in cpu_table.markdown(table, stopped, "a test")
+    assert "30.8 (time-out)" in cpu_table.markdown(table, stopped, "a test")
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
