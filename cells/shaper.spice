@@ -124,11 +124,11 @@ XR3 vdd s3 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
 * 30 kOhm
 XR4 vdd s4 vss sky130_fd_pr__res_high_po w=0.5 l=45.09
 XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* output 12.1 uA at rest at tt, short L: its gm over the output load is the second pole.
+* output 12.2 uA at rest at tt, short L: its gm over the output load is the second pole.
 * Regular Vt: Vsg 1.04 V at tt, 0.93 V at ff_hot, 1.13 V at ss_cold puts o1 0.78, 0.65 and
 * 0.89 V under the mirror's source (s4), so M4 stays saturated (M3 and M4 within 0.2%)
 XM6 out nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* output sink 12.1 uA at tt
+* output sink 12.2 uA at tt
 XCc out cz sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 * Miller 0.45 pF: GBW ~45 MHz, crossover ~7 MHz with the summing node's 8 pF
 XRz cz o1 vss sky130_fd_pr__res_high_po w=0.5 l=11.46

@@ -718,17 +718,20 @@ kept).
   at 0.5 us fires pf 150.1 ns after vsh's maximum (109.2 ns with the present bank; the function
   bench allows 150): function 9 at ss_cold. Not kept; at x_ff_highrc the present bank reads
   tpeak_10 1072.9 ns at code 0 (met) and tpeak_05 572.2 ns (against at most 550).
-- **Fix kept, A2**: its output device regular-Vt (W 20 L 0.5): Vsg 0.93 V at ff_hot, the mirror's
-  output device 0.65 V across it against a Vdsat of 0.28 V. function 12 of 12 at tt, ss_hot,
-  ff_cold and ff_hot, 10 at ss_cold as before; sequences at ss_cold every row met; tpeak_05 at
-  ss_hot 526.7 ns (542.0 before); pm_shaper1 51.7 deg at ff_hot (53.85 at ff_cold before).
+- **Fix kept, A2** (cells of commit 3cb8c86): its output device regular-Vt (W 20 L 0.5): Vsg 0.93
+  V at ff_hot, the mirror's output device 0.65 V across it against a Vdsat of 0.28 V. function 12
+  of 12 at tt, ss_hot, ff_cold and ff_hot, 10 at ss_cold as before; sequences at ss_cold every row
+  met; tpeak_05 at ss_hot 526.7 ns (542.0 before); pm_shaper1 51.7 deg at ff_hot (53.85 at ff_cold
+  before).
 - **A3's and A4's mirrors were in triode at ff_hot too** (Vsd 0.164 V against Vdsat 0.213 V, the
-  two sides at 4.53 and 4.15 uA). Their inputs follow the signal to 1.35 V, so a regular-Vt
-  output device (whose larger Vsg the first stage must give at the top of the swing) was not
-  tried. Fix: mirror W 24 L 1 (was W 12 L 2, the same area) over 20 kOhm (was 30): Vsd 0.20 V
-  against 0.11 V at ff_hot; pm_shaper2 68.1 deg at ff_hot (62.4); enc_e at ss_hot 356.4 e (356.1
-  with A2's change alone). W 24 L 2 over 15 kOhm gave the same INL with pm_shaper2 63.3 deg.
-- **The held-peak INL at ff_hot rose** from 0.24% (code 4, 5.91 mV/fC) to 0.39% with A2's change
+  two sides at 4.53 and 4.15 uA). Their inputs follow the signal to 1.35 V, so a regular-Vt output
+  device (whose larger Vsg the first stage must give at the top of the swing) was not tried. Fix
+  (commit 3cb8c86's cells with this change alone): mirror W 24 L 1 (was W 12 L 2, the same area)
+  over 20 kOhm (was 30): Vsd 0.20 V against 0.11 V at ff_hot; pm_shaper2 68.1 deg at ff_hot
+  (62.4); enc_e at ss_hot 356.4 e (356.1 with A2's change alone). W 24 L 2 over 15 kOhm gave the
+  same INL with pm_shaper2 63.3 deg.
+- **The held-peak INL at ff_hot rose** (inl at ff_hot on the cells of commits cd18049, 3cb8c86 and
+  3cb8c86 with A3's and A4's change) from 0.24% (code 4, 5.91 mV/fC) to 0.39% with A2's change
   (the calibration now picks code 5, 6.39 mV/fC) and to 0.51% with A3's and A4's (6.43 mV/fC),
   against the row's 1%: the residual is vsh's own (the 100 fC point 0.5% under the line, vsh's top
-  at 1.34 V), not the peak detector's.
+  at 1.34 V), not the peak detector's. 0.506% in the whole CI run of commit f3d8a3f.
