@@ -50,15 +50,15 @@ bench.
 ## Results
 
 From the whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs `make test`) of
-commit f3d8a3f: every bench at every corner, both configurations, verdict SIGNOFF OPEN for each
-(everything that failed is listed in `signoff/pending`). The peak detector is drawn and extracted
-in every channel bench and in the blocks' benches that use it (signoff's table says "on the
-schematic" for the channel, a configuration of kind models, whose other blocks are
-transistor-level netlists with estimated wire loads). The whole-channel rows (function) run with
-VTH 0.706 V, about 1 fC over VBLR. A 2 fC event needs VTH below 2 fC. The power rows read the
-channel waiting for events (RST low after a clear, tracking, no charge) at TRIM code 15, the code
-that draws the most; over a 20 us cycle with one 50 fC event the same bench reads 337.88 uW
-(0.5 us) and 338.64 uW (1 us).
+commit a29f915 (the same table as that of commit f3d8a3f, whose cells differ only in comments):
+every bench at every corner, both configurations, verdict SIGNOFF OPEN for each (everything that
+failed is listed in `signoff/pending`). The peak detector is drawn and extracted in every channel
+bench and in the blocks' benches that use it (signoff's table says "on the schematic" for the
+channel, a configuration of kind models, whose other blocks are transistor-level netlists with
+estimated wire loads). The whole-channel rows (function) run with VTH 0.706 V, about 1 fC over
+VBLR. A 2 fC event needs VTH below 2 fC. The power rows read the channel waiting for events (RST
+low after a clear, tracking, no charge) at TRIM code 15, the code that draws the most; over a 20
+us cycle with one 50 fC event the same bench reads 337.88 uW (0.5 us) and 338.64 uW (1 us).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The same run, besides the table:
   datasheet: `doc/pkd_datasheet.md`.
 - Planted faults: the TAC's ramp copy doubled, caught by tac_slope_match (0.255 mV/ns against
   0.18); a pair's drain wired to the other side in the peak detector's layout, caught by LVS.
-- On the machine that ran it, the whole `.ci/run` took 12.4 minutes of wall time and 91
+- On the machine that ran it, the whole `.ci/run` took 11.8 minutes of wall time and 86
   CPU-minutes on 8 cores.
 
 The crossed corners, run outside CI, are in `doc/crossed_corners.md`. CPU time of each bench at
