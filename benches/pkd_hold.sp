@@ -11,7 +11,8 @@ Kazan-Anode peak detector alone: held error and pf delay at four amplitudes (mis
 * while trk is low (a kit nor2b: the sequencer sets hld on pf while armed), so Mh is turned off
 * once the peak is found. One transient an amplitude (2 ns maximum step, reltol 1e-4 for the
 * held value's 0.1 mV), to 2 us after pf as the INL row reads it; measure/pkd_hold.py reads the
-* records pkd_hold_q<fC>.txt. One parse, one mismatch draw for all four (alter only).
+* records pkd_hold_q<fC>.txt. One parse, one mismatch draw for all four (alter only). x (Mh's
+* gate) and vpf (the replica's) are saved for the pf comparator's resting margin before the pulse.
 .options num_threads=1 method=gear reltol=1e-4
 .csparam vdd_c={vdd}
 vdd vdd 0 {vdd}
@@ -45,7 +46,7 @@ Cw_vh vh 0 10f
 xpkb vh pk_out b_pkbuf vdd 0 outbuf
 Rbus pk_out bus 5k
 Cbus bus 0 2p
-.save v(ref) v(vsh) v(vh) v(pf) v(trk)
+.save v(ref) v(vsh) v(vh) v(pf) v(trk) v(xpkd.x) v(xpkd.vpf)
 
 .control
 optran 1 1 1 0 0 0
@@ -62,7 +63,7 @@ foreach q 2 5 20 100
   alter @vtrk[pulse] = [ $&vd 0 $&ta 1e-9 1e-9 10e-6 20e-6 ]
   tran 2n 3.8u 0 2n
   set fname = pkd_hold_q{$q}.txt
-  wrdata $fname v(ref) v(vsh) v(vh) v(pf) v(trk)
+  wrdata $fname v(ref) v(vsh) v(vh) v(pf) v(trk) v(xpkd.x) v(xpkd.vpf)
   destroy all
   let k = k + 1
 end

@@ -11,7 +11,11 @@ that the detector's own edges send back into its input), vh, pf and trk. For eac
 held_inl_pct is the largest residual of the held amplitudes from a least-squares line through
 (ref's rise, held amplitude), in % of the 600 mV full scale (the peak detector's share of the
 INL row); pf_walk_ns is the spread (largest less smallest) of pf_delay over the charges from
-5 fC up (the walk row's range). Usage (post script): python3 -m measure.pkd_hold [DIR]
+5 fC up (the walk row's range).
+At rest, tracking before the pulse (BASE_AT_S), the pf comparator compares x, Mh's gate, with vpf,
+the replica's gate at I_PF: pf_rest_margin_mv is vpf - x there (least over the records; positive
+is pf low, as tracking at rest must be) and pf_rest_high is 1 if pf is high there in any record (a
+channel that rests with pf high cannot arm). Usage (post script): python3 -m measure.pkd_hold [DIR]
 """
 import glob
 import os
@@ -28,6 +32,16 @@ BASE_AT_S = 0.2e-6
 READ_AFTER_PF_S = 2e-6
 FULL_SCALE_V = 0.600
 WALK_FROM_FC = 5.0
+
+
+def rest(w, vdd):
+    """(vpf - x in V, pf high 0/1) at rest, tracking before the pulse."""
+    t = column(w, "time")
+    x, vpf, pf = (column(w, n) for n in ("v(xpkd.x)", "v(xpkd.vpf)", "v(pf)"))
+    if t[0] > BASE_AT_S:
+        raise MeasureError(f"the record starts at {t[0]:.3g} s, after the baseline time")
+    margin = value_at(t, vpf, BASE_AT_S) - value_at(t, x, BASE_AT_S)
+    return margin, int(value_at(t, pf, BASE_AT_S) > 0.5 * vdd)
 
 
 def one(w, vdd):
@@ -66,12 +80,14 @@ def held_inl_pct(rises, helds):
 
 
 def figures(folder, vdd):
-    pts = []
+    pts, rests = [], []
     for path in glob.glob(os.path.join(folder, "pkd_hold_q*.txt")):
         m = re.fullmatch(r"pkd_hold_q(\d+(?:\.\d+)?)\.txt", os.path.basename(path))
         if not m:
             raise MeasureError(f"unreadable record name {os.path.basename(path)}")
-        pts.append((float(m.group(1)), one(read_wrdata(path), vdd)))
+        w = read_wrdata(path)
+        pts.append((float(m.group(1)), one(w, vdd)))
+        rests.append(rest(w, vdd))
     if len(pts) < 3:
         raise MeasureError(f"{len(pts)} pkd_hold records, need three or more")
     pts.sort()
@@ -85,6 +101,8 @@ def figures(folder, vdd):
     if len(walk) < 2:
         raise MeasureError("fewer than two records from 5 fC up for the pf walk")
     out["pf_walk_ns"] = (max(walk) - min(walk)) * 1e9
+    out["pf_rest_margin_mv"] = min(r[0] for r in rests) * 1e3
+    out["pf_rest_high"] = max(r[1] for r in rests)
     return out
 
 

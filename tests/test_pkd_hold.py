@@ -8,9 +8,11 @@ from helpers import write_table, semi_gauss
 VDD = 1.8
 
 
-def record(path, q, held_err=0.0, pf_delay=10e-9, t_arm=0.7e-6, arm=True, pf=True):
+def record(path, q, held_err=0.0, pf_delay=10e-9, t_arm=0.7e-6, arm=True, pf=True,
+           rest_margin=0.022, pf_rest=False, cols=("v(xpkd.x)", "v(xpkd.vpf)")):
     """A peak-detector record: ref a CR-RC^4 pulse of q x 6 mV from 0.3 us peaking at 1.3 us,
-    vh tracking it 2 mV high and then holding its top plus held_err from pf on."""
+    vh tracking it 2 mV high and then holding its top plus held_err from pf on; at rest, x sits
+    rest_margin below vpf (1.0 V), and pf is high before the pulse if pf_rest."""
     t = np.arange(0, 3.8e-6 + 1e-12, 2e-9)
     amp = q * 6e-3
     ref = 0.70 + semi_gauss(t, 0.3e-6, 1e-6, amp)
@@ -18,9 +20,14 @@ def record(path, q, held_err=0.0, pf_delay=10e-9, t_arm=0.7e-6, arm=True, pf=Tru
     t_pf = t_pk + pf_delay
     vh = np.where(t < t_pf, ref + 0.002, 0.70 + 0.002 + amp + held_err)
     pfv = np.where((t >= t_pf) & pf, VDD, 0.0)
+    if pf_rest:
+        pfv = np.where(t < 0.3e-6, VDD, pfv)
     trk = np.where((t >= t_arm) & arm, 0.0, VDD)
-    write_table(path / f"pkd_hold_q{q}.txt", {"time": t, "v(ref)": ref, "v(vsh)": ref,
-                                              "v(vh)": vh, "v(pf)": pfv, "v(trk)": trk})
+    vpf = np.full_like(t, 1.0)
+    x = np.where(t < 0.3e-6, 1.0 - rest_margin, 0.8)
+    table = {"time": t, "v(ref)": ref, "v(vsh)": ref, "v(vh)": vh, "v(pf)": pfv, "v(trk)": trk}
+    table.update(dict(zip(cols, (x, vpf))))
+    write_table(path / f"pkd_hold_q{q}.txt", table)
 
 
 def test_known_errors_delays_and_walk(tmp_path):
@@ -76,4 +83,27 @@ def test_missing_or_garbled_records_fail(tmp_path):
         figures(str(tmp_path), VDD)
     (tmp_path / "pkd_hold_q100.txt").write_text("time v(ref)\n1 2\n")
     with pytest.raises(MeasureError):                       # garbled
+        figures(str(tmp_path), VDD)
+
+
+def test_rest_margin_and_pf_high_at_rest(tmp_path):
+    for q, m in {2: 0.030, 5: 0.022, 20: 0.025, 100: 0.040}.items():
+        record(tmp_path, q, rest_margin=m)
+    out = figures(str(tmp_path), VDD)
+    assert out["pf_rest_margin_mv"] == pytest.approx(22.0, abs=0.01)   # the least
+    assert out["pf_rest_high"] == 0
+    for q, m in {2: 0.040, 5: 0.025, 20: 0.022, 100: 0.030}.items():   # other order
+        record(tmp_path, q, rest_margin=m)
+    assert figures(str(tmp_path), VDD)["pf_rest_margin_mv"] == pytest.approx(22.0, abs=0.01)
+    record(tmp_path, 20, rest_margin=-0.004, pf_rest=True)             # x above vpf: pf high
+    out = figures(str(tmp_path), VDD)
+    assert out["pf_rest_margin_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert out["pf_rest_high"] == 1
+
+
+def test_missing_rest_nodes_fail(tmp_path):
+    for q in (5, 20, 100):
+        record(tmp_path, q)
+    record(tmp_path, 2, cols=("v(xpkd.x)", "v(other)"))
+    with pytest.raises(MeasureError):
         figures(str(tmp_path), VDD)
