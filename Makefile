@@ -2,11 +2,13 @@
 #   make event     the main job: the whole channel at typical on one event
 #   make test      the tests: measurement unit tests, then signoff run on every configuration
 #   make build     synthesise the sequencer and write its SPICE netlist of kit cells; draw the
-#                  peak detector
+#                  peak detector; the power_blocks bench's metered copy of the top
 #   make layout    the peak detector's layout, build/layout/pkd.gds, from layout/pkd.tcl (Magic)
 #   make layout-png doc/pkd_layout.png from build/layout/pkd.gds (KLayout)
 #   make sim-BENCH one bench at the typical corner while designing (e.g. make sim-shape)
 #   make cpu-table doc/cpu_time.md from the run folders of the last whole signoff run (RUN names it)
+#   make datasheet-plots  the datasheet's curves (doc/ds_*.png) from the run folders of a whole
+#                  signoff run (SPEC, default the last one in build/signoff/kazan_anode/spec)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -22,7 +24,9 @@ RUN        ?= the last whole signoff run in build/signoff/kazan_anode
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build event test pytest signoff pending clean tools cpu-table layout layout-png
+.PHONY: all build event test pytest signoff pending clean tools cpu-table layout layout-png \
+	datasheet-plots
+SPEC       ?= build/signoff/kazan_anode/spec
 all: build
 
 tools:
@@ -35,7 +39,7 @@ $(VENV)/.ok: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-build: tools build/rtl/sequencer.spice build/layout/pkd.gds
+build: tools build/rtl/sequencer.spice build/layout/pkd.gds build/power/kazan_anode_metered.spice
 
 layout: build/layout/pkd.gds
 
@@ -50,6 +54,11 @@ build/layout/pkd.gds: layout/pkd.tcl
 
 layout-png: build/layout/pkd.gds scripts/pkd_png.py
 	$(PYTHON_EXE) scripts/pkd_png.py build/layout/pkd.gds doc/pkd_layout.png
+
+# The power_blocks bench's copy of the top with a supply meter a block (bench-side only)
+build/power/kazan_anode_metered.spice: cells/kazan_anode.spice scripts/metered_top.py
+	@mkdir -p build/power
+	python3 scripts/metered_top.py $< $@
 
 build/rtl/sequencer_mapped.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/rtl
@@ -78,6 +87,13 @@ test: pytest signoff pending
 cpu-table:
 	python3 scripts/cpu_table.py build/signoff/kazan_anode/spec "$(RUN)" > doc/cpu_time.md.new
 	mv doc/cpu_time.md.new doc/cpu_time.md
+
+$(VENV)/.plots: requirements-plots.txt $(VENV)/.ok
+	$(PY) -m pip install -q -r requirements-plots.txt
+	touch $@
+
+datasheet-plots: $(VENV)/.plots
+	$(PY) scripts/datasheet_plots.py $(SPEC) doc
 
 clean:
 	rm -rf build spec
