@@ -1,7 +1,8 @@
 Kazan-Anode main job: the whole channel at one corner on one 50 fC event at 1 us
-* After the TAU calibration, one 50 fC fast charge at 3 us with 1 nA leakage, read twice with
-* STOP at 5.5 us (record ev_1) and 6.5 us (ev_2); the TAC slope comes from the two.
-* measure/event_demo.py prints the held amplitude on PK_OUT and the event time from TAC_OUT.
+* After the TAU calibration, one 50 fC charge at 3 us with 1 nA leakage, as a fast pulse and as a
+* 500 ns ramp, each read twice with STOP at 5.5 us (records ev_<shape>_1) and 6.5 us
+* (ev_<shape>_2); the TAC slope comes from the two. measure/event_demo.py prints the held
+* amplitude on PK_OUT and the event time from TAC_OUT for each shape.
 .options num_threads=1 method=gear reltol=1e-4 klu
 .include ../cells/kazan_anode.spice
 .include ../build/rtl/sequencer.spice
@@ -16,7 +17,16 @@ set wr_singlescale
 set wr_vecnames
 let vd = vdd_c
 alter @vrst[pwl] = [ 0 $&vd 1e-6 $&vd 1.001e-6 0 ]
-alter @ifast[pulse] = [ 0 50e-6 3e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+foreach fv 1 0
+  let a_f = 50e-15 * $fv / 1e-9
+  let a_r = 50e-15 * (1 - $fv) / 500e-9
+  alter @ifast[pulse] = [ 0 $&a_f 3e-6 0.1e-9 0.1e-9 0.9e-9 1 ]
+  alter @iramp[pulse] = [ 0 $&a_r 3e-6 1e-9 1e-9 499e-9 1 ]
+  if $fv = 1
+    set shape = fast
+  else
+    set shape = ramp
+  end
 foreach run 1 2
   let ts = 4.5e-6 + $run * 1e-6
   let ts2 = ts + 1e-9
@@ -31,9 +41,10 @@ foreach run 1 2
   let tac = v(tac)
   let stop = v(stop)
   let iq = i(vqm)
-  set fname = ev_{$run}.txt
+  set fname = ev_{$shape}_{$run}.txt
   wrdata $fname vsh trk pf pk tac stop iq
   destroy all
+end
 end
 .endc
 .end

@@ -3,7 +3,8 @@
 The output noise density at vsh (V/sqrt(Hz)) is integrated in power over 1 kHz to 100 MHz
 (trapezoids in frequency); the gain per electron is vsh's rise for a known fast charge over that
 charge in electrons. ENC = output rms / gain per electron. It is an estimate: ngspice's .noise is
-small-signal at the operating point.
+small-signal at the operating point. enc_ramp_e refers the same noise to the gain for the same
+charge as a 500 ns ramp (record noise_ramp_qNN.txt), which the ballistic deficit lowers.
 
 The shares: ngspice's integrated noise per generator (the noise2 plot of `noise ... 1`, written
 as an ASCII raw file) is grouped by instance path into the parts below, summed in power, and each
@@ -132,6 +133,10 @@ def run(folder):
     enc = enc_electrons(v_rms, rise, q)
     out = {"vnoise_uv": v_rms * 1e6, "cal_tpeak_ns": tpk,
            "cal_gain_mv_per_fc": rise / q * 1e3, "enc_e": enc}
+    ramp_name = os.path.join(folder, f"noise_ramp_q{tran_name[0][len('noise_cal_q'):]}")
+    _, rise_ramp = peaking(read_wrdata(ramp_name))
+    out["cal_gain_ramp_mv_per_fc"] = rise_ramp / q * 1e3
+    out["enc_ramp_e"] = enc_electrons(v_rms, rise_ramp, q)
     shares = noise_parts(read_ascii_raw(os.path.join(folder, "noise_parts.raw")))
     out.update({p: enc * f for p, f in shares.items()})
     return out

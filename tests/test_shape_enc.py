@@ -124,9 +124,14 @@ def test_enc_run_on_records(tmp_path):
     with pytest.raises(MeasureError):                    # no parts file: no figures
         run(str(tmp_path))
     _parts_raw(tmp_path)
+    with pytest.raises(MeasureError):                    # no ramp record: no figures
+        run(str(tmp_path))
+    write_table(tmp_path / "noise_ramp_q010.txt", _rec(1e-6, 0.057, t_end=3e-6))
     out = run(str(tmp_path))
     expect = 1e-8 * np.sqrt(1e8 - 1e3) / (0.006e15 * Q_E)
     assert out["enc_e"] == pytest.approx(expect, rel=1e-3)
+    assert out["enc_ramp_e"] == pytest.approx(expect * 0.06 / 0.057, rel=1e-3)
+    assert out["cal_gain_ramp_mv_per_fc"] == pytest.approx(5.7, rel=1e-3)
     assert out["enc_shaper_e"] == pytest.approx(expect * 6e-5 / np.sqrt(72e-10), rel=1e-3)
     (tmp_path / "noise_spectrum.txt").write_text("time onoise_spectrum\n1 2\n2 3\n3 4\n")
     with pytest.raises(MeasureError):
