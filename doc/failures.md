@@ -735,3 +735,24 @@ kept).
   (the calibration now picks code 5, 6.39 mV/fC) and to 0.51% with A3's and A4's (6.43 mV/fC),
   against the row's 1%: the residual is vsh's own (the 100 fC point 0.5% under the line, vsh's top
   at 1.34 V), not the peak detector's. 0.506% in the whole CI run of commit f3d8a3f.
+
+## Shaper tails at their width ratios (RV-11)
+
+The review read A2's tail at 16.6 uA and A3's and A4's at 7.1 uA where their widths give 14 and
+6 against the 1 uA diode (W 2 L 4): the kit's width-binned models copy a single wide device at
+more than its width ratio. Tried (commit 4fa10cc's cells with this change alone): each tail as
+the diode's own unit at m = 14 (A2) and m = 6 (A3, A4), which draws 14 and 6 uA, 4.9 uA and
+8.8 uW less. `signoff sim signoff/kazan_anode.toml shape noise --corner C`:
+
+| corner | enc_e (e) | tpeak_05 (ns) | tpeak_10 (ns) |
+|---|---|---|---|
+| tt, as drawn | 287.5 | 488.1 | 979.4 |
+| tt, unit tails | 291.7 | 496.9 | 988.1 |
+| ss_hot, as drawn | 355.9 | 529.0 | 1013.7 |
+| ss_hot, unit tails | 363.2 | 541.9 | 1015.0 |
+
+The pairs' lower gm adds noise (A2's pair works behind a noise gain of about 8) and delay (the
+0.5 us setting at ss_hot 8 ns closer to its 550 ns limit), for power that the rows do not need
+(341.8 uW waiting, under the 342 uW aim). Not kept: the tails stay single devices, their
+currents are the operating points' (the comments and doc/shaper_plan.md's power table give
+them), and each ratio is read from an operating point, not from the widths.

@@ -309,15 +309,24 @@ do not sum to the total within 1% or if a group is empty. About 10 s more a corn
 
 ## 8. Power (1.8 V, 27 C)
 
-| block | today (uA) | plan (uA) |
-|---|---:|---:|
-| csa | 55.9 | 56 |
-| shaper | about 46 (fixture supply less csa, blh and bias at tt) | 66 (A1 16, A2 18, A3 14, A4 14, bias and control 4) |
-| blh | 0.6 | 1.6 |
-| disc, pkd, two outbufs, tac, bias | about 60 | 60 |
-| channel | 162.3 (292.2 uW measured) | 183.6 = 331 uW |
+The plan's currents, and the channel as built, waiting for events (RST low, tracking, TRIM code
+15) at tt: each block's supply from `signoff sim signoff/kazan_anode.toml power_blocks --corner
+tt` (a supply meter a block, cells of commit 64d00db), the shaper's amplifiers from their
+operating points (the currents in cells/shaper.spice's comments).
 
-29 uW (8%) below the 360 uW row at both speeds (TP changes no current).
+| block | plan (uA) | as built (uA) |
+|---|---:|---:|
+| csa | 56 | 57.6 |
+| shaper | 66 (A1 16, A2 18, A3 14, A4 14, bias and control 4) | 72.5 (A1 12.6 + 3.9, A2 16.6 + 12.2, A3 and A4 7.1 + 5.5 each, bias and control 2.0) |
+| blh | 1.6 | 1.2 |
+| disc, pkd, two outbufs, tac, bias | 60 | 58.6 |
+| channel | 183.6 = 331 uW | 189.9 = 341.8 uW |
+
+A2 runs at a 14 uA tail by width (16.6 in the kit's width-binned models) for the 45 MHz GBW that
+item 2 of the review below needs, and A2's to A4's tails copy the 1 uA diode above their width
+ratios; at their width ratios they cost 4 to 7 e of ENC and 8 to 13 ns at 0.5 us (doc/failures.md,
+"Shaper tails at their width ratios"), so the drawn currents stand. 18 uW (5%) below the 360 uW
+row at both speeds (TP changes no current).
 
 ## 9. Risks, in order
 
