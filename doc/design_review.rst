@@ -323,3 +323,35 @@ its blocks at tt and at the corners; each row names the run that covers it.
      - Regular-Vt NMOS input pair W 4 L 4, PMOS mirror W 4 L 20, PMOS second stage.
      - blh_baseline_match -3.92 to +3.52 mV; sequences every row met at every corner (CI,
        commit f3d8a3f).
+   * - RV-11
+     - Bias currents differed from their comments: A1's tail 12.6 uA (comment 20), A2's tail
+       and sink 16.6 and 12.2 uA, A3's and A4's 7.1 (width ratios 14, 10, 6): the kit's models
+       are binned by width.
+     - serious
+     - Every current in a comment is an operating point's; the plan's power table gives the
+       drawn currents. The tails at their width ratios (units of the diode at m = 14 and 6) cost
+       ENC 363.2 against 355.9 e at ss_hot and tpeak_05 541.9 against 529.0 ns, for 8.8 uW the
+       rows do not need: not kept (doc/failures.md).
+     - power_blocks at tt: shaper 130.5 uW (72.5 uA), channel 341.8 uW; noise and shape at tt
+       and ss_hot on both cuts.
+   * - RV-12
+     - The pf comparator rests about one sigma of its offset below firing: a channel whose pf
+       rests high arms only on a steep pulse and loses an event near its threshold.
+     - serious
+     - Not fixed yet: the resting margin is raised with the peak detector's next cut and its
+       redraw (Msk against I_PF). The bench reads it now.
+     - pkd_hold: row pkd_pf_rest, 1 of 30 samples at tt rest with pf high (signoff/pending);
+       vpf - x at nominal 22.0 (tt), 14.1 (ss_cold), 12.1 (ss_hot), 25.1 (ff_cold), 30.7 mV
+       (ff_hot), printed as pkd_pf_rest_margin.
+   * - RV-15
+     - README's table came from one run and the figures under it from three others.
+     - minor
+     - README's table, doc/cpu_time.md and signoff/pending come from one whole CI run of the
+       last commit, named in each.
+     - README, doc/cpu_time.md.
+   * - RV-16
+     - The whole CI took 49 minutes and 329 CPU-minutes on 8 cores: past CI's limit on 2 cores.
+     - serious
+     - One short deck a loop, rows at the corners that bear on them, no event run twice.
+     - Whole CI runs of commits f3d8a3f and a29f915: 12.4 and 11.8 minutes, 91 and 86
+       CPU-minutes on 8 cores; the CI run that landed commit 4fa10cc, 675 s.
