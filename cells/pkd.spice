@@ -37,7 +37,7 @@ XMcs vcn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 p
 XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dense diode: vcn = 0.76 V, Mn keeps about 0.16 V (low-voltage cascode)
 * --- input stage: lvt NMOS pair, folded into x ---
 XMt tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=44 l=2 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ tail 12.4 uA (gm1 = 133 uS a side sets the loop speed at I_PF); L=2 so it moves little with vin's level
-XM1 f1 vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vin side; near weak inversion for gm/Id; 2.4 um2 gate: its charge as the pair switches after the peak moves Ch less (W=10 L=0.5: 1.1 mV at 600 mV)
+XM1 f1 vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vin side; near weak inversion for gm/Id; 2.4 um2 gate: its charge as the pair switches after the peak moves Ch little
 XM2 f2 vh tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vh side, matched to M1
 XMp1 f1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ top source 10 uA at tt: 3.9 uA left in each folded branch at balance (budget); Mk1 covers a fully switched pair
 XMp2 f2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ top source, matched to Mp1
@@ -51,7 +51,7 @@ XMnc1 x vcn n1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMn1 n1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, matched to Mn2
 * --- hold device on x, its adaptive copy, series R and Ch ---
 XMh vh x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mh regular Vt: pA at Vsg = 0 (ff_hot); 6 uA with x about 0.4 V at ss_cold; 1 um2 gate keeps x's capacitance low
-XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode copy of Mh for its upper range: its conductance follows gm(Mh) (0.5 gm(Mh) at 2 nA, 0.37 at 6 uA, where it takes 2.4 uA of the mirror's pull); W=0.84 (was 0.42) for the margin at 0.1 to 1 uA; L=0.65 like the first cut
+XMa x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode copy of Mh for its upper range: its conductance follows gm(Mh) (0.5 gm(Mh) at 2 nA, 0.37 at 6 uA, where it takes 2.4 uA of the mirror's pull); W=0.84 for the loop's margin at 0.1 to 1 uA
 XMa2 x x s2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide diode copy of Mh (14x its W, same L and Vt, so the ratio holds at every corner): 5 to 7 gm(Mh) on x while Mh carries nA, the pole at x near the crossover (see the loop note); drawn as 4 fingers of 7 um
 XMl s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limiter for Ma2, a copy of the 0.5 uA reference diode Mpd: Ma2 stops adding conductance above about 0.1 uA in Mh, and x takes at most 0.5 uA more from the mirror at 6 uA
 XRh vh hc vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ series R 3.2 kOhm: zero with Ch near 25 MHz (a few degrees at Mh 2 nA); longer costs walk, shorter costs phase at 2 nA
@@ -65,12 +65,12 @@ XCh hc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 $ Ch = 2 pF, bottom plat
 * and the small sink takes the last few mV.
 XMsw vh trk sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small-sink switch; L=0.5 for low off-leakage onto vh in hold
 XMsk sk bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small sink, 33 to 48 nA over the corners: above I_PF (22 to 29 nA with the replica sink of W 0.84; at least 1.36x at each corner), so pf stays low while tracking; 40 nA for 5 ns of loop delay is 0.1 mV on Ch at arming
-XMtt qt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ pair tail 1.2 uA, always on: a tail switched by trk moved qt at arming, and Mqa's gate charge lifted vh by about 1 mV, so pf fired up to 390 ns early on a slow small pulse (ff corners)
+XMtt qt bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ pair tail 1.2 uA, always on: a tail switched by trk would move qt at arming, and Mqa's gate charge would lift vh (doc/failures.md, third cut)
 XMqa qa vh qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vh side; 4 um2 a side keeps the threshold's spread to a few mV
 XMqb vdd vin qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vin side, matched to Mqa
 XMqd qa qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the vh side's current
 XMqc s1 qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies it to s1, matched to Mqd
-XMsr s1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.46 l=2 nf=1 ad=0.7134 as=0.7134 pd=5.9 ps=5.9 $ takes 0.62 uA (52% of the tail) from the copy: below that s1 sits at 0 and the sink is off (vh up to about 3 mV above vin); 55% (W=2.6) left vh 8 mV above vin 1.05 us after RST at ss_cold, with pf still high, so the next disc edge did not arm (doc/failures.md, third cut)
+XMsr s1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.46 l=2 nf=1 ad=0.7134 as=0.7134 pd=5.9 ps=5.9 $ takes 0.62 uA (52% of the tail) from the copy: below that s1 sits at 0 and the sink is off (vh up to about 3 mV above vin); a larger share leaves vh too far above vin after RST at ss_cold for the next event to arm (doc/failures.md, third cut)
 XMsd s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the copy's excess over Msr (0 to 0.58 uA with Msr at 52%)
 XMss bw s1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ proportional sink, 6x the excess: up to 3.5 uA (0.7 V on 2 pF in 0.4 us)
 XMbw vh trk bw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ proportional-sink trk switch, on vh: L=0.5 for low off-leakage in hold
@@ -80,10 +80,10 @@ XMhi_p hldb hld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 XMsg x hldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hld: x to vdd, Mh off (current bounded by the mirror); small, for little capacitance on x
 * --- replica of Mh at I_PF and the PF comparator ---
 XMr vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of Mh (same L, 3x W) at the sink's current: vpf = Mh's gate voltage at I_PF: pf toggles at 25 nA in Mh at tt, 22 to 29 over the corners, with a 45 nA sink (narrow-width Vt and the comparator make the ratio 1.8, not 3)
-XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica sink (45 nA at tt, 40 to 51 over the corners; I_PF 22 to 29 nA), upper half of a 2 x L=5.2 stack; W 0.84 (was 0.42, 19 nA): small pulses fire earlier by I_PF / (Ch |v''|), so a 2 fC event at 0.5 us fires pf about 136 ns after arming, not 171 to 176 (the loop, stable at nA, lags); 3x (W 1.26) fired 325 ns early on a 12 mV ramp, and I_PF must stay below the small sink Msk (doc/failures.md, third cut: the balance)
+XMip vpf bias ipm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica sink (45 nA at tt, 40 to 51 over the corners; I_PF 22 to 29 nA), upper half of a 2 x L=5.2 stack; W 0.84: small pulses fire earlier by I_PF / (Ch |v''|), which offsets the loop's lag at nA so a 2 fC event at 0.5 us fires pf about 136 ns after arming; I_PF stays below the small sink Msk (doc/failures.md, third cut: the balance)
 XMip2 ipm bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lower half of the stack
-XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ comparator tail 4 uA (DR-5; 8 uA put the channel at 373 uW against 360): e, a high-impedance node with about 20 fF once drawn, integrates the pair's current, so its delay on a slow x goes as 1/sqrt(tail)
-XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on x, small: its gate is part of x's capacitance (W=4 L=1 cost 12 deg of the loop's margin at 0.1 uA); diode load: no Miller load on x
+XMct ct bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ comparator tail 4 uA (DR-5; the power row's share): e, a high-impedance node with about 20 fF once drawn, integrates the pair's current, so its delay on a slow x goes as 1/sqrt(tail)
+XMc1 c1 x ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on x, small: its gate is part of x's capacitance, which sets the loop's margin at 0.1 uA; diode load: no Miller load on x
 XMc2 c2 vpf ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator input on vpf, matched to Mc1
 XMcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, 2 um2 for matching
 XMcl2 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, matched to Mcl1
