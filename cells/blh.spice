@@ -1,4 +1,6 @@
-* blh -- Kazan-Anode baseline holder
+* ------------------------------------------------------------------------------------------------
+* blh: baseline holder
+* ------------------------------------------------------------------------------------------------
 * Ports: vsh vblr out bias vdd vss
 *   vsh, vblr : shaper output and baseline reference (inputs, gates only)
 *   out       : correction current into the shaper's blh port (A2's summing node, a virtual

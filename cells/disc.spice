@@ -1,4 +1,6 @@
-* disc -- continuous-time threshold comparator for Kazan-Anode
+* ------------------------------------------------------------------------------------------------
+* disc: continuous-time threshold comparator with a 4-bit trim
+* ------------------------------------------------------------------------------------------------
 * out = 1 when inp > vth + (code-8)*LSB, code = 8*trim3+4*trim2+2*trim1+trim0, LSB ~ 1.8 mV.
 * Stage 1: lvt NMOS pair (MI1 inp, MI2 vth), lvt PMOS mirror load (diode on d1, output d2).
 * Trim (DR-6): unit sinks (NMOS W=1.04 L=16, 16.6 um2, ~50 nA each) pull current from the load nodes:

@@ -1,4 +1,6 @@
-* Kazan-Anode: anode readout channel for pixelated CdZnTe sensors (SKY130, 1.8 V).
+* ------------------------------------------------------------------------------------------------
+* kazan_anode: the channel top of Kazan-Anode, an anode readout channel for pixelated CdZnTe sensors (SKY130, 1.8 V)
+* ------------------------------------------------------------------------------------------------
 * The channel top: charge amplifier, shaper, baseline holder, discriminator, peak detector with
 * peak-found timing, TAC, two output buffers, bias, and the event sequencer (kit standard cells,
 * build/rtl/sequencer.spice, synthesised from rtl/sequencer.sv).

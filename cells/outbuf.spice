@@ -1,4 +1,6 @@
-* outbuf: unity-gain buffer, lvt NMOS input pair, two stages with Miller compensation, Kazan-Anode
+* ------------------------------------------------------------------------------------------------
+* outbuf: unity-gain output buffer into the readout bus, lvt NMOS input pair, Miller-compensated
+* ------------------------------------------------------------------------------------------------
 * Drives the readout bus (5 kOhm switch then 2 pF, no DC load); input 0.65..1.45 V; used for PK_OUT and TAC_OUT
 * bias: 1 uA into the pin, terminated in Mb0; tail 1.5 uA, output stage 3 uA: 4.5 uA nominal (5.0..5.7 uA over 0.65..1.45 V)
 .subckt outbuf in out bias vdd vss

@@ -1,4 +1,6 @@
-* shaper -- Kazan-Anode shaper: CR, real pole and two complex-pole sections (order 6); TP, TAU[2:0]
+* ------------------------------------------------------------------------------------------------
+* shaper: CR, real pole and two complex-pole sections (order 6); TP, TAU[2:0]
+* ------------------------------------------------------------------------------------------------
 * Ports: in out vblr blh tp tau2 tau1 tau0 bias vmf vdd vss
 *   in = vcsa; out = vsh (section 2's grounded capacitor node); blh = A2's summing node (the
 *   baseline holder's correction current, which also cancels PZ2's DC current); vmf = the csa's
