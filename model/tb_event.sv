@@ -1,0 +1,127 @@
+// Kazan-Anode model: one event, read as the channel benches read the transistors.
+//
+// RST high until rst_ns, a fast charge of q_fc (1 ns at q_fc uA) at t_q_ns over a steady
+// leakage leak_a, STOP for 200 ns at stop_ns, end at end_ns; VBLR 0.70 V, VTH vth (default
+// 0.706 V), TP tp, TAU tau, TRIM trim. Plusargs (all optional but the parameter file):
+//   +kazan_params=FILE +q_fc=50 +t_q_ns=3000 +leak_a=1e-9 +rst_ns=1000 +stop_ns=5500
+//   +end_ns=6900 +tp=1 +tau=3 +trim=8 +vth=0.706 +ramp_ns=0 (a ramp of that length, not a
+//   1 ns pulse) +wave=FILE (time, vsh, vh, pk_out, tac_out and the logic every 10 ns)
+// Prints `name = number`: model_held_v (PK_OUT 2 us after pf less PK_OUT at the charge),
+// model_vsh_peak_v (vsh's largest rise over its level at the charge), model_t_peak_ns and
+// model_t_pf_ns (after the charge), model_tac_v (TAC_OUT at the end), flag and valid at the end.
+// No pf after arming, or a read past the end, stops with an error.
+`timescale 1ns/1ps
+
+module tb_event;
+  real in_a, vblr, vth, pk_out, tac_out;
+  logic tp, rst, stop, flag, valid;
+  logic [2:0] tau;
+  logic [3:0] trim;
+  real q_fc, leak_a, t_q_ns, rst_ns, stop_ns, end_ns, ramp_ns;
+  int tp_i, tau_i, trim_i, wfd;
+  string wave;
+  real pk_q, vsh_q, vsh_pk, t_pk, t_pf, held;
+  bit armed_seen, pf_seen;
+
+  kazan_anode_model dut (.in_a(in_a), .vblr(vblr), .vth(vth), .tp(tp), .tau(tau), .trim(trim),
+                         .rst(rst), .stop(stop), .pk_out(pk_out), .tac_out(tac_out),
+                         .flag(flag), .valid(valid));
+
+  function automatic real rarg(input string name, input real dflt);
+    real v;
+    string fmt;
+    fmt = {name, "=%f"};
+    if ($value$plusargs(fmt, v)) return v;
+    return dflt;
+  endfunction
+
+  initial begin
+    q_fc = rarg("q_fc", 50.0);
+    leak_a = rarg("leak_a", 1e-9);
+    t_q_ns = rarg("t_q_ns", 3000.0);
+    rst_ns = rarg("rst_ns", 1000.0);
+    stop_ns = rarg("stop_ns", 5500.0);
+    end_ns = rarg("end_ns", 6900.0);
+    ramp_ns = rarg("ramp_ns", 0.0);
+    vth = rarg("vth", 0.706);
+    if (!$value$plusargs("tp=%d", tp_i)) tp_i = 1;
+    if (!$value$plusargs("tau=%d", tau_i)) tau_i = 3;
+    if (!$value$plusargs("trim=%d", trim_i)) trim_i = 8;
+    vblr = 0.70;
+    tp = tp_i[0];
+    tau = tau_i[2:0];
+    trim = trim_i[3:0];
+    rst = 1;
+    stop = 0;
+    in_a = leak_a;
+    wfd = 0;
+    if ($value$plusargs("wave=%s", wave)) begin
+      wfd = $fopen(wave, "w");
+      if (wfd == 0) $fatal(1, "tb_event: cannot write %s", wave);
+      $fdisplay(wfd, "time vsh vh pk tac disc pf trk hld flag valid");
+    end
+  end
+
+  // sources on whole ns (the model samples half a ns later), after the plusargs are read
+  initial begin
+    #0.1;
+    fork
+      begin
+        #(rst_ns - 0.1) rst = 0;
+      end
+      begin
+        #(t_q_ns - 0.1);
+        pk_q = pk_out;
+        vsh_q = dut.vsh;
+        if (ramp_ns > 0) begin
+          in_a = leak_a + q_fc * 1e-15 / (ramp_ns * 1e-9);
+          #(ramp_ns);
+        end else begin
+          in_a = leak_a + q_fc * 1e-6;
+          #1;
+        end
+        in_a = leak_a;
+      end
+      begin
+        #(stop_ns - 0.1) stop = 1;
+        #200 stop = 0;
+      end
+      begin
+        #(end_ns - 0.1);
+        finish_run();
+      end
+    join
+  end
+
+  initial begin
+    armed_seen = 0; pf_seen = 0; vsh_pk = -1.0; t_pk = 0.0;
+  end
+  always @(negedge dut.trk) if ($realtime > t_q_ns) armed_seen = 1;
+  always @(posedge dut.pf) if (armed_seen && !pf_seen) begin
+    pf_seen = 1;
+    t_pf = $realtime;
+    #2000 held = pk_out - pk_q;
+  end
+  always #1 if ($realtime > t_q_ns && dut.vsh - vsh_q > vsh_pk) begin
+    vsh_pk = dut.vsh - vsh_q;
+    t_pk = $realtime;
+  end
+  always #10 if (wfd != 0)
+    $fdisplay(wfd, "%.1f %.6f %.6f %.6f %.6f %b %b %b %b %b %b", $realtime, dut.vsh, dut.vh,
+              pk_out, tac_out, dut.disc, dut.pf, dut.trk, dut.hld, flag, valid);
+
+  task automatic finish_run();
+    if (!pf_seen) $fatal(1, "tb_event: no pf after arming");
+    if (t_pf + 2000 > end_ns) $fatal(1, "tb_event: the read 2 us after pf is past the end");
+    $display("model_held_v = %.6e", held);
+    $display("model_vsh_peak_v = %.6e", vsh_pk);
+    $display("model_t_peak_ns = %.3f", t_pk - t_q_ns);
+    $display("model_t_pf_ns = %.3f", t_pf - t_q_ns);
+    $display("model_tac_v = %.6e", tac_out);
+    $display("model_flag = %0d", flag);
+    $display("model_valid = %0d", valid);
+    if (wfd != 0) $fclose(wfd);
+    wfd = 0;
+    $finish;
+  endtask
+endmodule
