@@ -8,12 +8,13 @@ For one corner (signoff runs it once a corner, with $SIGNOFF_HEADER and $SIGNOFF
    Its held amplitude is PK_OUT 2 us after pf less PK_OUT at the charge (measure/inl.py).
 2. front end (bias, csa, shaper, blh; benches/frontend_fixture.spice) at that TAU code: 50 fC
    at 1 us and at 0.5 us. Fit of each: gain (vsh's peak rise per fC), the shaper's time-constant
-   scale against the design and the amplifiers' lag (one real pole), by least squares on the
-   pulse normalised to its peak, with the model's own equations (fit_shape).
+   scale against the design and the amplifiers' delay, by least squares on the pulse
+   normalised to its peak, with the model's own equations (fit_shape).
 3. peak detector and the PK_OUT buffer, driven by the front end's 1 us vsh record (a PWL
    source), trk falling 50 ns after vsh is 6 mV up, hld on pf while armed (as
    benches/pkd_hold.sp): held error (vh's rise 2 us after pf less vsh's peak rise), pf's delay
-   after vsh's peak, the buffer's gain and offset.
+   after vsh's peak and after the model's own pf_raw (Ch dvsh/dt below I_PF), the buffer's gain
+   and offset.
 4. TAC and its buffer (as benches/tac_slope.sp, ramping for 8 us): reset level, slope (0.5 to
    3 us into the ramp), top, read on vtac.
 The parameter file model_params.txt is written from these (the discriminator's and the baseline
@@ -34,7 +35,7 @@ import numpy as np
 from . import MeasureError
 from .event import charge_time
 from .inl import held_amplitude
-from .wave import column, crossings, figure_line, peak, read_wrdata, value_at
+from .wave import column, crossings, figure_line, peak, read_wrdata, value_at, window
 
 Q_FC = 50.0
 FULL_SCALE_V = 0.600
@@ -52,6 +53,7 @@ TU = 0.92e-6
 TAU_CR0 = TAU_D0 = TU / 4.170
 W1_0, W2_0 = 4.795 / TU, 5.421 / TU
 K_TP0 = 0.395
+I_PF, CH_DESIGN = 25e-9, 2.0e-12
 
 
 def tau_factor(code):
@@ -78,15 +80,15 @@ def _expm(a):
     return out
 
 
-def shape(factor, tamp, dt, n):
+def shape(factor, dt, n):
     """vsh's rise (V) for 1 fC at A1 on a grid of n steps of dt from the charge, with the model's
-    equations (model/kazan_anode.sv) at time-constant factor `factor` (design x scale) and the
-    amplifiers' lag tamp. States: v1, vd, a2, o1, o1', y2, y2', vs."""
-    if factor <= 0 or tamp < 0:
-        raise MeasureError(f"shape: factor {factor} or lag {tamp} out of range")
+    equations (model/kazan_anode.sv) at time-constant factor `factor` (design x scale), before
+    the amplifiers' delay. States: v1, vd, a2, o1, o1', y2, y2'."""
+    if not factor > 0:
+        raise MeasureError(f"shape: factor {factor} out of range")
     tcr, td = TAU_CR0 * factor, TAU_D0 * factor
     w1, w2 = W1_0 / factor, W2_0 / factor
-    a = np.zeros((8, 8))
+    a = np.zeros((7, 7))
     a[0, 0] = -1 / TAU_1
     a[1, 0], a[1, 1] = 1 / td, -1 / td
     a[2, 0] = -G_CR * (1 / td + 1 / (TAU_1 - td))
@@ -96,26 +98,31 @@ def shape(factor, tamp, dt, n):
     a[4, 2], a[4, 3], a[4, 4] = w1 * w1 * K1, -w1 * w1, -w1 / Q1
     a[5, 6] = 1
     a[6, 3], a[6, 5], a[6, 6] = w2 * w2, -w2 * w2, -w2 / Q2
-    out_row = 5
-    if tamp > 0:
-        a[7, 5], a[7, 7] = 1 / tamp, -1 / tamp
-        out_row = 7
     ad = _expm(a * dt)
-    x = np.zeros(8)
+    x = np.zeros(7)
     x[0] = -N_PZ * 1e-15 / C1
     y = np.empty(n)
     for k in range(n):
-        y[k] = x[out_row]
+        y[k] = x[5]
         x = ad @ x
     return y
 
 
+def delayed(y, delay, dt):
+    """y (on a grid of dt from 0, zero before) delayed by `delay`, linearly interpolated."""
+    g = np.arange(len(y)) * dt
+    return np.interp(g - delay, g, y, left=0.0)
+
+
 def fit_shape(t_rel, v_rel, dt=4e-9):
-    """(factor, tamp) whose model pulse, scaled to the record's peak, fits the record (t_rel from
-    the charge, v_rel the rise over the level at the charge) in least squares, from the charge to
-    where the pulse has fallen to 20% after its peak. Coarse grid, then two finer ones."""
+    """(factor, tdel, rms) whose model pulse (shape, delayed by tdel), scaled to the record's
+    peak, fits the record (t_rel from the charge, v_rel the rise over the level at the charge)
+    in least squares, from the charge to where the pulse has fallen to 20% after its peak; rms
+    is the fit's residual in parts of the peak. A grid of factors, then a simplex."""
     t_rel = np.asarray(t_rel, float)
     v_rel = np.asarray(v_rel, float)
+    if len(t_rel) < 10 or len(t_rel) != len(v_rel):
+        raise MeasureError("fit_shape: fewer than 10 samples")
     i_pk = int(np.argmax(v_rel))
     vpk = float(v_rel[i_pk])
     if vpk <= 0:
@@ -128,36 +135,63 @@ def fit_shape(t_rel, v_rel, dt=4e-9):
     grid = np.arange(n) * dt
     target = np.interp(grid, t_rel, v_rel) / vpk
 
-    def cost(f, ta):
-        y = shape(f, ta, dt, n)
-        ym = np.max(y)
-        if not ym > 0:
+    def cost(f, d):
+        if not (f > 0 and 0 <= d <= 500e-9):
             return float("inf")
-        return float(np.sum((y / ym - target) ** 2))
+        y = shape(f, dt, n)
+        return float(np.sum((delayed(y, d, dt) / np.max(y) - target) ** 2))
 
     best = None
     fs = np.exp(np.linspace(math.log(0.15), math.log(1.5), 48))
-    tas = np.linspace(0, 300e-9, 13)
     for f in fs:
-        for ta in tas:
-            c = cost(f, ta)
+        y = shape(f, dt, n)
+        y = y / np.max(y)
+        for d in np.arange(0, 401e-9, 8e-9):
+            c = float(np.sum((delayed(y, d, dt) - target) ** 2))
             if best is None or c < best[0]:
-                best = (c, f, ta)
-    df, dta = fs[1] / fs[0], tas[1] - tas[0]
-    for _ in range(2):
-        _, f0, ta0 = best
-        for f in f0 * df ** np.linspace(-1, 1, 9):
-            for ta in np.linspace(max(0.0, ta0 - dta), ta0 + dta, 9):
-                c = cost(f, ta)
-                if c < best[0]:
-                    best = (c, f, ta)
-        df, dta = df ** 0.25, dta / 4
-    c, f, ta = best
-    rms = math.sqrt(c / n)
-    if f <= fs[0] * 1.001 or f >= fs[-1] * 0.999 or ta >= tas[-1] * 0.999:
-        raise MeasureError(f"fit_shape: the best fit (factor {f:.3g}, lag {ta * 1e9:.0f} ns) "
-                           "lies on the search's edge")
-    return float(f), float(ta), rms
+                best = (c, f, d)
+    _, f0, d0 = best
+    if f0 <= fs[0] * 1.001 or f0 >= fs[-1] * 0.999 or d0 >= 399e-9:
+        raise MeasureError(f"fit_shape: the best fit on the grid (factor {f0:.3g}, delay "
+                           f"{d0 * 1e9:.0f} ns) lies on its edge")
+    p, c = nelder_mead(lambda p: cost(math.exp(p[0]), p[1] * 1e-9),
+                       [math.log(f0), d0 * 1e9], [0.03, 6.0])
+    return math.exp(p[0]), p[1] * 1e-9, math.sqrt(c / n)
+
+
+def nelder_mead(fun, x0, steps, iters=300, tol=1e-12):
+    """Minimum of fun near x0 by the Nelder-Mead simplex (fixed iteration count at most)."""
+    pts = [np.array(x0, float)]
+    for i, s in enumerate(steps):
+        x = np.array(x0, float)
+        x[i] += s
+        pts.append(x)
+    vals = [fun(x) for x in pts]
+    for _ in range(iters):
+        order = np.argsort(vals)
+        pts = [pts[i] for i in order]
+        vals = [vals[i] for i in order]
+        if abs(vals[-1] - vals[0]) <= tol * max(1.0, abs(vals[0])):
+            break
+        centre = np.mean(pts[:-1], axis=0)
+        xr = centre + (centre - pts[-1])
+        fr = fun(xr)
+        if fr < vals[0]:
+            xe = centre + 2 * (centre - pts[-1])
+            fe = fun(xe)
+            pts[-1], vals[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < vals[-2]:
+            pts[-1], vals[-1] = xr, fr
+        else:
+            xc = centre + 0.5 * (pts[-1] - centre)
+            fc = fun(xc)
+            if fc < vals[-1]:
+                pts[-1], vals[-1] = xc, fc
+            else:
+                pts = [pts[0] + 0.5 * (x - pts[0]) for x in pts]
+                vals = [vals[0]] + [fun(x) for x in pts[1:]]
+    i = int(np.argmin(vals))
+    return pts[i], vals[i]
 
 
 # ------------------------------------------------------------------ decks
@@ -381,13 +415,26 @@ def frontend_figures(w):
     if rise <= 0:
         raise MeasureError("front end: no pulse on vsh")
     sel = t >= t_q
-    f, ta, rms = fit_shape(t[sel] - t_q, vsh[sel] - base)
-    return {"gain": rise / Q_FC, "factor": f, "tamp": ta, "rms": rms,
+    f, td, rms = fit_shape(t[sel] - t_q, vsh[sel] - base)
+    return {"gain": rise / Q_FC, "factor": f, "tdel": td, "rms": rms,
             "offset": base - value_at(t, vblr, t_q), "rise": rise}
 
 
+def pf_raw_time(t, vsh, t_pk, start):
+    """When the model's pf_raw rises for this pulse: the last time before its peak t_pk at which
+    Ch dvsh/dt falls below I_PF (Mh's current in peak mode; model/kazan_anode.sv)."""
+    tw, vw = window(t, vsh, start, t_pk)
+    slope = np.gradient(vw, tw)
+    level = I_PF / CH_DESIGN
+    falls = crossings(tw, slope, level, "fall")
+    if not falls:
+        raise MeasureError("pkd: vsh never rises faster than I_PF/Ch before its peak")
+    return falls[-1]
+
+
 def pkd_figures(w, vdd, t_arm):
-    """Held error (V), pf's delay after vsh's peak (s), buffer gain and offset."""
+    """Held error (V), pf's delay after vsh's peak and after the model's pf_raw (s), buffer gain
+    and offset."""
     t = column(w, "time")
     vsh, vh, pk = column(w, "vsh"), column(w, "vh"), column(w, "pk")
     t0 = t_arm - 0.3e-6
@@ -404,8 +451,9 @@ def pkd_figures(w, vdd, t_arm):
         raise MeasureError("pkd: vh did not rise")
     gain = (value_at(t, pk, t_rd) - value_at(t, pk, t0)) / dvh
     offset = value_at(t, pk, t0) - gain * value_at(t, vh, t0)
-    return {"held_err": held - rise, "pf_delay": t_pf - t_pk, "buf_gain": gain,
-            "buf_offset": offset}
+    t_raw = pf_raw_time(t, vsh, t_pk, t_arm - 0.1e-6)
+    return {"held_err": held - rise, "pf_delay": t_pf - t_pk, "pf_lag": t_pf - t_raw,
+            "buf_gain": gain, "buf_offset": offset}
 
 
 def tac_figures(w):
@@ -433,8 +481,8 @@ def pwl_lines(t, v, t_end):
 # name: (lower, upper) as the model's reader checks them (model/kazan_anode.sv)
 PARAM_RANGES = {
     "fe_gain_tp1_v_per_fc": (1e-3, 20e-3), "fe_scale_tp1": (0.3, 3.0),
-    "fe_tamp_tp1_s": (0.0, 500e-9), "fe_gain_tp0_v_per_fc": (1e-3, 20e-3),
-    "fe_scale_tp0": (0.3, 3.0), "fe_tamp_tp0_s": (0.0, 500e-9), "fe_tau_code": (0, 7),
+    "fe_tdel_tp1_s": (0.0, 500e-9), "fe_gain_tp0_v_per_fc": (1e-3, 20e-3),
+    "fe_scale_tp0": (0.3, 3.0), "fe_tdel_tp0_s": (0.0, 500e-9), "fe_tau_code": (0, 7),
     "vsh_offset_v": (-0.05, 0.05), "csa_nvt_v": (0.02, 0.08), "blh_tau_s": (1e-6, 10e-3),
     "disc_offset_v": (-0.05, 0.05), "disc_lsb_v": (0.2e-3, 10e-3), "disc_hyst_v": (0.0, 20e-3),
     "disc_delay_s": (0.0, 500e-9), "pkd_ch_f": (0.2e-12, 20e-12),
@@ -575,8 +623,8 @@ def measure(folder, header, netlist, root, vdd, corner):
     for sp, fe, k in (("tp1", fe1, 1.0), ("tp0", fe0, K_TP0)):
         values[f"fe_gain_{sp}_v_per_fc"] = fe["gain"]
         values[f"fe_scale_{sp}"] = fe["factor"] / (k * tau_factor(code))
-        values[f"fe_tamp_{sp}_s"] = fe["tamp"]
-        for n in ("gain", "scale", "tamp"):
+        values[f"fe_tdel_{sp}_s"] = fe["tdel"]
+        for n in ("gain", "scale", "tdel"):
             key = [x for x in PARAM_RANGES if x.startswith(f"fe_{n}_{sp}")][0]
             sources[key] = f"{fit}, {'1' if sp == 'tp1' else '0.5'} us: fit"
     values["fe_tau_code"] = code
@@ -584,7 +632,7 @@ def measure(folder, header, netlist, root, vdd, corner):
     values["vsh_offset_v"] = fe1["offset"]
     sources["vsh_offset_v"] = f"{fit}, 1 us: vsh less VBLR before the charge"
     values["pkd_held_err_v"] = pk["held_err"]
-    values["pkd_pf_delay_s"] = pk["pf_delay"]
+    values["pkd_pf_delay_s"] = pk["pf_lag"]
     values["buf_gain"] = pk["buf_gain"]
     values["buf_offset_v"] = pk["buf_offset"]
     for k in ("pkd_held_err_v", "pkd_pf_delay_s", "buf_gain", "buf_offset_v"):
@@ -614,8 +662,8 @@ def measure(folder, header, netlist, root, vdd, corner):
     out["fe_gain_tp0_mv_per_fc"] = fe0["gain"] * 1e3
     out["fe_scale_tp1"] = values["fe_scale_tp1"]
     out["fe_scale_tp0"] = values["fe_scale_tp0"]
-    out["fe_tamp_tp1_ns"] = fe1["tamp"] * 1e9
-    out["fe_tamp_tp0_ns"] = fe0["tamp"] * 1e9
+    out["fe_tdel_tp1_ns"] = fe1["tdel"] * 1e9
+    out["fe_tdel_tp0_ns"] = fe0["tdel"] * 1e9
     out["fe_fit_rms_tp1_pct"] = fe1["rms"] * 100
     out["fe_fit_rms_tp0_pct"] = fe0["rms"] * 100
     out["pkd_held_err_mv"] = pk["held_err"] * 1e3

@@ -20,11 +20,11 @@
 //            ((Rz + Rd) Cd = tau_1: PZ2 cancels A1's decay; tau_cr = Rf Cfb)
 //   section 1  o1'' = w1^2 (K1 a2 - o1) - (w1/Q1) o1'        (Sallen-Key, gain K1)
 //   section 2  y2'' = w2^2 (o1 - y2) - (w2/Q2) y2'           (Sallen-Key, unity)
-//   amplifiers' lag  tau_amp dvs/dt = y2 - vs;  vsh = VBLR + vs + vsh_offset
+//   amplifiers' delay  vsh(t) = VBLR + y2(t - t_del) + vsh_offset
 //   baseline holder  tau_blh du_blh/dt = (vsh - VBLR - vsh_offset) / K1, at most BLH_SLEW
 // Every shaper time constant is the design's at time-constant factor F times fe_scale (the
 // block runs' fit), F = 0.63 (1 + 0.12 b0 + 0.2544 b1)(1 + 0.5393 b2) at TP=1 and 0.395 times
-// that at TP=0; tau_amp does not scale. The front end's gain is set so that vsh's peak for a
+// that at TP=0; t_del does not scale. The front end's gain is set so that vsh's peak for a
 // fast charge is fe_gain (V/fC) at each speed: the model finds its own unit peak at the
 // present TP and TAU and scales the charge into A1 by the ratio.
 // Discriminator: disc rises when vsh > vth + (trim - 8) lsb + offset, falls when vsh drops
@@ -32,8 +32,9 @@
 // Peak detector: trk=1 tracks (vh follows vsh up through Mh, comes down on the proportional
 //   sink, first order tau_down, at most i_down/Ch); trk=0 hld=0 peak mode (Mh only charges Ch);
 //   hld=1 holds (vh steps by the held error, then droops at pkd_droop). Mh's current i_h = Ch dvh/dt plus the
-//   small sink while tracking; pf_raw = i_h < I_PF; pf is pf_raw's rise pkd_pf_delay late and its
-//   fall at once.
+//   small sink while tracking; pf_raw = i_h < I_PF (so a small pulse fires it earlier before its
+//   peak: I_PF / Ch over the pulse's curvature); pf is pf_raw's rise pkd_pf_delay late (the
+//   loop's lag) and its fall at once.
 // TAC: clr=1 pulls vtac to its reset level (tau 2 ns); tac_run ramps it at tac_slope up to its
 //   top; otherwise it stays.
 // Output buffers: out = buf_offset + buf_gain v, first order tau_buf (PK_OUT from vh, TAC_OUT
@@ -80,8 +81,8 @@ module kazan_anode_model (
   localparam real BLH_SLEW = 0.25;
 
   // ---- parameters from the file ----
-  real fe_gain_tp1, fe_scale_tp1, fe_tamp_tp1;   // V/fC at vsh's peak, x design, s
-  real fe_gain_tp0, fe_scale_tp0, fe_tamp_tp0;
+  real fe_gain_tp1, fe_scale_tp1, fe_tdel_tp1;   // V/fC at vsh's peak, x design, s
+  real fe_gain_tp0, fe_scale_tp0, fe_tdel_tp0;
   real fe_tau_code;                              // code the fit was made at (informative)
   real vsh_offset, csa_nvt, blh_tau;
   real disc_offset, disc_lsb, disc_hyst, disc_delay;
@@ -93,7 +94,7 @@ module kazan_anode_model (
   real vcsa;          // csa output less its rest level, V
   real v1;            // A1's output less its rest level, V
   real vd, a2, u_blh; // voltage across Cd; A2's output and BLH's correction, from VBLR, V
-  real o1, o1d, y2, y2d, vs;
+  real o1, o1d, y2, y2d, vs;   // vs: y2 delayed
   real vsh;           // shaper output, V
   real vh;            // peak detector's hold node, V
   real vtac;          // TAC integrator output, V
@@ -105,11 +106,13 @@ module kazan_anode_model (
   real i_leak0;       // IN's current at time 0 (leakage), A
   logic started;
   // working state
-  real tau_cr, tau_d, w1, w2, tau_amp;   // present time constants (s) and w0s (rad/s)
+  real tau_cr, tau_d, w1, w2, t_del;     // present time constants (s), w0s (rad/s)
+  real vs_hist[0:1023];                  // y2 at each outer step, for the delay
+  int hist_i;
   logic tp_now;
   logic [2:0] tau_now;
   real unit_pk;                          // vsh's peak for 1 fC with gcorr = 1
-  real xs[7], xu[7], xp[7], dx[7], k1[7];
+  real xs[6], xu[6], xp[6], dx[6], k1[6];
   real t_pf_raw, vth_eff, dvh;
 
   sequencer u_seq (.disc(disc), .pf(pf), .stop(stop), .rst(rst), .trk(trk), .hld(hld),
@@ -131,10 +134,10 @@ module kazan_anode_model (
     real v;
     declare(0, "fe_gain_tp1_v_per_fc", 1e-3, 20e-3);
     declare(1, "fe_scale_tp1", 0.3, 3.0);
-    declare(2, "fe_tamp_tp1_s", 0.0, 500e-9);
+    declare(2, "fe_tdel_tp1_s", 0.0, 500e-9);
     declare(3, "fe_gain_tp0_v_per_fc", 1e-3, 20e-3);
     declare(4, "fe_scale_tp0", 0.3, 3.0);
-    declare(5, "fe_tamp_tp0_s", 0.0, 500e-9);
+    declare(5, "fe_tdel_tp0_s", 0.0, 500e-9);
     declare(6, "fe_tau_code", 0.0, 7.0);
     declare(7, "vsh_offset_v", -0.05, 0.05);
     declare(8, "csa_nvt_v", 0.02, 0.08);
@@ -182,8 +185,8 @@ module kazan_anode_model (
     $fclose(fd);
     for (int i = 0; i < NP; i++)
       if (!pseen[i]) $fatal(1, "kazan_anode_model: %s: no value for %s", path, pname[i]);
-    fe_gain_tp1 = pval[0];  fe_scale_tp1 = pval[1]; fe_tamp_tp1 = pval[2];
-    fe_gain_tp0 = pval[3];  fe_scale_tp0 = pval[4]; fe_tamp_tp0 = pval[5];
+    fe_gain_tp1 = pval[0];  fe_scale_tp1 = pval[1]; fe_tdel_tp1 = pval[2];
+    fe_gain_tp0 = pval[3];  fe_scale_tp0 = pval[4]; fe_tdel_tp0 = pval[5];
     fe_tau_code = pval[6];  vsh_offset = pval[7];   csa_nvt = pval[8];  blh_tau = pval[9];
     disc_offset = pval[10]; disc_lsb = pval[11];    disc_hyst = pval[12]; disc_delay = pval[13];
     pkd_ch = pval[14]; pkd_held_err = pval[15]; pkd_pf_delay = pval[16];
@@ -226,7 +229,7 @@ module kazan_anode_model (
     tau_d = TAU_D0 * f;
     w1 = W1_0 / f;
     w2 = W2_0 / f;
-    tau_amp = tp ? fe_tamp_tp1 : fe_tamp_tp0;
+    t_del = tp ? fe_tdel_tp1 : fe_tdel_tp0;
     tp_now = tp;
     tau_now = tau;
     unit_peak();
@@ -234,49 +237,45 @@ module kazan_anode_model (
   endtask
 
   // ---------------------------------------------------------------- state equations
-  // Shaping states after A1: x[0..6] = vd, a2, o1, o1', y2, y2', vs; v1 and u_blh are inputs.
+  // Shaping states after A1: x[0..5] = vd, a2, o1, o1', y2, y2'; v1 and u_blh are inputs.
   // deriv() writes dx/dt of the state array sel (0: xs, the run's; 1: xu, unit_peak's; 2: xp,
   // the Heun predictor) into dx.
   task automatic deriv(input int sel, input real v1_, input real u_);
-    real x[7];
-    for (int i = 0; i < 7; i++) x[i] = sel == 0 ? xs[i] : (sel == 1 ? xu[i] : xp[i]);
+    real x[6];
+    for (int i = 0; i < 6; i++) x[i] = sel == 0 ? xs[i] : (sel == 1 ? xu[i] : xp[i]);
     dx[0] = (v1_ - x[0]) / tau_d;
     dx[1] = -G_CR * ((v1_ - x[0]) / tau_d + v1_ / (TAU_1 - tau_d)) - (x[1] + u_) / tau_cr;
     dx[2] = x[3];
     dx[3] = w1 * w1 * (K1 * x[1] - x[2]) - (w1 / Q1) * x[3];
     dx[4] = x[5];
     dx[5] = w2 * w2 * (x[2] - x[4]) - (w2 / Q2) * x[5];
-    dx[6] = tau_amp > 0.0 ? (x[4] - x[6]) / tau_amp : 0.0;
   endtask
 
   // One Heun step of H on state array sel (0 or 1), v1 going from v1a to v1b, BLH at u_.
   task automatic heun(input int sel, input real v1a, input real v1b, input real u_);
     deriv(sel, v1a, u_);
-    for (int i = 0; i < 7; i++) begin
+    for (int i = 0; i < 6; i++) begin
       k1[i] = dx[i];
       xp[i] = (sel == 0 ? xs[i] : xu[i]) + H * dx[i];
     end
     deriv(2, v1b, u_);
-    for (int i = 0; i < 7; i++)
+    for (int i = 0; i < 6; i++)
       if (sel == 0) xs[i] = xs[i] + 0.5 * H * (k1[i] + dx[i]);
       else xu[i] = xu[i] + 0.5 * H * (k1[i] + dx[i]);
-    if (tau_amp <= 0.0) begin
-      if (sel == 0) xs[6] = xs[4]; else xu[6] = xu[4];
-    end
   endtask
 
   // vsh's peak (V) for 1 fC at the present settings and gcorr = 1, integrated as in the run
   task automatic unit_peak();
     real v, vn, peak, t;
-    for (int i = 0; i < 7; i++) xu[i] = 0.0;
+    for (int i = 0; i < 6; i++) xu[i] = 0.0;
     v = -N_PZ * 1e-15 / C1;      // A1's step for 1 fC
     peak = 0.0;
     t = 0.0;
-    while (t < 12.0 * tau_cr + 6.0 * tau_amp + 2e-6) begin
+    while (t < 12.0 * tau_cr + 2e-6) begin
       vn = v - H * v / TAU_1;
       heun(1, v, vn, 0.0);
       v = vn;
-      if (xu[6] > peak) peak = xu[6];
+      if (xu[4] > peak) peak = xu[4];
       t = t + H;
     end
     unit_pk = peak;
@@ -292,9 +291,11 @@ module kazan_anode_model (
     v1 = v1dc;
     a2dc = -G_CR * tau_cr * v1dc / (TAU_1 - tau_d);
     u_blh = a2dc;
-    for (int i = 0; i < 7; i++) xs[i] = 0.0;
+    for (int i = 0; i < 6; i++) xs[i] = 0.0;
     xs[0] = v1dc;
     vd = v1dc; a2 = 0.0; o1 = 0.0; o1d = 0.0; y2 = 0.0; y2d = 0.0; vs = 0.0;
+    for (int i = 0; i < 1024; i++) vs_hist[i] = 0.0;
+    hist_i = 0;
     vsh = vblr + vsh_offset;
     vh = vsh;
     vtac = tac_reset;
@@ -305,7 +306,8 @@ module kazan_anode_model (
   endtask
 
   task automatic front_end_step();
-    real i_f, v1n, du;
+    real i_f, v1n, du, nd, fr;
+    int k;
     for (int s = 0; s < NSUB; s++) begin
       // csa (exposed only; A1 sees the charge through the PZ legs)
       i_f = i_leak0 * $exp((vcsa > 0.9 ? 0.9 : vcsa) / csa_nvt);
@@ -316,10 +318,17 @@ module kazan_anode_model (
       heun(0, v1, v1n, u_blh);
       v1 = v1n;
       // baseline holder: its integrator slews at BLH_SLEW at most (34 nA tail on 20 pF)
-      du = xs[6] / (K1 * blh_tau);
+      du = xs[4] / (K1 * blh_tau);
       u_blh = u_blh + H * (du > BLH_SLEW ? BLH_SLEW : (du < -BLH_SLEW ? -BLH_SLEW : du));
     end
-    vd = xs[0]; a2 = xs[1]; o1 = xs[2]; o1d = xs[3]; y2 = xs[4]; y2d = xs[5]; vs = xs[6];
+    vd = xs[0]; a2 = xs[1]; o1 = xs[2]; o1d = xs[3]; y2 = xs[4]; y2d = xs[5];
+    // the delay: vs from t_del ago, between the two outer steps around it
+    hist_i = (hist_i + 1) % 1024;
+    vs_hist[hist_i] = xs[4];
+    nd = t_del / DT;
+    k = $rtoi(nd);
+    fr = nd - k;
+    vs = (1.0 - fr) * vs_hist[(hist_i - k + 1024) % 1024] + fr * vs_hist[(hist_i - k - 1 + 1024) % 1024];
     vsh = vblr + vs + vsh_offset;
   endtask
 
