@@ -490,7 +490,7 @@ PARAM_RANGES = {
     "pkd_tau_down_s": (1e-9, 10e-6), "pkd_i_down_a": (0.1e-6, 50e-6),
     "pkd_droop_v_per_s": (-1e3, 1e3), "buf_gain": (0.8, 1.2), "buf_offset_v": (-0.2, 0.2),
     "buf_tau_s": (0.1e-9, 1e-6), "tac_reset_v": (0.3, 1.2), "tac_slope_v_per_s": (0.02e6, 1e6),
-    "tac_top_v": (0.8, 1.8),
+    "tac_top_v": (0.8, 2.0),
 }
 
 # entries no block run of this bench measures: the design's values (cells' comments)

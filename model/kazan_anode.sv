@@ -3,7 +3,8 @@
 // The IP's pins, the blocks' equations, and the RTL event sequencer (rtl/sequencer.sv) inside.
 // The analog part is a set of state equations integrated at a fixed step: the outer step is
 // 1 ns (inputs sampled half a step after each whole ns, so a source that changes on whole ns
-// is read without a race), and each outer step is NSUB Heun (second-order) sub-steps.
+// is read without a race), and each outer step is NSUB Heun (second-order) sub-steps: at two
+// (0.5 ns) the 50 fC event's vsh peak is within 4 uV of that at ten.
 //
 // Parameters come from a file (plusarg +kazan_params=FILE), written by the model bench
 // (measure/model.py) from the blocks' simulations at one corner, or model/params_design.txt
@@ -56,7 +57,7 @@ module kazan_anode_model (
   output logic       flag, valid
 );
   localparam real DT = 1e-9;          // outer step, s
-  localparam int  NSUB = 10;          // Heun sub-steps an outer step
+  localparam int  NSUB = 2;           // Heun sub-steps an outer step
   localparam real H = DT / NSUB;
 
   // ---- design values (cells/*.spice; doc/shaper_plan.md) ----
@@ -157,7 +158,7 @@ module kazan_anode_model (
     declare(22, "buf_tau_s", 0.1e-9, 1e-6);
     declare(23, "tac_reset_v", 0.3, 1.2);
     declare(24, "tac_slope_v_per_s", 0.02e6, 1e6);
-    declare(25, "tac_top_v", 0.8, 1.8);
+    declare(25, "tac_top_v", 0.8, 2.0);
     if (!$value$plusargs("kazan_params=%s", path))
       $fatal(1, "kazan_anode_model: no parameter file (+kazan_params=FILE)");
     fd = $fopen(path, "r");

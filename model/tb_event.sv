@@ -6,10 +6,15 @@
 //   +kazan_params=FILE +q_fc=50 +t_q_ns=3000 +leak_a=1e-9 +rst_ns=1000 +stop_ns=5500
 //   +end_ns=6900 +tp=1 +tau=3 +trim=8 +vth=0.706 +ramp_ns=0 (a ramp of that length, not a
 //   1 ns pulse) +wave=FILE (time, vsh, vh, pk_out, tac_out and the logic every 10 ns)
-// Prints `name = number`: model_held_v (PK_OUT 2 us after pf less PK_OUT at the charge),
-// model_vsh_peak_v (vsh's largest rise over its level at the charge), model_t_peak_ns and
-// model_t_pf_ns (after the charge), model_tac_v (TAC_OUT at the end), flag and valid at the end.
-// No pf after arming, or a read past the end, stops with an error.
+//   +q2_fc=0 +t_q2_ns (a second charge, same shape) +rst2_ns +rst2_len_ns=300 (a second RST)
+//   +probe (an event that is not found is reported, not an error)
+// Prints `name = number`: model_disc, model_armed and model_found (1 if disc rose, the
+// sequencer armed, FLAG rose (pf while armed), after the charge); for a found event
+// model_held_v (PK_OUT 2 us after FLAG's first rise less PK_OUT at the charge) and
+// model_t_pf_ns (that rise, after the charge);
+// model_vsh_peak_v (vsh's largest rise over its level at the charge), model_t_peak_ns,
+// model_tac_v (TAC_OUT at the end), model_flag and model_valid at the end, model_flag_rises.
+// Without +probe, an event not found, or a read past the end, stops with an error.
 `timescale 1ns/1ps
 
 module tb_event;
@@ -17,7 +22,10 @@ module tb_event;
   logic tp, rst, stop, flag, valid;
   logic [2:0] tau;
   logic [3:0] trim;
-  real q_fc, leak_a, t_q_ns, rst_ns, stop_ns, end_ns, ramp_ns;
+  real q_fc, leak_a, t_q_ns, rst_ns, stop_ns, end_ns, ramp_ns, q2_fc, t_q2_ns, rst2_ns,
+       rst2_len_ns;
+  bit probe, disc_seen;
+  int flag_rises;
   int tp_i, tau_i, trim_i, wfd;
   string wave;
   real pk_q, vsh_q, vsh_pk, t_pk, t_pf, held;
@@ -44,6 +52,11 @@ module tb_event;
     end_ns = rarg("end_ns", 6900.0);
     ramp_ns = rarg("ramp_ns", 0.0);
     vth = rarg("vth", 0.706);
+    q2_fc = rarg("q2_fc", 0.0);
+    t_q2_ns = rarg("t_q2_ns", 0.0);
+    rst2_ns = rarg("rst2_ns", 0.0);
+    rst2_len_ns = rarg("rst2_len_ns", 300.0);
+    probe = $test$plusargs("probe");
     if (!$value$plusargs("tp=%d", tp_i)) tp_i = 1;
     if (!$value$plusargs("tau=%d", tau_i)) tau_i = 3;
     if (!$value$plusargs("trim=%d", trim_i)) trim_i = 8;
@@ -86,6 +99,21 @@ module tb_event;
         #(stop_ns - 0.1) stop = 1;
         #200 stop = 0;
       end
+      if (q2_fc > 0) begin
+        #(t_q2_ns - 0.1);
+        if (ramp_ns > 0) begin
+          in_a = leak_a + q2_fc * 1e-15 / (ramp_ns * 1e-9);
+          #(ramp_ns);
+        end else begin
+          in_a = leak_a + q2_fc * 1e-6;
+          #1;
+        end
+        in_a = leak_a;
+      end
+      if (rst2_ns > 0) begin
+        #(rst2_ns - 0.1) rst = 1;
+        #(rst2_len_ns) rst = 0;
+      end
       begin
         #(end_ns - 0.1);
         finish_run();
@@ -94,10 +122,13 @@ module tb_event;
   end
 
   initial begin
-    armed_seen = 0; pf_seen = 0; vsh_pk = -1.0; t_pk = 0.0;
+    armed_seen = 0; pf_seen = 0; vsh_pk = -1.0; t_pk = 0.0; disc_seen = 0; flag_rises = 0;
   end
+  always @(posedge dut.disc) if ($realtime > t_q_ns) disc_seen = 1;
+  always @(posedge flag) flag_rises++;
   always @(negedge dut.trk) if ($realtime > t_q_ns) armed_seen = 1;
-  always @(posedge dut.pf) if (armed_seen && !pf_seen) begin
+  // found: FLAG's first rise (the sequencer's pf while armed)
+  always @(posedge flag) if (!pf_seen) begin
     pf_seen = 1;
     t_pf = $realtime;
     #2000 held = pk_out - pk_q;
@@ -111,12 +142,19 @@ module tb_event;
               pk_out, tac_out, dut.disc, dut.pf, dut.trk, dut.hld, flag, valid);
 
   task automatic finish_run();
-    if (!pf_seen) $fatal(1, "tb_event: no pf after arming");
-    if (t_pf + 2000 > end_ns) $fatal(1, "tb_event: the read 2 us after pf is past the end");
-    $display("model_held_v = %.6e", held);
+    if (!pf_seen && !probe) $fatal(1, "tb_event: no pf after arming");
+    if (pf_seen && t_pf + 2000 > end_ns)
+      $fatal(1, "tb_event: the read 2 us after pf is past the end");
+    $display("model_disc = %0d", disc_seen);
+    $display("model_armed = %0d", armed_seen);
+    $display("model_found = %0d", pf_seen);
+    if (pf_seen) begin
+      $display("model_held_v = %.6e", held);
+      $display("model_t_pf_ns = %.3f", t_pf - t_q_ns);
+    end
     $display("model_vsh_peak_v = %.6e", vsh_pk);
     $display("model_t_peak_ns = %.3f", t_pk - t_q_ns);
-    $display("model_t_pf_ns = %.3f", t_pf - t_q_ns);
+    $display("model_flag_rises = %0d", flag_rises);
     $display("model_tac_v = %.6e", tac_out);
     $display("model_flag = %0d", flag);
     $display("model_valid = %0d", valid);
