@@ -81,3 +81,18 @@ cpu-table:
 
 clean:
 	rm -rf build spec
+
+# --- Real-number model (model/kazan_anode.sv), records too long for CI ---
+#   make model-params  the model bench at CORNER; its parameter file to model/params_CORNER.txt
+#   make model-records doc/model_records.md from MODEL_PARAMS (linearity, walk, threshold over
+#                      the trim codes, event rate; Icarus, two runs at a time, ~15 min)
+MODEL_PARAMS ?= model/params_tt.txt
+.PHONY: model-params model-records
+
+model-params: build $(VENV)/.ok
+	source $(VENV)/bin/activate && signoff sim signoff/kazan_anode.toml model --corner $(CORNER) \
+		-j 2 --out build/model_bench
+	cp build/model_bench/spec/model/$(CORNER)/model_params.txt model/params_$(CORNER).txt
+
+model-records: $(VENV)/.ok
+	$(PY) scripts/model_records.py $(MODEL_PARAMS) doc/model_records.md
