@@ -735,3 +735,16 @@ kept).
   (the calibration now picks code 5, 6.39 mV/fC) and to 0.51% with A3's and A4's (6.43 mV/fC),
   against the row's 1%: the residual is vsh's own (the 100 fC point 0.5% under the line, vsh's top
   at 1.34 V), not the peak detector's. 0.506% in the whole CI run of commit f3d8a3f.
+
+## Real-number model
+
+- **The 0.5 us pulse fitted to 7% rms.** The model's first form took the csa's and the shaper's
+  amplifiers as one real pole (a lag) after the design's poles; fitted to the front end's 50 fC
+  pulse at tt (TAU code 3) it left 1.9% rms at 1 us and 7.1% at 0.5 us: the transistors' pulse
+  starts late and falls faster than a lag allows. With a lag free as well as a delay, the fit
+  traded the lag against the shaper's time scale (a known pulse of factor 1.0 came back as 0.88
+  with a 208 ns lag, 0.1% rms), so the factor was not identified. Fix: the amplifiers as a pure
+  delay, fitted with the time scale (0.9% rms at 1 us, 1.5% at 0.5 us at tt); the fit recovers a
+  known pulse's factor within 1% and its delay within 3 ns (tests/test_model.py).
+- **Icarus's `$isunknown` on a concatenation of known bits returned true** (Icarus 13.0, the
+  model's check of TP and TAU at start). Fix: the check reads the reduction XOR against 'x.
