@@ -8,10 +8,10 @@
 //   1 ns pulse) +wave=FILE (time, vsh, vh, pk_out, tac_out and the logic every 10 ns)
 //   +q2_fc=0 +t_q2_ns (a second charge, same shape) +rst2_ns +rst2_len_ns=300 (a second RST)
 //   +probe (an event that is not found is reported, not an error)
-// Prints `name = number`: model_disc, model_armed and model_found (1 if disc rose, the
+// Prints `name = number`: model_disc, model_armed and model_found (1 if disc was high, the
 // sequencer armed, FLAG rose (pf while armed), after the charge); for a found event
-// model_held_v (PK_OUT 2 us after FLAG's first rise less PK_OUT at the charge) and
-// model_t_pf_ns (that rise, after the charge);
+// model_t_pf_ns (FLAG's first rise, after the charge) and, if the record reaches it,
+// model_held_v (PK_OUT 2 us after that rise less PK_OUT at the charge);
 // model_vsh_peak_v (vsh's largest rise over its level at the charge), model_t_peak_ns,
 // model_tac_v (TAC_OUT at the end), model_flag and model_valid at the end, model_flag_rises.
 // Without +probe, an event not found, or a read past the end, stops with an error.
@@ -124,7 +124,7 @@ module tb_event;
   initial begin
     armed_seen = 0; pf_seen = 0; vsh_pk = -1.0; t_pk = 0.0; disc_seen = 0; flag_rises = 0;
   end
-  always @(posedge dut.disc) if ($realtime > t_q_ns) disc_seen = 1;
+  always #1 if ($realtime > t_q_ns && dut.disc === 1'b1) disc_seen = 1;
   always @(posedge flag) flag_rises++;
   always @(negedge dut.trk) if ($realtime > t_q_ns) armed_seen = 1;
   // found: FLAG's first rise (the sequencer's pf while armed)
@@ -143,15 +143,13 @@ module tb_event;
 
   task automatic finish_run();
     if (!pf_seen && !probe) $fatal(1, "tb_event: no pf after arming");
-    if (pf_seen && t_pf + 2000 > end_ns)
+    if (pf_seen && t_pf + 2000 > end_ns && !probe)
       $fatal(1, "tb_event: the read 2 us after pf is past the end");
     $display("model_disc = %0d", disc_seen);
     $display("model_armed = %0d", armed_seen);
     $display("model_found = %0d", pf_seen);
-    if (pf_seen) begin
-      $display("model_held_v = %.6e", held);
-      $display("model_t_pf_ns = %.3f", t_pf - t_q_ns);
-    end
+    if (pf_seen) $display("model_t_pf_ns = %.3f", t_pf - t_q_ns);
+    if (pf_seen && t_pf + 2000 <= end_ns) $display("model_held_v = %.6e", held);
     $display("model_vsh_peak_v = %.6e", vsh_pk);
     $display("model_t_peak_ns = %.3f", t_pk - t_q_ns);
     $display("model_flag_rises = %0d", flag_rises);

@@ -11,7 +11,7 @@ Usage: python3 scripts/model_records.py PARAMS OUT.md   (make model-records)
 - walk: 5 to 100 fC in 1 fC steps, 500 ns charge ramp, 1 us: pf's time after the charge, its
   spread (largest less smallest).
 - threshold: VTH 0.712 V (2 fC at 6 mV/fC over VBLR); for each TRIM code the firing charge (disc
-  rises) bisected to 0.02 fC between 0 and 8 fC, 1 us.
+  high after the charge) bisected to 0.02 fC between 0 and 8 fC, 1 us.
 - event rate at 1 us: a second 50 fC charge 0.5 to 4 us after a first (pile-up); STOP 0.3 and
   0.6 us after a 50 fC charge (before its peak); RST (0.3 us) released at the peak of a 100 fC
   pulse, then 20 fC 2.2 us later.
@@ -49,7 +49,8 @@ def run(params, **args):
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
     text = p.stdout + p.stderr
     if p.returncode != 0 or "FATAL" in text:
-        return {"error": text.strip().splitlines()[-1] if text.strip() else f"exit {p.returncode}"}
+        fatal = [ln for ln in text.splitlines() if "FATAL" in ln]
+        return {"error": (fatal or text.strip().splitlines() or [f"exit {p.returncode}"])[0]}
     out = {}
     for ln in p.stdout.splitlines():
         m = re.match(r"(\w+) = (\S+)$", ln.strip())
@@ -75,7 +76,7 @@ def linearity(params, code):
         found = [q for q in qs if q >= 2 and "error" not in res[q] and res[q].get("model_found") == 1]
         try:
             inl, gain = inl_percent(found, [res[q]["model_held_v"] for q in found])
-            fig = f"gain {gain * 1e3:.4f} mV/fC, INL {inl:.3f} % FS"
+            fig = f"gain {gain * 1e3:.4f} mV/fC, INL {inl:.2g} % FS"
         except MeasureError as e:
             fig = f"no fit: {e}"
         rows.append((f"{'1' if tp else '0.5'} us", len(qs) - len(lost) - len(errors), lost,
@@ -127,7 +128,7 @@ def threshold(params, code):
 
 
 def event_rate(params, code):
-    base = dict(tp=1, tau=code, end_ns=9000, stop_ns=8000)
+    base = dict(tp=1, tau=code, end_ns=10000, stop_ns=9000)
     cases = [("single 50 fC", dict(base, q_fc=50))]
     for dt in (500, 1000, 1500, 2000, 3000, 4000):
         cases.append((f"50 fC, then 50 fC {dt / 1000:g} us later",
@@ -192,7 +193,11 @@ def main(argv):
         qmax = max(wk, key=wk.get)
         L.append(f"pf after the charge: {min(ts):.1f} ns (at {qmin} fC) to {max(ts):.1f} ns (at "
                  f"{qmax} fC), walk {max(ts) - min(ts):.1f} ns over {len(ts)} events; not found: "
-                 f"{fmt_list(wk_lost)}. The row walk (at most 20 ns) reads the transistors.")
+                 f"{fmt_list(wk_lost)}. The model's pf lag is the peak detector's at 50 fC "
+                 "for every charge (the transistors' loop is slower on small pulses), so this "
+                 "walk comes from the model's pf_raw alone, which leads a small pulse's peak by "
+                 "I_PF / Ch over its curvature; the row walk (at most 20 ns) reads the "
+                 "transistors.")
         L += ["", "| fC | " + " | ".join(str(q) for q in (5, 10, 20, 50, 100) if q in wk) + " |",
               "|---|" + "---:|" * len([q for q in (5, 10, 20, 50, 100) if q in wk]),
               "| pf (ns) | " + " | ".join(f"{wk[q]:.1f}" for q in (5, 10, 20, 50, 100) if q in wk)
@@ -201,13 +206,16 @@ def main(argv):
         L.append(f"No event found; not found: {fmt_list(wk_lost)}.")
     L += ["", "## Threshold over every TRIM code", "",
           "VTH 0.712 V (2 fC over VBLR at 6 mV/fC), fast charge, 1 us; the firing charge (disc "
-          "rises) bisected to 0.02 fC.", "", "| TRIM | firing charge (fC) |", "|---:|---:|"]
+          "high after the charge) bisected to 0.02 fC. The model's trim step and offset are the "
+          "parameter file's (design values: the model bench does not measure the "
+          "discriminator).", "", "| TRIM | firing charge (fC) |", "|---:|---:|"]
     for c in range(16):
         v = thr[c]
         L.append(f"| {c} | {v:.2f} |" if isinstance(v, float) else f"| {c} | {v} |")
     L += ["", "## Event rate, 1 us", "",
-          "Charge at 3 us after RST falls at 1 us; STOP at 8 us unless the case says; held "
-          "amplitude read 2 us after pf.", "",
+          "Charge at 3 us after RST falls at 1 us; STOP at 9 us unless the case says. Held: "
+          "PK_OUT 2 us after FLAG's first rise less PK_OUT at the first charge. disc: high at "
+          "some time after the first charge.", "",
           "| case | disc | armed | found | held (mV) | pf after the first charge (ns) | FLAG "
           "rises | FLAG, VALID at the end |", "|---|---:|---:|---:|---:|---:|---:|---|"]
     for name, _ in ev_cases:
