@@ -206,7 +206,8 @@ CHANNEL_DECK = """model bench: the whole channel, TAU calibration, one 50 fC eve
 set vsh_node = xdut.vsh
 .endc
 .include {root}/benches/tau_calibration.spice
-.save v(xdut.vsh) v(xdut.disc) v(xdut.trk) v(xdut.pf) v(xdut.hld) v(pk) v(tac) v(stop) v(flag) i(vqm)
+.save v(xdut.vsh) v(xdut.disc) v(xdut.trk) v(xdut.pf) v(xdut.hld) v(pk) v(tac) v(stop)
+.save v(flag) i(vqm)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,8 @@
 //   section 1  o1'' = w1^2 (K1 a2 - o1) - (w1/Q1) o1'        (Sallen-Key, gain K1)
 //   section 2  y2'' = w2^2 (o1 - y2) - (w2/Q2) y2'           (Sallen-Key, unity)
 //   amplifiers' delay  vsh(t) = VBLR + y2(t - t_del) + vsh_offset
-//   baseline holder  tau_blh du_blh/dt = (vsh - VBLR - vsh_offset) / K1, at most BLH_SLEW
+//   baseline holder  tau_blh du_blh/dt = y2 / K1 (vsh's move before the delay), at most
+//            BLH_SLEW
 // Every shaper time constant is the design's at time-constant factor F times fe_scale (the
 // block runs' fit), F = 0.63 (1 + 0.12 b0 + 0.2544 b1)(1 + 0.5393 b2) at TP=1 and 0.395 times
 // that at TP=0; t_del does not scale. The front end's gain is set so that vsh's peak for a
@@ -32,10 +33,10 @@
 //   below that less the hysteresis; both edges disc_delay late.
 // Peak detector: trk=1 tracks (vh follows vsh up through Mh, comes down on the proportional
 //   sink, first order tau_down, at most i_down/Ch); trk=0 hld=0 peak mode (Mh only charges Ch);
-//   hld=1 holds (vh steps by the held error, then droops at pkd_droop). Mh's current i_h = Ch dvh/dt plus the
-//   small sink while tracking; pf_raw = i_h < I_PF (so a small pulse fires it earlier before its
-//   peak: I_PF / Ch over the pulse's curvature); pf is pf_raw's rise pkd_pf_delay late (the
-//   loop's lag) and its fall at once.
+//   hld=1 holds (vh steps by the held error, then droops at pkd_droop). Mh's current
+//   i_h = Ch dvh/dt plus the small sink while tracking; pf_raw = i_h < I_PF (so a small pulse
+//   fires it earlier before its peak: I_PF / Ch over the pulse's curvature); pf is pf_raw's
+//   rise pkd_pf_delay late (the loop's lag) and its fall at once.
 // TAC: clr=1 pulls vtac to its reset level (tau 2 ns); tac_run ramps it at tac_slope up to its
 //   top; otherwise it stays.
 // Output buffers: out = buf_offset + buf_gain v, first order tau_buf (PK_OUT from vh, TAC_OUT
@@ -77,9 +78,9 @@ module kazan_anode_model (
   localparam real I_PF = 25e-9;       // pf threshold on Mh's current
   localparam real I_SMALL = 40e-9;    // small tracking sink
   localparam real TAU_CLR = 2e-9;     // TAC reset through its switch
-  // BLH's largest correction rate in A2's output volts: 1.7 mV/us on its 20 pF, through
-  // Rb 0.8 MOhm into the summing node and Rf 110 kOhm
-  localparam real BLH_SLEW = 0.25;
+  // BLH's largest correction rate in A2's output volts (V/s): its 34 nA tail on 20 pF slews
+  // 1.7 mV/us, which through Rb 0.8 MOhm into the summing node and Rf 110 kOhm is 230 V/s
+  localparam real BLH_SLEW = 230.0;
 
   // ---- parameters from the file ----
   real fe_gain_tp1, fe_scale_tp1, fe_tdel_tp1;   // V/fC at vsh's peak, x design, s
@@ -130,8 +131,8 @@ module kazan_anode_model (
   endtask
 
   task automatic read_params();
-    string path, line, name, rest;
-    int fd, k, found, nread;
+    string path, line, name, rest, extra;
+    int fd, found, nread;
     real v;
     declare(0, "fe_gain_tp1_v_per_fc", 1e-3, 20e-3);
     declare(1, "fe_scale_tp1", 0.3, 3.0);
@@ -164,13 +165,14 @@ module kazan_anode_model (
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "kazan_anode_model: cannot open parameter file %s", path);
     while ($fgets(line, fd)) begin
-      k = 0;  // strip a comment
+      // strip a comment
       for (int i = 0; i < line.len(); i++) if (line[i] == "#") begin
         line = line.substr(0, i - 1); break;
       end
-      nread = $sscanf(line, "%s %s", name, rest);
+      nread = $sscanf(line, "%s %s %s", name, rest, extra);
       if (nread <= 0) continue;
-      if (nread != 2) $fatal(1, "kazan_anode_model: %s: line without a value: %s", path, line);
+      if (nread != 2)
+        $fatal(1, "kazan_anode_model: %s: expected `name value`: %s", path, line);
       if (!is_number(rest))
         $fatal(1, "kazan_anode_model: %s: %s = %s is not a number", path, name, rest);
       v = rest.atoreal();
@@ -224,7 +226,8 @@ module kazan_anode_model (
   task automatic set_speed();
     real f;
     if ((^{tp, tau}) === 1'bx)
-      $fatal(1, "kazan_anode_model: TP or TAU unknown at %0.1f ns (drive them from time 0)", $realtime);
+      $fatal(1, "kazan_anode_model: TP or TAU unknown at %0.1f ns (drive them from time 0)",
+             $realtime);
     f = tau_factor(tau) * (tp ? fe_scale_tp1 : K_TP0 * fe_scale_tp0);
     tau_cr = TAU_CR0 * f;
     tau_d = TAU_D0 * f;
@@ -329,7 +332,8 @@ module kazan_anode_model (
     nd = t_del / DT;
     k = $rtoi(nd);
     fr = nd - k;
-    vs = (1.0 - fr) * vs_hist[(hist_i - k + 1024) % 1024] + fr * vs_hist[(hist_i - k - 1 + 1024) % 1024];
+    vs = (1.0 - fr) * vs_hist[(hist_i - k + 1024) % 1024]
+         + fr * vs_hist[(hist_i - k - 1 + 1024) % 1024];
     vsh = vblr + vs + vsh_offset;
   endtask
 

@@ -73,7 +73,8 @@ def linearity(params, code):
         res = run_all(params, [(q, dict(q_fc=q, tp=tp, tau=code, leak_a=leak)) for q in qs])
         errors = [q for q in qs if "error" in res[q]]
         lost = [q for q in qs if "error" not in res[q] and res[q].get("model_found") != 1]
-        found = [q for q in qs if q >= 2 and "error" not in res[q] and res[q].get("model_found") == 1]
+        found = [q for q in qs if q >= 2 and "error" not in res[q]
+                 and res[q].get("model_found") == 1]
         try:
             inl, gain = inl_percent(found, [res[q]["model_held_v"] for q in found])
             fig = f"gain {gain * 1e3:.4f} mV/fC, INL {inl:.2g} % FS"

@@ -229,7 +229,7 @@ def test_write_params_refuses_missing_or_out_of_range(tmp_path):
 
 
 GARBLED = ["missing", "no_value", "not_a_number", "unknown_name", "repeated", "out_of_range",
-           "lacks_one"]
+           "lacks_one", "two_values"]
 
 
 def garbled_file(tmp_path, kind):
@@ -249,6 +249,8 @@ def garbled_file(tmp_path, kind):
         lines[i] = "buf_gain 2.0"
     elif kind == "lacks_one":
         del lines[i]
+    elif kind == "two_values":
+        lines[i] = "buf_gain 1.0 1.0"
     path = tmp_path / f"params_{kind}.txt"
     if kind != "missing":
         path.write_text("\n".join(lines) + "\n")
