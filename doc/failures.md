@@ -756,3 +756,16 @@ The pairs' lower gm adds noise (A2's pair works behind a noise gain of about 8) 
 (341.8 uW waiting, under the 342 uW aim). Not kept: the tails stay single devices, their
 currents are the operating points' (the comments and doc/shaper_plan.md's power table give
 them), and each ratio is read from an operating point, not from the widths.
+
+## Real-number model
+
+- **The 0.5 us pulse fitted to 7% rms.** The model's first form took the csa's and the shaper's
+  amplifiers as one real pole (a lag) after the design's poles; fitted to the front end's 50 fC
+  pulse at tt (TAU code 3) it left 1.9% rms at 1 us and 7.1% at 0.5 us: the transistors' pulse
+  starts late and falls faster than a lag allows. With a lag free as well as a delay, the fit
+  traded the lag against the shaper's time scale (a known pulse of factor 1.0 came back as 0.88
+  with a 208 ns lag, 0.1% rms), so the factor was not identified. Fix: the amplifiers as a pure
+  delay, fitted with the time scale (0.9% rms at 1 us, 1.5% at 0.5 us at tt); the fit recovers a
+  known pulse's factor within 1% and its delay within 3 ns (tests/test_model.py).
+- **Icarus's `$isunknown` on a concatenation of known bits returned true** (Icarus 13.0, the
+  model's check of TP and TAU at start). Fix: the check reads the reduction XOR against 'x.
