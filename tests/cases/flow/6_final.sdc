@@ -1,0 +1,4 @@
+# Test case for measure/flow.py: the derate lines of ORFS's final SDC.
+current_design sequencer
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
