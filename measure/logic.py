@@ -9,8 +9,10 @@ Each state is tried with every level of disc, pf and stop; every output read in 
 that is x or z counts.
 
 Self-checking bench (figure failures): tb/logic_tb.sv around the channel model
-model/kazan_anode.sv and rtl/sequencer.sv (fixed seeds, a fixed count of random sequences).
-Without the model, failures is not printed, so its row fails as unmeasured.
+model/kazan_anode.sv (design parameters, model/params_design.txt) with rtl/sequencer.sv inside:
+four runs (two at each speed; leakage 0, 1 nA and two values between), each with its own fixed
+seed and 16 random event sequences. Without the model, failures is not printed, so its row
+fails as unmeasured.
 
 Any tool that is missing or stops, or a log without its closing line, is an error (exit 1).
 Usage: python3 -m measure.logic   (run folder $SIGNOFF_DIR, else build/logic)
@@ -219,8 +221,67 @@ def main():
     return 0
 
 
+# The bench's runs: each one speed and one leakage, as a channel keeps them, with its own seed
+# and SEQUENCES_A_RUN random sequences: both ends of the leakage and two draws between.
+PARAMS = "model/params_design.txt"
+SEQUENCES_A_RUN = 16
+RUNS = [  # (seed, TP, leakage in A)
+    (20261, 1, 0.0),
+    (20262, 0, 1e-9),
+    (20263, 1, 0.37e-9),
+    (20264, 0, 0.71e-9),
+]
+JOBS = 2
+BENCH_KINDS = re.compile(r"^kinds: .*$", re.M)
+
+
 def logic_bench(work):
-    raise MeasureError("the self-checking bench is not built yet")
+    """Compile tb/logic_tb.sv with the model and the RTL, run RUNS two at a time, and return
+    the sum of their failures."""
+    d = os.path.join(work, "bench")
+    os.makedirs(d, exist_ok=True)
+    vvp = os.path.join(d, "logic.vvp")
+    run(["iverilog", "-g2012", "-o", vvp, "-s", "logic_tb", os.path.join(ROOT, LOGIC_TB),
+         os.path.join(ROOT, MODEL), os.path.join(ROOT, RTL)], d, os.path.join(d, "compile.log"))
+    params = os.path.join(ROOT, PARAMS)
+    if not os.path.isfile(params):
+        raise MeasureError(f"missing model parameter file {params}")
+    if shutil.which("vvp") is None:
+        raise MeasureError("missing tool: vvp")
+    pending = list(RUNS)
+    running = []
+    failures = 0
+    while pending or running:
+        while pending and len(running) < JOBS:
+            seed, tp, leak = pending.pop(0)
+            log = os.path.join(d, f"run_{seed}.log")
+            f = open(log, "w")
+            p = subprocess.Popen(["vvp", "-n", vvp, f"+kazan_params={params}", f"+seed={seed}",
+                                  f"+sequences={SEQUENCES_A_RUN}", f"+tp={tp}",
+                                  f"+leak_a={leak:.6g}"], cwd=d, stdout=f,
+                                 stderr=subprocess.STDOUT, text=True)
+            running.append((p, f, log, seed))
+        p, f, log, seed = running.pop(0)
+        try:
+            rc = p.wait(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            p.kill()
+            raise MeasureError(f"logic bench run {seed} took more than {TIMEOUT_S} s")
+        finally:
+            f.close()
+        with open(log) as g:
+            text = g.read()
+        if rc != 0:
+            raise MeasureError(f"logic bench run {seed} stopped with status {rc} (see {log})")
+        n = parse_bench_log(text, SEQUENCES_A_RUN)
+        kinds = BENCH_KINDS.search(text)
+        print(f"# logic bench run {seed} (TP {RUNS_BY_SEED[seed][0]}, leakage "
+              f"{RUNS_BY_SEED[seed][1]:.3g} A): {n} failures; {kinds.group(0) if kinds else ''}")
+        failures += n
+    return failures
+
+
+RUNS_BY_SEED = {seed: (tp, leak) for seed, tp, leak in RUNS}
 
 
 if __name__ == "__main__":
