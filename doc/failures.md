@@ -735,3 +735,18 @@ kept).
   (the calibration now picks code 5, 6.39 mV/fC) and to 0.51% with A3's and A4's (6.43 mV/fC),
   against the row's 1%: the residual is vsh's own (the 100 fC point 0.5% under the line, vsh's top
   at 1.34 V), not the peak detector's. 0.506% in the whole CI run of commit f3d8a3f.
+
+## Event sequencer: flow and logic bench
+
+- **The flow's power grid found no room on a 30 um core** (PDN-0185, flow/sequencer_flow.sh): the
+  platform's met5 straps (pitch 27.2 um, offset 13.6 um) need more than the 30 um square that a
+  dozen cells need. Fix: a 70 um die with a 60 um core (flow/config.mk).
+- **The logic bench's first draw never armed with pf high.** Every charge came 1.5 us after RST,
+  when the peak detector had long caught up, so no disc edge came while pf was high, and a
+  sequencer that armed regardless of pf passed 12 sequences (mutant of rtl/sequencer.sv, run
+  outside CI). Fix: after a short RST that follows the tail of a held peak, the next charge may
+  come 20 to 200 ns later, a 1 ns pulse; the four runs (64 sequences) then hold three disc edges
+  with pf high while unarmed, and that mutant fails 7 checks. Six mutants run outside CI on the
+  four runs, each caught: valid_q left out of the reset (158 failures, 651 unknown outputs in
+  the reset test), arming with pf high (7), found without armed (95), tac_run blind to STOP (94),
+  VALID without a found peak (60), hld from armed (63).
