@@ -23,5 +23,5 @@ export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 export PLACE_DENSITY = 0.3
 
-# Two threads at most: the machine's other runs share its cores.
-export NUM_CORES = 2
+# One thread: a bench is one process's CPU time, and signoff runs other benches beside it.
+export NUM_CORES = 1

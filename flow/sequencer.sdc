@@ -10,7 +10,9 @@
 #   disc  rises at 0: the discriminator fires (the timeline's origin).
 #   pf    rises 100 ns after disc: the peak is found at least about 100 ns after the threshold
 #         crossing (a fast small pulse at 0.5 us; 1 us pulses and larger ones come later).
-#         It falls when RST returns the peak detector to tracking, laid at RST's rise.
+#         It falls after RST, once the peak detector has come back down to vsh; laid at RST's
+#         rise. A disc edge that meets pf's fall is a race that the sequencer settles by arming
+#         only while pf is low (doc/design_review.rst, R2-1): either outcome is a defined state.
 #   stop  rises 100 ns after pf. STOP, the chip's common stop, comes up to 3.5 us after pf, or
 #         before it (then the TAC stays at rest and VALID low); the upper end binds nothing here,
 #         and at the lower end a STOP inside the flip-flop's window around pf gives VALID either

@@ -231,12 +231,14 @@ RUNS = [  # (seed, TP, leakage in A)
     (20263, 1, 0.37e-9),
     (20264, 0, 0.71e-9),
 ]
-JOBS = 2
+# One run at a time: a bench is one process's CPU time (scripts/cpu_table.py), and signoff
+# starts its own runs side by side.
+JOBS = 1
 BENCH_KINDS = re.compile(r"^kinds: .*$", re.M)
 
 
 def logic_bench(work):
-    """Compile tb/logic_tb.sv with the model and the RTL, run RUNS two at a time, and return
+    """Compile tb/logic_tb.sv with the model and the RTL, run RUNS (JOBS at a time), and return
     the sum of their failures."""
     d = os.path.join(work, "bench")
     os.makedirs(d, exist_ok=True)
