@@ -10,8 +10,8 @@
 //   - STOP 0.05 to 3.5 us after FLAG (after the peak), or 50 to 300 ns after the charge (before
 //     the peak); a second charge of 1 to 120 fC 0.3 to 1.5 us after FLAG, before RST, in some;
 //     RST 0.1 to 1 us after STOP (and after disc has fallen, before an early charge);
-//   - RST during the pulse, 0 to 1.5 peaking times after the charge (released before, at or
-//     after the peak: the channel must stay tracking until the next rising disc).
+//   - RST during the pulse, 0 to 1.5 peaking times (0.45 or 0.9 us) after the charge, released
+//     before, at or after the peak: the channel must stay tracking until the next rising disc.
 // RST is short (20 to 50 ns) or long (0.3 to 2 us). After a short RST the next charge may come
 // early, a 1 ns pulse 20 to 200 ns after it, while the peak detector may still come down from a
 // held peak (pf high: the charge must not arm).
@@ -33,8 +33,7 @@
 //   rst_clear     in RST, an output other than trk 1, clr 1 and the rest 0;
 //   lost          a charge of 2 fC or more, not early and not cut by RST, gives no FLAG
 //                 within 3 us;
-//   valid_missing a STOP after FLAG gives no VALID; valid_early: VALID after a STOP before the
-//                 peak.
+//   valid_stop    a STOP after FLAG gives no VALID, or a STOP before the peak gives VALID.
 // Ends with a count of the sequences of each kind, and "logic bench done: sequences N, checks M,
 // failures F".
 `timescale 1ns / 1ps
