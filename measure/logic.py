@@ -11,7 +11,7 @@ that is x or z counts.
 Self-checking bench (figure failures): tb/logic_tb.sv around the channel model
 model/kazan_anode.sv (design parameters, model/params_design.txt) with rtl/sequencer.sv inside:
 four runs (two at each speed; leakage 0, 1 nA and two values between), each with its own fixed
-seed and 16 random event sequences. Without the model, failures is not printed, so its row
+seed and 48 random event sequences. Without the model, failures is not printed, so its row
 fails as unmeasured.
 
 Any tool that is missing or stops, or a log without its closing line, is an error (exit 1).
@@ -224,7 +224,7 @@ def main():
 # The bench's runs: each one speed and one leakage, as a channel keeps them, with its own seed
 # and SEQUENCES_A_RUN random sequences: both ends of the leakage and two draws between.
 PARAMS = "model/params_design.txt"
-SEQUENCES_A_RUN = 16
+SEQUENCES_A_RUN = 48
 RUNS = [  # (seed, TP, leakage in A)
     (20261, 1, 0.0),
     (20262, 0, 1e-9),

@@ -31,8 +31,10 @@
 //   tac           the TAC moves while neither running nor reset, or falls while running; it is
 //                 not back within 1 mV of its reset level at the end of a long RST;
 //   rst_clear     in RST, an output other than trk 1, clr 1 and the rest 0;
-//   lost          a charge of 2 fC or more, not early and not cut by RST, gives no FLAG
-//                 within 3 us;
+//   lost          a charge that arms the channel (trk falls), not cut by RST, gives no FLAG
+//                 within 3 us: the channel would hang armed. Whether a small charge arms at all
+//                 is the model's (its baseline moves with the event rate): the charges of 2 fC
+//                 or more that did not arm are counted among the kinds, not judged;
 //   valid_stop    a STOP after FLAG gives no VALID, or a STOP before the peak gives VALID.
 // Ends with a count of the sequences of each kind, and "logic bench done: sequences N, checks M,
 // failures F".
@@ -54,10 +56,10 @@ module logic_tb;
                    SEQ_VALID = 5, FLAG_UNARMED = 6, VALID_NOPEAK = 7, PK_MOVED = 8,
                    PK_NOT_PEAK = 9, CONSISTENCY = 10, TAC = 11, RST_CLEAR = 12, LOST = 13,
                    VALID_STOP = 14;
-    localparam int N_KINDS = 13;
+    localparam int N_KINDS = 14;
     localparam int K_FAST = 0, K_RAMP = 1, K_EARLY = 2, K_RST_MID = 3, K_STOP_BEFORE = 4,
                    K_STOP_AFTER = 5, K_SECOND = 6, K_SHORT = 7, K_LONG = 8, K_FLAG = 9,
-                   K_VALID = 10, K_PF_UNARMED = 11, K_DISC_PF = 12;
+                   K_VALID = 10, K_PF_UNARMED = 11, K_DISC_PF = 12, K_UNARMED = 13;
     int n_kind[N_KINDS];
     bit early_next;             // the next sequence's charge comes early, after a short RST
     int seed, n_seq, tp_i;
@@ -150,7 +152,12 @@ module logic_tb;
     bit pk_ref_set, tac_level_set, sampling;
     real t_rst_rise;
     always @(posedge rst) t_rst_rise = $realtime;
-    always @(negedge dut.trk) vsh_max = dut.vsh;     // arming: the peak detector starts to hold
+    real t_arm;
+    initial t_arm = -1.0;
+    always @(negedge dut.trk) begin     // arming: the peak detector starts to hold
+        vsh_max = dut.vsh;
+        t_arm = $realtime;
+    end
 
     initial begin
         sampling = 0; pk_ref_set = 0;
@@ -296,8 +303,10 @@ module logic_tb;
             #100 stop = 1'b0;
         end
         for (k = 0; k < 3000 && flag !== 1'b1; k++) #1;
-        if (q1 >= 2.0 && !early)
-            check(LOST, flag === 1'b1, $sformatf("no FLAG 3 us after %.2f fC", q1));
+        if (t_arm >= t_q)
+            check(LOST, flag === 1'b1, $sformatf("armed, no FLAG 3 us after %.2f fC", q1));
+        else if (q1 >= 2.0 && !early)
+            n_kind[K_UNARMED]++;
         n_kind[K_FLAG] += flag === 1'b1;
         if (flag === 1'b1 && second) begin
             #($rtoi(urand(300.0, 1500.0)));
@@ -350,11 +359,11 @@ module logic_tb;
         repeat (n_seq) one_sequence();
         wait (dut.disc === 1'b0);
         #2000;
-        $display("kinds: fast %0d, ramp %0d, early %0d, RST in the pulse %0d, STOP before the peak %0d, STOP after it %0d, second charge %0d, short RST %0d, long RST %0d; FLAG %0d, VALID %0d, pf edges while unarmed %0d, disc edges with pf high while unarmed %0d",
+        $display("kinds: fast %0d, ramp %0d, early %0d, RST in the pulse %0d, STOP before the peak %0d, STOP after it %0d, second charge %0d, short RST %0d, long RST %0d; FLAG %0d, VALID %0d, pf edges while unarmed %0d, disc edges with pf high while unarmed %0d, charges of 2 fC or more not armed %0d",
                  n_kind[K_FAST], n_kind[K_RAMP], n_kind[K_EARLY], n_kind[K_RST_MID],
                  n_kind[K_STOP_BEFORE], n_kind[K_STOP_AFTER], n_kind[K_SECOND], n_kind[K_SHORT],
                  n_kind[K_LONG], n_kind[K_FLAG], n_kind[K_VALID], n_kind[K_PF_UNARMED],
-                 n_kind[K_DISC_PF]);
+                 n_kind[K_DISC_PF], n_kind[K_UNARMED]);
         $display("logic bench done: sequences %0d, checks %0d, failures %0d", seq + 1, checks,
                  failures);
         $finish;

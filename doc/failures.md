@@ -758,8 +758,17 @@ kept).
   when the peak detector had long caught up, so no disc edge came while pf was high, and a
   sequencer that armed regardless of pf passed 12 sequences (mutant of rtl/sequencer.sv, run
   outside CI). Fix: after a short RST that follows the tail of a held peak, the next charge may
-  come 20 to 200 ns later, a 1 ns pulse; the four runs (64 sequences) then hold three disc edges
-  with pf high while unarmed, and that mutant fails 7 checks. Six mutants run outside CI on the
-  four runs, each caught: valid_q left out of the reset (158 failures, 651 unknown outputs in
-  the reset test), arming with pf high (7), found without armed (95), tac_run blind to STOP (94),
-  VALID without a found peak (60), hld from armed (63).
+  come 20 to 200 ns later, a 1 ns pulse. With the model of two Heun sub-steps a ns the bench
+  runs four runs of 48 sequences in about 1.7 CPU-minutes; they hold three disc edges with pf
+  high while unarmed. Six mutants run outside CI on those runs, each caught: valid_q left out of
+  the reset (464 failures, 651 unknown outputs in the reset test), arming with pf high (8),
+  found without armed (274), tac_run blind to STOP (233), VALID without a found peak (205), hld
+  from armed (164).
+- **The bench's check that every charge of 2 fC or more gives FLAG failed on the model's
+  baseline, not on the sequencer.** At the bench's event rate (an event every 5 us or so, far
+  above a pixel's) the model's baseline holder, with its slew corrected to 230 V/s, had moved vsh
+  to 8.7 mV below VBLR after 23 events (run 20261, TP 1, no leakage), so a 2.04 fC ramp peaked
+  at 0.7025 V against VTH 0.706 V and never fired disc (3 such charges in 192). Fix: the check
+  `lost` asks for FLAG after every charge that arms the channel (one that arms and never finds
+  its peak would hang it); the charges of 2 fC or more that do not arm are counted, not judged
+  (4 in the four runs).
