@@ -771,4 +771,4 @@ kept).
   at 0.7025 V against VTH 0.706 V and never fired disc (3 such charges in 192). Fix: the check
   `lost` asks for FLAG after every charge that arms the channel (one that arms and never finds
   its peak would hang it); the charges of 2 fC or more that do not arm are counted, not judged
-  (4 in the four runs).
+  (5 in the four runs).
