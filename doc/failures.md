@@ -769,3 +769,27 @@ them), and each ratio is read from an operating point, not from the widths.
   known pulse's factor within 1% and its delay within 3 ns (tests/test_model.py).
 - **Icarus's `$isunknown` on a concatenation of known bits returned true** (Icarus 13.0, the
   model's check of TP and TAU at start). Fix: the check reads the reduction XOR against 'x.
+
+## Event sequencer: flow and logic bench
+
+- **The flow's power grid found no room on a 30 um core** (PDN-0185, flow/sequencer_flow.sh): the
+  platform's met5 straps (pitch 27.2 um, offset 13.6 um) need more than the 30 um square that a
+  dozen cells need. Fix: a 70 um die with a 60 um core (flow/config.mk).
+- **The logic bench's first draw never armed with pf high.** Every charge came 1.5 us after RST,
+  when the peak detector had long caught up, so no disc edge came while pf was high, and a
+  sequencer that armed regardless of pf passed 12 sequences (mutant of rtl/sequencer.sv, run
+  outside CI). Fix: after a short RST that follows the tail of a held peak, the next charge may
+  come 20 to 200 ns later, a 1 ns pulse. With the model of two Heun sub-steps a ns the bench
+  runs four runs of 48 sequences in about 1.7 CPU-minutes; they hold three disc edges with pf
+  high while unarmed. Six mutants run outside CI on those runs, each caught: valid_q left out of
+  the reset (464 failures, 651 unknown outputs in the reset test), arming with pf high (8),
+  found without armed (274), tac_run blind to STOP (233), VALID without a found peak (205), hld
+  from armed (164).
+- **The bench's check that every charge of 2 fC or more gives FLAG failed on the model's
+  baseline, not on the sequencer.** At the bench's event rate (an event every 5 us or so, far
+  above a pixel's) the model's baseline holder, with its slew corrected to 230 V/s, had moved vsh
+  to 8.7 mV below VBLR after 23 events (run 20261, TP 1, no leakage), so a 2.04 fC ramp peaked
+  at 0.7025 V against VTH 0.706 V and never fired disc (3 such charges in 192). Fix: the check
+  `lost` asks for FLAG after every charge that arms the channel (one that arms and never finds
+  its peak would hang it); the charges of 2 fC or more that do not arm are counted, not judged
+  (5 in the four runs).
