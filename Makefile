@@ -30,7 +30,7 @@ SPEC       ?= build/signoff/kazan_anode/spec
 all: build
 
 tools:
-	@for t in yosys ngspice magic signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in yosys ngspice magic signoff iverilog vvp openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -f "$(LIB_TT)" || { echo "missing kit Liberty $(LIB_TT)"; exit 1; }
 	@test -f "$(KIT_SPICE)" || { echo "missing kit SPICE $(KIT_SPICE)"; exit 1; }
 
