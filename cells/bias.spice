@@ -18,7 +18,7 @@ XMP2 p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMC2 vp vpc p2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the reference
 * --- cascode gate bias: 1x copy of the core current into a weak PMOS diode
 XMN3 vpc vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x copy of MN1's current
-XMPB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode: Vsg(MPB) > Vsg(MC)+Vdsat(MP), keeps tops saturated
+XMPB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode: Vsg(MPB) > Vsg(MC)+Vdsat(MP), keeps tops saturated: Vsd 0.24 V against Vdsat 0.13 V at ss_cold, 0.38 against 0.20 V at ff_hot (margin bench)
 * --- start-up
 XMSU vp su vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects from vp into vn while vn ~ 0; off when su is low
 XMX su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls su low once vn rises (core running)
