@@ -25,8 +25,8 @@ XA2 ta1 ta1 t t sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58
 XA3 t t bias bias sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1; its nA adds to the 1 uA bias diode
 * --- OTA1 + MS1/MS2: force T across RSA+RSB (current 2*I_RAMP ~0.48 uA)
 XMT1 t1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail ~0.1 uA: OTA1 only holds a DC level
-XM1A a1 s t1 vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input (s side): WL=9 for matching (offset x0.66 into VL); its gate is most of T's ~40 fF
-XM1B g1 t t1 vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input (T side)
+XM1A a1 s t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input (s side): WL=9 for matching (offset x0.66 into VL); its gate is most of T's ~40 fF. W/L 1/4: its Vgs puts t1 low enough that M1B keeps Vds 0.12 V against Vdsat 0.05 V at ss_cold (g1 sits under a1)
+XM1B g1 t t1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input (T side)
 XM1C a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode; low W/L so its mismatch adds little offset
 XM1D g1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load output
 XCC1 g1 s sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~75 fF Miller: splits the g1 and s poles of the OTA1 loop
