@@ -21,9 +21,10 @@ Margin of one device in one state: Vds - Vdsat in mV, with Vds taken in the sche
 (drain to source for NMOS, source to drain for PMOS: BSIM4 gives both in that sense for a device
 that conducts forwards; a finger drawn with drain and source swapped reads -Vds and is turned
 back). Figures: margin_rest_mv, the least over R devices at rest at both speeds;
-margin_fs_mv, the least over P devices at the peak and H devices in the held state; and
-margin_rest_tp0_mv, margin_rest_tp1_mv, margin_peak_mv, margin_held_mv, fs_peak_mv (vsh's rise at
-the peak), tau_code. The run log names the device of each least figure and lists the ten least
+margin_fs_mv, the least over P devices at the peak and H devices in the held state; margin_rest_schematic_mv
+and margin_fs_schematic_mv, the same over the blocks simulated from their schematics (every
+block but the drawn ones); and margin_rest_tp0_mv, margin_rest_tp1_mv, margin_peak_mv,
+margin_held_mv, fs_peak_mv (vsh's rise at the peak), tau_code. The run log names the device of each least figure and lists the ten least
 devices (each at its worst state).
 
 A record that is missing or garbled, a listed device that is not found, a state in which the
@@ -191,8 +192,9 @@ def fingers_by_nets(sch, drawn, name):
 
 
 def resolve(groups, top_text, netlist_text, schematic):
-    """[(label, states, [(spice path, model, orientation)])] of every listed device.
-    `schematic(cell)` gives the text of a cell's own schematic (for drawn cells)."""
+    """[(label, states, [(spice path, model, orientation)], kind)] of every listed device, kind
+    "sch" (read by name) or "ext" (a drawn cell's fingers, found by nets). `schematic(cell)`
+    gives the text of a cell's own schematic (for drawn cells)."""
     top = cells_of(top_text).get(TOP_CELL)
     if top is None:
         raise MeasureError(f"no subcircuit {TOP_CELL} in the channel top")
@@ -209,7 +211,7 @@ def resolve(groups, top_text, netlist_text, schematic):
             base = f"{TOP_INSTANCE}.{g['instance']}"
             dev = find(cells, cell, d)
             if dev is not None:
-                out.append((label, g["states"], [(f"{base}.{d.lower()}", dev[0], 1)]))
+                out.append((label, g["states"], [(f"{base}.{d.lower()}", dev[0], 1)], "sch"))
                 continue
             if "." in d:
                 raise MeasureError(f"{label}: no such device in the netlist")
@@ -219,7 +221,8 @@ def resolve(groups, top_text, netlist_text, schematic):
                                    "schematic")
             model = sch["inst"][d.lower()][0]
             fingers = fingers_by_nets(sch, cells[cell], d.lower())
-            out.append((label, g["states"], [(f"{base}.{i}", model, o) for i, o in fingers]))
+            out.append((label, g["states"], [(f"{base}.{i}", model, o) for i, o in fingers],
+                        "ext"))
     return out
 
 
@@ -236,7 +239,7 @@ NODES = ("vsh", "trk", "hld", "pf", "disc")
 def deck(root, header, netlist, devices):
     """The ngspice deck of the bench, and the number of record files each run writes."""
     vecs = []
-    for _, _, fingers in devices:
+    for _, _, fingers, _ in devices:
         for path, model, _ in fingers:
             vecs.extend(vectors(path, model))
     chunks = [vecs[i:i + CHUNK] for i in range(0, len(vecs), CHUNK)]
@@ -309,7 +312,7 @@ def read_run(folder, run):
 
 
 def read_map(folder):
-    """[(label, states, [(vds vector, vdsat vector, orientation)])] from margin_map.txt."""
+    """[(label, states, [(vds vector, vdsat vector, orientation)], kind)] from margin_map.txt."""
     path = os.path.join(folder, "margin_map.txt")
     if not os.path.exists(path):
         raise MeasureError(f"no device map {path}")
@@ -320,27 +323,27 @@ def read_map(folder):
             toks = line.split()
             if not toks:
                 continue
-            if len(toks) != 5 or toks[2] not in ("1", "-1") or \
-                    not toks[1] or any(s not in STATES for s in toks[1]):
+            if len(toks) != 6 or toks[2] not in ("1", "-1") or toks[5] not in ("sch", "ext") \
+                    or not toks[1] or any(s not in STATES for s in toks[1]):
                 raise MeasureError(f"margin_map.txt:{n}: unreadable line {line.strip()[:60]!r}")
-            label, states, orient, vds, vdsat = toks
+            label, states, orient, vds, vdsat, kind = toks
             if label not in devs:
-                devs[label] = (states, [])
+                devs[label] = (states, [], kind)
                 order.append(label)
-            elif devs[label][0] != states:
+            elif devs[label][0] != states or devs[label][2] != kind:
                 raise MeasureError(f"margin_map.txt:{n}: {label} with two sets of states")
             devs[label][1].append((vds.lower(), vdsat.lower(), int(orient)))
     if not devs:
         raise MeasureError("margin_map.txt lists no device")
-    return [(k, devs[k][0], devs[k][1]) for k in order]
+    return [(k, devs[k][0], devs[k][1], devs[k][2]) for k in order]
 
 
 def write_map(folder, devices):
     with open(os.path.join(folder, "margin_map.txt"), "w") as f:
-        for label, states, fingers in devices:
+        for label, states, fingers, kind in devices:
             for path, model, orient in fingers:
                 a, b = vectors(path, model)
-                f.write(f"{label} {states} {orient} {a} {b}\n")
+                f.write(f"{label} {states} {orient} {a} {b} {kind}\n")
 
 
 def reading(vecs, fingers, t, at):
@@ -415,7 +418,10 @@ def run(folder, vdd):
     at, rise = moments(runs, vdd)
     want = {"rest0": "R", "rest1": "R", "peak": "P", "held": "H"}
     readings = {s: [] for s in want}
-    for label, states, fingers in devices:
+    schematic = set()
+    for label, states, fingers, kind in devices:
+        if kind == "sch":
+            schematic.add(label)
         for s, letter in want.items():
             if letter in states:
                 run_name, when = at[s]
@@ -428,12 +434,17 @@ def run(folder, vdd):
     for name, rs in (("margin_rest_mv", rest), ("margin_fs_mv", fs),
                      ("margin_rest_tp0_mv", readings["rest0"]),
                      ("margin_rest_tp1_mv", readings["rest1"]),
-                     ("margin_peak_mv", readings["peak"]), ("margin_held_mv", readings["held"])):
+                     ("margin_peak_mv", readings["peak"]), ("margin_held_mv", readings["held"]),
+                     ("margin_rest_schematic_mv", [r for r in rest if r[0] in schematic]),
+                     ("margin_fs_schematic_mv", [r for r in fs if r[0] in schematic])):
         label, state, m, _, _ = least(rs)
         figures[name] = 1e3 * m
-        if name in ("margin_rest_mv", "margin_fs_mv"):
-            lines.append(f"margin: least {'at rest' if 'rest' in name else 'at full scale'} "
-                         f"{1e3 * m:.1f} mV, {label} ({STATE_NAMES[state]})")
+        if name in ("margin_rest_mv", "margin_fs_mv", "margin_rest_schematic_mv",
+                    "margin_fs_schematic_mv"):
+            where = "at rest" if "rest" in name else "at full scale"
+            if "schematic" in name:
+                where += " of the blocks read by name"
+            lines.append(f"margin: least {where} {1e3 * m:.1f} mV, {label} ({STATE_NAMES[state]})")
     figures["fs_peak_mv"] = 1e3 * rise
     worst = {}
     for label, s, r in rest + fs:

@@ -61,8 +61,11 @@ def test_read_list_and_its_faults():
 
 def test_resolve_by_name_and_by_nets():
     groups = read_list("xamp RPH XMt xa1.XM5 : a\nxdrawn RP XMt XMh : b\n")
-    devs = {lab: (st, f) for lab, st, f in resolve(groups, TOP, NETLIST_SCH + DRAWN_EXT,
-                                                     schematic)}
+    devs = {lab: (st, f) for lab, st, f, _ in resolve(groups, TOP, NETLIST_SCH + DRAWN_EXT,
+                                                        schematic)}
+    kinds = {lab: k for lab, _, _, k in resolve(groups, TOP, NETLIST_SCH + DRAWN_EXT, schematic)}
+    assert kinds == {"xamp.XMt": "sch", "xamp.xa1.XM5": "sch", "xdrawn.XMt": "ext",
+                     "xdrawn.XMh": "ext"}
     assert devs["xamp.XMt"] == ("RPH", [("xdut.xamp.xmt", "sky130_fd_pr__nfet_01v8", 1)])
     assert devs["xamp.xa1.XM5"][1] == [("xdut.xamp.xa1.xm5", "sky130_fd_pr__pfet_01v8", 1)]
     # the drawn tail: two fingers, the second drawn with drain and source swapped; no dummy
@@ -105,7 +108,7 @@ def rest_nodes(t):
     return {"time": t, "vsh": z + 0.70, "trk": z + VDD, "hld": z, "pf": z, "disc": z}
 
 
-def write_case(folder, margins, orient=None, fs_kw=None, drop=None):
+def write_case(folder, margins, orient=None, fs_kw=None, drop=None, drawn=()):
     """Records whose devices read the given margins (V) in each state: margins[label] =
     {state: margin}; Vdsat 0.1 V throughout. States: rest0, rest1, peak, held."""
     orient = orient or {}
@@ -119,7 +122,7 @@ def write_case(folder, margins, orient=None, fs_kw=None, drop=None):
     for k, (label, m) in enumerate(margins.items()):
         path, model = f"xdut.x{k}", "sky130_fd_pr__nfet_01v8"
         o = orient.get(label, 1)
-        devices.append((label, "RPH", [(path, model, o)]))
+        devices.append((label, "RPH", [(path, model, o)], "ext" if label in drawn else "sch"))
         vds_n, vdsat_n = vectors(path, model)
         # piecewise: rest1 value before the charge, peak value around the peak, held after
         vds = np.where(t_fs < Q_AT + 0.2e-6, m["rest1"],
@@ -156,6 +159,8 @@ def test_known_margins(tmp_path):
     assert fig["margin_held_mv"] == pytest.approx(70.0, abs=0.01)
     assert fig["margin_fs_mv"] == pytest.approx(70.0, abs=0.01)
     assert fig["fs_peak_mv"] == pytest.approx(600.0, abs=1.0)
+    assert fig["margin_rest_schematic_mv"] == pytest.approx(40.0, abs=0.01)
+    assert fig["margin_fs_schematic_mv"] == pytest.approx(70.0, abs=0.01)
     text = "\n".join(lines)
     assert "least at rest 40.0 mV, xb.XM2 (rest TP0)" in text
     assert "least at full scale 70.0 mV, xc.XM3 (held)" in text
@@ -209,7 +214,7 @@ def test_missing_or_garbled_input_fails(tmp_path):
     d.mkdir()
     write_case(d, CASE)
     with open(d / "margin_map.txt", "a") as f:
-        f.write("xz.XM9 RQ 1 a b\n")
+        f.write("xz.XM9 RQ 1 a b sch\n")
     with pytest.raises(MeasureError):
         run(str(d), VDD)
     d = tmp_path / "h"
@@ -220,3 +225,18 @@ def test_missing_or_garbled_input_fails(tmp_path):
     (d / "margin_fs_00.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError):
         run(str(d), VDD)
+
+
+def test_schematic_figures_leave_out_drawn_blocks(tmp_path):
+    # xb.XM2 (least at rest) and xc.XM3 (least at full scale) from a drawn block
+    write_case(tmp_path, CASE, drawn=("xb.XM2", "xc.XM3"))
+    fig, lines = run(str(tmp_path), VDD)
+    assert fig["margin_rest_mv"] == pytest.approx(40.0, abs=0.01)
+    assert fig["margin_rest_schematic_mv"] == pytest.approx(200.0, abs=0.01)
+    assert fig["margin_fs_schematic_mv"] == pytest.approx(90.0, abs=0.01)
+    assert any("by name 90.0 mV, xa.XM1 (peak)" in ln for ln in lines)
+    # every device drawn: no schematic figure can be made
+    (tmp_path / "all").mkdir()
+    write_case(tmp_path / "all", CASE, drawn=tuple(CASE))
+    with pytest.raises(MeasureError):
+        run(str(tmp_path / "all"), VDD)
