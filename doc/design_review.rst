@@ -307,7 +307,14 @@ its blocks at tt and at the corners; each row names the run that covers it.
        V against 0.11 V at ff_hot). Not done: a bench printing every signal-path device's
        margin over Vdsat, at rest and at full scale.
      - function 12 of 12 at every corner; pm_shaper1 51.9, pm_shaper2 68.7 deg at ff_hot (CI,
-       commit f3d8a3f).
+       commit f3d8a3f). The margin bench (benches/margin_devices.txt, measure/margin.py; rows
+       margin_rest, margin_fs and the same over the blocks read by name, at least 50 mV), run by
+       `signoff sim` at the five corners on commit 381d3c6, after the bias block's cascode
+       diode, the TAC's OTA1 pair and the charge amplifier's load were resized (doc/failures.md,
+       "Saturation margin"): the blocks read by name keep at least 56.5 mV at rest (the reset
+       stack's Mf8, ff_cold) and 53.0 mV at full scale (the charge amplifier's load, ff_hot);
+       the drawn peak detector's cascode mirror reads -28.9 (ff_hot) to 41.2 mV (ss_cold) at
+       rest, pending.
    * - RV-18
      - PZ1's four Mf copies were one W 1.68 stack: the kit's width-binned models gave it 4.71
        times Mf's current at ss_cold (3.79 at tt); vsh stood 3.3 mV over VBLR 4.75 us after a

@@ -735,3 +735,42 @@ kept).
   (the calibration now picks code 5, 6.39 mV/fC) and to 0.51% with A3's and A4's (6.43 mV/fC),
   against the row's 1%: the residual is vsh's own (the 100 fC point 0.5% under the line, vsh's top
   at 1.34 V), not the peak detector's. 0.506% in the whole CI run of commit f3d8a3f.
+
+## Saturation margin (RV-13's bench)
+
+Figures from the margin bench (`signoff sim signoff/kazan_anode.toml margin --corner C`), each
+change checked with that bench at the corner that missed and with `function` and `sequences` at
+tt, ss_cold and ff_hot, one change at a time in the order below, each on top of the one before.
+
+- **First run of the bench** (cells of commit 4fa10cc): margin_rest 9.2 (tt), 41.2 (ss_cold), 7.1
+  (ss_hot), 11.1 (ff_cold) and -28.9 mV (ff_hot), every one from the peak detector's
+  low-voltage cascode mirror (Mn2, then Mn1); margin_fs 19.6, 43.0, -80.0, 25.3 and -101.8 mV.
+  Besides the peak detector, three blocks missed 50 mV: the bias block's mirror tops at ss_cold
+  (43 mV, Vsd 0.18 V against Vdsat 0.13 V), the TAC's OTA1 input M1B at ss_cold (43 mV, hidden
+  under the tops until they were fixed) and the charge amplifier's load M4 at vsh's peak after
+  100 fC (-80 mV at ss_hot, -102 mV at ff_hot: Vsd 0.32 V against Vdsat 0.42 V, with vcsa still
+  0.2 V up; 92 and 118 mV at rest).
+- **Bias block, cascode gate.** The tops' Vsd is Vsg(MPB) less the cascodes' Vsg; with the weak
+  diode MPB at W 1 L 4 that left 0.18 V at ss_cold against Vdsat 0.13 V. Fix: MPB W 0.5 L 4: the
+  tops keep 104 mV at ss_cold (184 at ff_hot);
+  function 12 of 12 at tt, ss_cold and ff_hot, sequences every row met there; startup 9.8 to 11.9
+  us; power 341.83 uW (341.82); enc 287.57 e at tt, 355.93 at ss_hot (287.54, 355.91).
+- **TAC, OTA1's pair.** M1B's drain g1 is the string sources' gate, which sits under the mirror
+  diode's a1 (those sources carry 0.24 uA each against the diode's 0.05 uA): Vds 82 mV against
+  Vdsat 39 mV at ss_cold. Fix: the pair W 1.5 L 6 (was W 3 L 3: the same area for matching, a
+  quarter of the W/L), so its Vgs puts t1 lower: 67.3 mV at ss_cold (M1A 152 mV); function 12 of
+  12 and sequences every row met at tt, ss_cold and ff_hot; tac_slope at tt 0.1108 to 0.1250
+  mV/ns over its 30 samples; power 341.83 uW.
+- **Charge amplifier's load M4.** It copied a W/L 0.125 diode at low gm/I for noise (Vdsat 0.33 V
+  at tt, 0.42 V at ff_hot), more than the 0.30 to 0.32 V that vcsa leaves it at vsh's peak after
+  100 fC at the hot corners. Fix: the diode W 1.5 L 4 (was W 0.5) and M4 W 9.3 (was W 3.5; 4.27 uA at tt,
+  4.25 before): Vdsat 0.26 V at ff_hot, margin 53.0 mV there and 71.2 at ss_hot at vsh's peak;
+  enc 288.6 e at tt (enc_fold_e 88.0, 84.7 before), 355.1 at ss_hot, 292.1 at ss_cold, 225.9 at
+  ff_cold, 272.6 at ff_hot; function 12 of 12 and sequences every row met at tt, ss_cold and
+  ff_hot; power 341.85 uW. The held-peak INL at ff_hot fell from 0.506% to 0.081% (inl at
+  ff_hot): the 100 fC point's shortfall noted under "Shaper mirrors at ff_hot" was M4 in triode.
+- **Open: the peak detector's low-voltage cascode mirror** (drawn, so not changed here): Mn1 and
+  Mn2 keep vcn - Vgs(Mnc) over them, 0.12 to 0.17 V, against Vdsat 0.08 V (ss_cold) to 0.20 V
+  (ff_hot). A denser vcn diode (Mcn) or a wider Mnc would raise their Vds, and the lowest x that
+  Mh needs at 6 uA (0.5 V at ss_cold) bounds how far; signoff/pending, rows margin_rest and
+  margin_fs.
