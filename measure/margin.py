@@ -21,11 +21,11 @@ Margin of one device in one state: Vds - Vdsat in mV, with Vds taken in the sche
 (drain to source for NMOS, source to drain for PMOS: BSIM4 gives both in that sense for a device
 that conducts forwards; a finger drawn with drain and source swapped reads -Vds and is turned
 back). Figures: margin_rest_mv, the least over R devices at rest at both speeds;
-margin_fs_mv, the least over P devices at the peak and H devices in the held state; margin_rest_schematic_mv
-and margin_fs_schematic_mv, the same over the blocks simulated from their schematics (every
-block but the drawn ones); and margin_rest_tp0_mv, margin_rest_tp1_mv, margin_peak_mv,
-margin_held_mv, fs_peak_mv (vsh's rise at the peak), tau_code. The run log names the device of each least figure and lists the ten least
-devices (each at its worst state).
+margin_fs_mv, the least over P devices at the peak and H devices in the held state;
+margin_rest_schematic_mv and margin_fs_schematic_mv, the same over the blocks simulated from
+their schematics (every block but the drawn ones); and margin_rest_tp0_mv, margin_rest_tp1_mv,
+margin_peak_mv, margin_held_mv, fs_peak_mv (vsh's rise at the peak), tau_code. The run log names
+the device of each least figure and lists the ten least devices (each at its worst state).
 
 A record that is missing or garbled, a listed device that is not found, a state in which the
 sequencer is not where the reading needs it (tracking at rest, armed and not holding at the
@@ -254,7 +254,7 @@ def deck(root, header, netlist, devices):
         return "\n".join(lines)
 
     q_amp = Q_FC * 1e-15 / 1e-9
-    text = f"""Kazan-Anode saturation margin: every listed device's Vds - Vdsat, at rest and at full scale
+    text = f"""Kazan-Anode saturation margin: listed devices' Vds - Vdsat, at rest and at full scale
 .include {header}
 .include {netlist}
 .options num_threads=1 method=gear reltol=1e-4 klu

@@ -752,9 +752,9 @@ tt, ss_cold and ff_hot, one change at a time in the order below, each on top of 
   0.2 V up; 92 and 118 mV at rest).
 - **Bias block, cascode gate.** The tops' Vsd is Vsg(MPB) less the cascodes' Vsg; with the weak
   diode MPB at W 1 L 4 that left 0.18 V at ss_cold against Vdsat 0.13 V. Fix: MPB W 0.5 L 4: the
-  tops keep 104 mV at ss_cold (184 at ff_hot);
-  function 12 of 12 at tt, ss_cold and ff_hot, sequences every row met there; startup 9.8 to 11.9
-  us; power 341.83 uW (341.82); enc 287.57 e at tt, 355.93 at ss_hot (287.54, 355.91).
+  tops keep 104 mV at ss_cold (184 at ff_hot); function 12 of 12 at tt, ss_cold and ff_hot,
+  sequences every row met there; startup 9.8 to 11.9 us; power 341.83 uW (341.82); enc 287.57 e
+  at tt, 355.93 at ss_hot (287.54, 355.91).
 - **TAC, OTA1's pair.** M1B's drain g1 is the string sources' gate, which sits under the mirror
   diode's a1 (those sources carry 0.24 uA each against the diode's 0.05 uA): Vds 82 mV against
   Vdsat 39 mV at ss_cold. Fix: the pair W 1.5 L 6 (was W 3 L 3: the same area for matching, a
@@ -763,11 +763,11 @@ tt, ss_cold and ff_hot, one change at a time in the order below, each on top of 
   mV/ns over its 30 samples; power 341.83 uW.
 - **Charge amplifier's load M4.** It copied a W/L 0.125 diode at low gm/I for noise (Vdsat 0.33 V
   at tt, 0.42 V at ff_hot), more than the 0.30 to 0.32 V that vcsa leaves it at vsh's peak after
-  100 fC at the hot corners. Fix: the diode W 1.5 L 4 (was W 0.5) and M4 W 9.3 (was W 3.5; 4.27 uA at tt,
-  4.25 before): Vdsat 0.26 V at ff_hot, margin 53.0 mV there and 71.2 at ss_hot at vsh's peak;
-  enc 288.6 e at tt (enc_fold_e 88.0, 84.7 before), 355.1 at ss_hot, 292.1 at ss_cold, 225.9 at
-  ff_cold, 272.6 at ff_hot; function 12 of 12 and sequences every row met at tt, ss_cold and
-  ff_hot; power 341.85 uW. The held-peak INL at ff_hot fell from 0.506% to 0.081% (inl at
+  100 fC at the hot corners. Fix: the diode W 1.5 L 4 (was W 0.5) and M4 W 9.3 (was W 3.5; 4.27
+  uA at tt, 4.25 before): Vdsat 0.26 V at ff_hot, margin 53.0 mV there and 71.2 at ss_hot at
+  vsh's peak; enc 288.6 e at tt (enc_fold_e 88.0, 84.7 before), 355.1 at ss_hot, 292.1 at
+  ss_cold, 225.9 at ff_cold, 272.6 at ff_hot; function 12 of 12 and sequences every row met at
+  tt, ss_cold and ff_hot; power 341.85 uW; pm_csa 101.0 deg at ff_hot, 89.4 at ss_cold. The held-peak INL at ff_hot fell from 0.506% to 0.081% (inl at
   ff_hot): the 100 fC point's shortfall noted under "Shaper mirrors at ff_hot" was M4 in triode.
 - **Open: the peak detector's low-voltage cascode mirror** (drawn, so not changed here): Mn1 and
   Mn2 keep vcn - Vgs(Mnc) over them, 0.12 to 0.17 V, against Vdsat 0.08 V (ss_cold) to 0.20 V
