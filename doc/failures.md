@@ -769,6 +769,14 @@ tt, ss_cold and ff_hot, one change at a time in the order below, each on top of 
   ss_cold, 225.9 at ff_cold, 272.6 at ff_hot; function 12 of 12 and sequences every row met at
   tt, ss_cold and ff_hot; power 341.85 uW; pm_csa 101.0 deg at ff_hot, 89.4 at ss_cold. The held-peak INL at ff_hot fell from 0.506% to 0.081% (inl at
   ff_hot): the 100 fC point's shortfall noted under "Shaper mirrors at ff_hot" was M4 in triode.
+- **The other channel benches on the three changes together** (cells of commit 68b0bb5, `signoff
+  sim` a corner at a time): function 12 of 12 and sequences every row met at ss_hot and ff_cold
+  too (a lone ff_cold run prints dr3_second_event as not measured: 0.024 mV is under a fiftieth
+  of its 1.2 mV limit, which signoff takes for a missing prefix; over the five corners the worst
+  is ss_cold's 0.26 mV, as before); inl 0.104% (tt), 0.271% (ss_cold), 0.069% (ss_hot), 0.067%
+  (ff_cold), 0.081% (ff_hot); walk 26.3, 32.5, 30.7, 45.2, 51.2 ns (pending as before); tpeak_05
+  475.6 to 529.1 ns, tpeak_10 971.8 to 1013.7 ns; thr_fc 1.83 to 2.15 fC over 30 samples;
+  blh_base_tp1_1na -2.53 to 1.94 mV over 30 samples; pz_under's undershoot 1.22 to 1.45%.
 - **Open: the peak detector's low-voltage cascode mirror** (drawn, so not changed here): Mn1 and
   Mn2 keep vcn - Vgs(Mnc) over them, 0.12 to 0.17 V, against Vdsat 0.08 V (ss_cold) to 0.20 V
   (ff_hot). A denser vcn diode (Mcn) or a wider Mnc would raise their Vds, and the lowest x that
