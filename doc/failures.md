@@ -776,7 +776,7 @@ tt, ss_cold and ff_hot, one change at a time in the order below, each on top of 
   is ss_cold's 0.26 mV, as before); inl 0.104% (tt), 0.271% (ss_cold), 0.069% (ss_hot), 0.067%
   (ff_cold), 0.081% (ff_hot); walk 26.3, 32.5, 30.7, 45.2, 51.2 ns (pending as before); tpeak_05
   475.6 to 529.1 ns, tpeak_10 971.8 to 1013.7 ns; thr_fc 1.83 to 2.15 fC over 30 samples;
-  blh_base_tp1_1na -2.53 to 1.94 mV over 30 samples; pz_under's undershoot 1.22 to 1.45%.
+  base_tp1_1na_mv -2.53 to 1.94 mV over 30 samples; pz_under's undershoot 1.22 to 1.45%.
 - **Open: the peak detector's low-voltage cascode mirror** (drawn, so not changed here): Mn1 and
   Mn2 keep vcn - Vgs(Mnc) over them, 0.12 to 0.17 V, against Vdsat 0.08 V (ss_cold) to 0.20 V
   (ff_hot). A denser vcn diode (Mcn) or a wider Mnc would raise their Vds, and the lowest x that
