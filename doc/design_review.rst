@@ -43,8 +43,10 @@ loads (no block is drawn yet).
      - serious
      - The peak detector tracks (0.5 uA sink) until the sequencer arms, holds peaks while armed,
        and turns Mh off once found.
-     - function bench (trk/hld/pf per event); sequences bench (rearm runs). RST released
-       mid-pulse and a second event before RST: not built yet (pending).
+     - function bench (trk/hld/pf per event); sequences bench (rearm runs; RST released
+       mid-pulse, rows dr3_midpulse_false and dr3_midpulse_lost; a second event before RST,
+       row dr3_second_event); the logic bench around the model (RST during a pulse, a second
+       event before RST, row logic_bench).
    * - DR-4
      - Resetting C_TAC onto VBLR kicks the reference by 88 mV.
      - serious
