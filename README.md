@@ -36,7 +36,15 @@ Blocks (one subcircuit a file in `cells/`, hand-written SPICE):
 
 The event sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`), mapped by Yosys to
 sky130_fd_sc_hd and simulated from the kit's transistor-level cell netlists in every channel
-bench.
+bench. On its own it has a reset test in Icarus (every power-up state of its registers, and the
+mapped netlist from x), a self-checking bench around the channel model (`tb/`), and a run through
+the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate (`flow/`).
+
+`model/kazan_anode.sv` is a real-number SystemVerilog model of the channel with the IP's pins and
+the RTL sequencer inside. Its parameters come from block simulations at the same corner (the
+model bench, `measure/model.py`), and it is held to the transistors on a 50 fC event. Records too
+long for CI run on it (`make model-records`, `doc/model_records.md`). The datasheet is
+`doc/datasheet.md`.
 
 ## Operation
 
@@ -128,8 +136,8 @@ each corner: `doc/cpu_time.md`.
 
 ## Commands
 
-The main job (the whole channel at typical on one 50 fC event, printing its held amplitude and
-event time):
+The main job (the whole channel at typical on one 50 fC event, as a fast charge and as a 500 ns
+ramp, printing each one's held amplitude and event time):
 
     make event
 
@@ -141,6 +149,9 @@ the list of rows and parts still pending):
 Both set up what they need on a fresh machine of this kind (a Python virtual environment in
 `build/` with numpy and pytest; the sequencer's synthesis and netlist). One bench at one corner
 while designing: `make sim-shape CORNER=tt` (any bench name of `signoff/kazan_anode.toml`).
+The datasheet's curves from a whole run's records: `make datasheet-plots` (matplotlib, installed
+into the same environment). The model's parameter file at one corner and its long records:
+`make model-params CORNER=tt`, `make model-records`.
 
 ## Tools
 
@@ -148,20 +159,26 @@ The project needs `signoff`, the sign-off command installed on this machine: it 
 at every corner of the specification, with fixed-seed mismatch where a row asks for it, and holds
 each figure to the locked limits. Its last line is the verdict; only **SIGNOFF PASS** is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs
-Yosys (with read_slang), ngspice, Magic, Python 3 and the SKY130 kit under `PDK_ROOT`.
+Yosys (with read_slang), ngspice, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, Python 3 and the SKY130 kit under `PDK_ROOT`.
 
 ## Layout of the repository
 
 - `cells/` block netlists (hand-written SPICE) and the channel top; `layout/pkd.tcl` the peak
   detector's layout script (`make layout`, into `build/layout/`).
-- `rtl/` the event sequencer; `scripts/` its synthesis script, the SPICE writer for the mapped
-  netlist, the layout picture's script, and the CPU table of a whole run (`make cpu-table`,
-  doc/cpu_time.md).
+- `rtl/` the event sequencer; `tb/` its reset test and its self-checking bench around the model;
+  `flow/` its run through the stock OpenROAD flow (script, configuration, constraints).
+- `model/` the channel's real-number model, its design parameter file and the parameter file of
+  the model bench at tt, and a one-event bench.
+- `scripts/` the sequencer's synthesis script, the SPICE writer for the mapped netlist, the
+  layout picture's script, the CPU table of a whole run (`make cpu-table`, doc/cpu_time.md), the
+  datasheet's curves, the power bench's metered copy of the top, and the model's records.
 - `benches/` plain ngspice decks and the fixtures they include (the stability bench's loop
   breaks in `benches/loop_breaks.txt`); `measure/` the measurements that the benches' post
   scripts and command benches make, tested in `tests/` (planted faults in `tests/faults/`).
 - `signoff/` the configurations (`kazan_anode.toml`, the channel; `pkd.toml`, the drawn peak
   detector alone), the locked limits (copied unchanged) and the pending list.
-- `doc/` the design review table, the shaper's level and noise plan, the design failures met,
-  the crossed corners (`doc/crossed_corners.md`, run outside CI with `doc/crossed/`), and each
+- `doc/` the datasheet and its curves, the peak detector's own datasheet, the design review
+  table, the shaper's level and noise plan, the design failures met, the crossed corners
+  (`doc/crossed_corners.md`, run outside CI with `doc/crossed/`), the model's records, and each
   bench's CPU time at each corner.
