@@ -306,8 +306,10 @@ its blocks at tt and at the corners; each row names the run that covers it.
        A3's and A4's had Vsd 0.164 V against Vdsat 0.213 V.
      - serious
      - A2's output device regular-Vt; A3's and A4's mirrors W 24 L 1 over 20 kOhm (Vsd 0.20
-       V against 0.11 V at ff_hot). Not done: a bench printing every signal-path device's
-       margin over Vdsat, at rest and at full scale.
+       V against 0.11 V at ff_hot). The margin bench prints each listed device's margin at
+       rest and at full scale; the bias block's cascode gate, the TAC's OTA1 pair and the
+       charge amplifier's load resized by it. Open: the peak detector's cascode mirror (its
+       redraw).
      - function 12 of 12 at every corner; pm_shaper1 51.9, pm_shaper2 68.7 deg at ff_hot (CI,
        commit f3d8a3f). The margin bench (benches/margin_devices.txt, measure/margin.py; rows
        margin_rest, margin_fs and the same over the blocks read by name, at least 50 mV), run by
@@ -316,7 +318,7 @@ its blocks at tt and at the corners; each row names the run that covers it.
        "Saturation margin"): the blocks read by name keep at least 56.5 mV at rest (the reset
        stack's Mf8, ff_cold) and 53.0 mV at full scale (the charge amplifier's load, ff_hot);
        the drawn peak detector's cascode mirror reads -28.9 (ff_hot) to 41.2 mV (ss_cold) at
-       rest, pending.
+       rest, pending. The same figures in the whole CI run of commit 4b58d57.
    * - RV-18
      - PZ1's four Mf copies were one W 1.68 stack: the kit's width-binned models gave it 4.71
        times Mf's current at ss_cold (3.79 at tt); vsh stood 3.3 mV over VBLR 4.75 us after a
