@@ -34,7 +34,7 @@ XMpd pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 
 XMcpn vcp bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the PMOS cascode bias diode
 XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dense diode: vcp = vdd - 0.8 V, so Mp keeps about 0.26 V and Mpc about 0.38 V at tt (0.2 V is Mpc's least, at ff_hot)
 XMcs vcn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the NMOS cascode bias diode
-XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dense diode: vcn = 0.76 V, Mn keeps about 0.16 V (low-voltage cascode)
+XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dense diode (L 16): Mn keeps 0.26 V at tt, 0.23 V at ss_cold and 0.32 V at ff_hot against a Vdsat of 0.12, 0.07 and 0.18 V (low-voltage cascode, tracking at rest); x's floor rises with it, still under the 0.5 V that Mh needs at 6 uA
 * --- input stage: lvt NMOS pair, folded into x ---
 XMt tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=44 l=2 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ tail 12.4 uA (gm1 = 133 uS a side sets the loop speed at I_PF); L=2 so it moves little with vin's level
 XM1 f1 vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vin side; near weak inversion for gm/Id; 2.4 um2 gate: its charge as the pair switches after the peak moves Ch little

@@ -308,8 +308,8 @@ its blocks at tt and at the corners; each row names the run that covers it.
      - A2's output device regular-Vt; A3's and A4's mirrors W 24 L 1 over 20 kOhm (Vsd 0.20
        V against 0.11 V at ff_hot). The margin bench prints each listed device's margin at
        rest and at full scale; the bias block's cascode gate, the TAC's OTA1 pair and the
-       charge amplifier's load resized by it. Open: the peak detector's cascode mirror (its
-       redraw).
+       charge amplifier's load resized by it; the peak detector's cascode bias diode Mcn L 16
+       (redrawn).
      - function 12 of 12 at every corner; pm_shaper1 51.9, pm_shaper2 68.7 deg at ff_hot (CI,
        commit f3d8a3f). The margin bench (benches/margin_devices.txt, measure/margin.py; rows
        margin_rest, margin_fs and the same over the blocks read by name, at least 50 mV), run by
@@ -318,7 +318,8 @@ its blocks at tt and at the corners; each row names the run that covers it.
        "Saturation margin"): the blocks read by name keep at least 56.5 mV at rest (the reset
        stack's Mf8, ff_cold) and 53.0 mV at full scale (the charge amplifier's load, ff_hot);
        the drawn peak detector's cascode mirror reads -28.9 (ff_hot) to 41.2 mV (ss_cold) at
-       rest, pending. The same figures in the whole CI run of commit 4b58d57.
+       rest in the whole CI run of commit 4b58d57; with Mcn at L 16 margin_rest reads at least
+       56.5 mV and margin_fs 53.0 mV at the five corners (signoff sim margin).
    * - RV-18
      - PZ1's four Mf copies were one W 1.68 stack: the kit's width-binned models gave it 4.71
        times Mf's current at ss_cold (3.79 at tt); vsh stood 3.3 mV over VBLR 4.75 us after a
@@ -349,8 +350,9 @@ its blocks at tt and at the corners; each row names the run that covers it.
      - The pf comparator rests about one sigma of its offset below firing: a channel whose pf
        rests high arms only on a steep pulse and loses an event near its threshold.
      - serious
-     - Not fixed yet: the resting margin is raised with the peak detector's next cut and its
-       redraw (Msk against I_PF). The bench reads it now.
+     - Not fixed yet. Msk doubled met the row (0 of 30, 56.7 mV at tt) but held a 2 fC ramp at
+       0.5 us 2.36 mV high (function 11 of 12): the margin goes with the peak detector's next
+       cut, without moving Mh's resting current. The bench reads it now.
      - pkd_hold: row pkd_pf_rest, 1 of 30 samples at tt rest with pf high (signoff/pending);
        vpf - x at nominal 22.0 (tt), 14.1 (ss_cold), 12.1 (ss_hot), 25.1 (ff_cold), 30.7 mV
        (ff_hot), printed as pkd_pf_rest_margin.

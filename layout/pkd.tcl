@@ -200,7 +200,9 @@ set x 2.0
 set x [mos Mb0  nfet_01v8_lvt 4 2 1 $x dn];      sd Mb0 {vss -};   gate Mb0 bias; diode Mb0 1; bulk Mb0
 set x [mos Mpr  nfet_01v8_lvt 2 2 1 $x dn];      sd Mpr {vss pref}; gate Mpr bias; bulk Mpr
 set x [mos Mcpn nfet_01v8_lvt 2 2 1 $x dn];      sd Mcpn {vss vcp}; gate Mcpn bias; bulk Mcpn
-set x [mos Mcn  nfet_01v8_lvt 0.42 8 1 $x dn];   sd Mcn {vss -};   gate Mcn vcn; diode Mcn 1; bulk Mcn
+# (Mcn, the cascode bias diode, sits at the row's end: its L 16 would move the comparator away
+# from its loads above; this gap keeps every device after it where the row was drawn)
+set x [expr {$x + 10.03}]
 # tail: 8 fingers of 5.5 um
 set x [mos Mt   nfet_01v8_lvt 5.5 2 8 $x dn];    sd Mt {vss tail vss tail vss tail vss tail vss}; gate Mt bias 3; bulk Mt
 # input pair M1/M2: two 4 um units each, common centroid A B B A between dummies
@@ -253,6 +255,7 @@ set x [mos Msr  nfet_01v8_lvt 2.46 2 1 $x dn];    sd Msr {vss s1}; gate Msr bias
 set x [mos Mqa  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqa {qt qa}; gate Mqa vh; bulk Mqa
 set x [mos Mqb  nfet_01v8_lvt 4 1 1 $x dn];      sd Mqb {qt vdd}; gate Mqb vin; bulk Mqb
 set x [mos Mtt  nfet_01v8_lvt 2.4 2 2 $x dn];    sd Mtt {vss qt vss}; gate Mtt bias; bulk Mtt
+set x [mos Mcn  nfet_01v8_lvt 0.42 16 1 $x dn];  sd Mcn {vss -};   gate Mcn vcn; diode Mcn 1; bulk Mcn
 set XBOT $x
 
 # top of the bottom row, channel B above it

@@ -840,3 +840,28 @@ tt, ss_cold and ff_hot, one change at a time in the order below, each on top of 
   (ff_hot). A denser vcn diode (Mcn) or a wider Mnc would raise their Vds, and the lowest x that
   Mh needs at 6 uA (0.5 V at ss_cold) bounds how far; signoff/pending, rows margin_rest and
   margin_fs.
+
+## Peak detector: cascode bias and resting margin (RV-12, RV-13)
+
+Figures from `signoff sim signoff/kazan_anode.toml BENCH --corner C` with the drawn block
+extracted unless a line says `--schematic`, on main's cells of commit 4b58d57 with each change.
+
+- **The low-voltage cascode mirror Mn1/Mn2 below 50 mV of Vds over Vdsat** (margin bench, whole
+  CI run of commit 4b58d57): 9.2 (tt) to -28.9 mV (ff_hot) at rest. Mn's Vds is Vgs(Mcn) less
+  Vgs(Mnc), and the cascode bias diode Mcn (W 0.42 L 8 at 0.5 uA) left 0.12 to 0.17 V. Fix: Mcn
+  L 16; Mn1 keeps 0.26 V (tt), 0.23 V (ss_cold) and 0.32 V (ff_hot) against Vdsat 0.12, 0.07 and
+  0.18 V at rest. margin_rest at least 56.5 mV and margin_fs at least 53.0 mV at the five corners
+  (the least now in other blocks: the reset stack's Mf8 at ff_cold, the charge amplifier's load
+  at ff_hot); function 12 of 12 and sequences every row met at tt; pkd.toml DRC 0, LVS match,
+  pkd_inl met. The drawing puts Mcn at the bottom row's end and leaves its old place empty, so
+  that the comparator stays under its loads (a longer Mcn in place moved the comparator's risers
+  onto each other); the block grows from 210.9 to 228.9 um wide.
+- **pf's resting margin, Msk doubled (tried, not kept)**: Msk W 0.42 L 2.5 (was L 5): 72 nA at tt,
+  45 nA at ss_cold, 117 nA at ff_hot (schematic .op, tracking at rest); pkd_hold at tt over 30
+  samples: pkd_pf_rest 0 of 30 (1 before), vpf - x 56.7 mV at nominal (22.0), and pkd_pf_walk
+  101.9 ns (131.7), held error's sigma at 100 fC 0.30 mV (0.82). But the channel's 2 fC ramp at
+  0.5 us was held 2.36 mV over vsh's 8.27 mV rise at tt, against the function bench's 2.07 mV
+  (a quarter of the amplitude): function 11 of 12. At arming Msk's current leaves vh's node
+  while the loop, slow at nA, still holds Mh at it, and Ch takes the difference. A resting margin
+  that does not move Mh's resting current (I_PF lowered only while trk is high, for example)
+  would keep the small events; it goes with the peak detector's next cut.
