@@ -350,12 +350,15 @@ its blocks at tt and at the corners; each row names the run that covers it.
      - The pf comparator rests about one sigma of its offset below firing: a channel whose pf
        rests high arms only on a steep pulse and loses an event near its threshold.
      - serious
-     - Not fixed yet. Msk doubled met the row (0 of 30, 56.7 mV at tt) but held a 2 fC ramp at
-       0.5 us 2.36 mV high (function 11 of 12): the margin goes with the peak detector's next
-       cut, without moving Mh's resting current. The bench reads it now.
-     - pkd_hold: row pkd_pf_rest, 1 of 30 samples at tt rest with pf high (signoff/pending);
-       vpf - x at nominal 22.0 (tt), 14.1 (ss_cold), 12.1 (ss_hot), 25.1 (ff_cold), 30.7 mV
-       (ff_hot), printed as pkd_pf_rest_margin.
+     - The bench reads it (row pkd_pf_rest). With the cascode mirror saturated (RV-13's Mcn at
+       L 16) no sample rests high; the nominal margin is unchanged, short of four sigma. Msk
+       doubled gave 56.7 mV at tt but held a 2 fC ramp at 0.5 us 2.36 mV high (function 11 of
+       12): a wider margin goes with the peak detector's next cut, without moving Mh's resting
+       current.
+     - pkd_hold: row pkd_pf_rest, 1 of 30 samples at tt rested with pf high (whole CI run of
+       commit 4b58d57), 0 of 30 with Mcn at L 16 (commit b3ab294); vpf - x at nominal 22.0 (tt),
+       14.1 (ss_cold), 12.0 (ss_hot), 25.1 (ff_cold), 29.2 mV (ff_hot), printed as
+       pkd_pf_rest_margin; 10.9 to 96.9 mV over the 30 samples.
    * - RV-15
      - README's table came from one run and the figures under it from three others.
      - minor

@@ -856,12 +856,20 @@ extracted unless a line says `--schematic`, on main's cells of commit 4b58d57 wi
   pkd_inl met. The drawing puts Mcn at the bottom row's end and leaves its old place empty, so
   that the comparator stays under its loads (a longer Mcn in place moved the comparator's risers
   onto each other); the block grows from 210.9 to 228.9 um wide.
-- **pf's resting margin, Msk doubled (tried, not kept)**: Msk W 0.42 L 2.5 (was L 5): 72 nA at tt,
-  45 nA at ss_cold, 117 nA at ff_hot (schematic .op, tracking at rest); pkd_hold at tt over 30
-  samples: pkd_pf_rest 0 of 30 (1 before), vpf - x 56.7 mV at nominal (22.0), and pkd_pf_walk
-  101.9 ns (131.7), held error's sigma at 100 fC 0.30 mV (0.82). But the channel's 2 fC ramp at
-  0.5 us was held 2.36 mV over vsh's 8.27 mV rise at tt, against the function bench's 2.07 mV
-  (a quarter of the amplitude): function 11 of 12. At arming Msk's current leaves vh's node
-  while the loop, slow at nA, still holds Mh at it, and Ch takes the difference. A resting margin
-  that does not move Mh's resting current (I_PF lowered only while trk is high, for example)
-  would keep the small events; it goes with the peak detector's next cut.
+- **The cascode bias also settled pf's resting row** (whole CI run of commit b3ab294, Mcn at L 16
+  alone): pkd_pf_rest 0 of 30 samples at tt (1 of 30 before), pkd_pf_walk 101.9 ns (131.7), pf
+  delay's sigma at 5 fC 24.2 ns (34.6), the held-peak INL over mismatch 0.23% (0.26). The
+  nominal vpf - x is unchanged (22.0 mV at tt, 12.0 at ss_hot, 29.2 at ff_hot): with the mirror
+  in triode, a sample's mirror mismatch moved the fold's balance and so vh's tracking offset, and
+  that sample rested with pf high. Over the 30 samples vpf - x reads 10.9 to 96.9 mV (mean 29.4,
+  sigma 17.4), not the four sigma of the comparator's offset that the review asks for. The
+  loop's margin at 2 nA fell with the mirror's higher output resistance: pm_pkd 47.0 deg at
+  ff_cold (49.3 before; row at least 45).
+- **Msk doubled for pf's resting margin (tried with Mcn at L 16, not kept)**: Msk W 0.42 L 2.5
+  (was L 5): 72 nA at tt, 45 nA at ss_cold, 117 nA at ff_hot (schematic .op, tracking at rest);
+  vpf - x 56.7 mV at tt, pkd_pf_rest 0 of 30. But the channel's 2 fC ramp at 0.5 us was held
+  2.36 mV over vsh's 8.27 mV rise at tt, against the function bench's 2.07 mV (a quarter of the
+  amplitude): function 11 of 12. At arming Msk's current leaves vh's node while the loop, slow
+  at nA, still holds Mh at it, and Ch takes the difference. A resting margin that does not move
+  Mh's resting current (I_PF lowered only while trk is high, for example) would keep the small
+  events; it goes with the peak detector's next cut.
