@@ -58,7 +58,7 @@ long for CI run on it (`make model-records`, `doc/model_records.md`). The datash
 ## Results
 
 From the whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs `make test`) of
-commit 4b58d57: every bench at every corner, both configurations, verdict SIGNOFF OPEN for each
+commit 1aed29e: every bench at every corner, both configurations, verdict SIGNOFF OPEN for each
 (everything that failed is listed in `signoff/pending`), and the three planted faults of the
 channel's configuration and the layout fault of the peak detector's each caught. The peak
 detector is drawn and extracted in every channel bench and in the blocks' benches that use it
@@ -67,27 +67,27 @@ other blocks are transistor-level netlists with estimated wire loads). The whole
 (function) run with VTH 0.706 V, about 1 fC over VBLR. A 2 fC event needs VTH below 2 fC. The
 power rows read the channel waiting for events (RST low after a clear, tracking, no charge) at
 TRIM code 15, the code that draws the most; over 20 us with one 50 fC fast event and one 50 fC
-ramp the same bench reads 334.25 uW (0.5 us) and 335.78 uW (1 us).
+ramp the same bench reads 334.23 uW (0.5 us) and 335.76 uW (1 us).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole channel on transistors: of 12 events (2, 20, 100 fC; fast pulse and 500 ns ramp; 0.5 and 1 us), those armed, held and timed | at least 12 | 12 | events | tt | 12 | 12 | met on the schematic |
 | Whole channel on transistors, every corner: events armed, held and timed, of 12 | at least 12 | 12 | events | tt | 12 | 12 | met on the schematic |
-| Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 | 0.27132 | % FS | ss_cold | 0.067019 | 0.27132 | met on the schematic |
+| Held-peak INL over 2 to 100 fC, 1 us, read 2 us after peak-found, fast pulse and 500 ns ramp, extracted peak detector | at most 1 | 0.26897 | % FS | ss_cold | 0.067406 | 0.26897 | met on the schematic |
 | ENC estimate from .noise at 3 pF, 1 nA, 1 us, worst corner | at most 400 | 355.12 | e rms | ss_hot | 225.94 | 355.12 | met on the schematic |
-| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 51.244 | ns | ff_hot | 26.255 | 51.244 | missed on the schematic |
+| Event-time walk read from the TAC over 5 to 100 fC, 1 us, 500 ns charge ramp | at most 20 | 52.436 | ns | ff_hot | 25.972 | 52.436 | missed on the schematic |
 | Peaking time, 0.5 us setting, fast charge input | at least 450, at most 550 | 529.14 | ns | ss_hot | 475.63 | 529.14 | met on the schematic |
 | Peaking time, 1 us setting, fast charge input | at least 900, at most 1100 | 971.77 | ns | ff_hot | 971.77 | 1013.7 | met on the schematic |
 | Discriminator threshold at 2 fC after the 4-bit trim: mean -+ 3 sigma over fixed-seed mismatch | at least 1.5, at most 2.5 | 1.6597 | fC | tt, 3sigma of 30 samples | 1.6597 | 2.333 | met on the schematic |
 | Discriminator threshold spread before trim, 1 sigma (reported) | no limit | 0.42095 | fC | tt, sigma of 30 samples | 0.42095 | 0.42095 | measured on the schematic (stretch) |
-| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 341.85 | uW | tt | 341.85 | 341.85 | met on the schematic |
-| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 341.85 | uW | tt | 341.85 | 341.85 | met on the schematic |
-| Real-number model held amplitude against the transistors at 50 fC | at most 2 | 0.45878 | % FS | tt | 0.34289 | 0.45878 | met on the schematic |
+| Channel power, 0.5 us setting, 1.8 V, 27 C | at most 360 | 341.84 | uW | tt | 341.84 | 341.84 | met on the schematic |
+| Channel power, 1 us setting, 1.8 V, 27 C | at most 360 | 341.83 | uW | tt | 341.83 | 341.83 | met on the schematic |
+| Real-number model held amplitude against the transistors at 50 fC | at most 2 | 0.495 | % FS | tt | 0.36829 | 0.495 | met on the schematic |
 | Phase margin, charge amplifier loop, 3 pF detector | at least 45 | 89.367 | deg | ss_cold | 89.367 | 101.04 | met on the schematic |
 | Phase margin, shaper section 1, both speeds | at least 45 | 51.897 | deg | ff_hot | 51.897 | 56.257 | met on the schematic |
 | Phase margin, shaper section 2, both speeds | at least 45 | 68.677 | deg | ff_hot | 68.677 | 81.397 | met on the schematic |
 | Phase margin, baseline-holder loop around the shaper | at least 45 | 88.393 | deg | ff_cold | 88.393 | 89.097 | met on the schematic |
-| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA) | at least 45 | 49.29 | deg | ff_cold | 49.29 | 60.852 | met on the schematic |
+| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA) | at least 45 | 46.965 | deg | ff_cold | 46.965 | 60.932 | met on the schematic |
 | Phase margin, held-amplitude output buffer, with its output load | at least 45 | 61.163 | deg | ff_hot | 61.163 | 76.405 | met on the schematic |
 | Phase margin, TAC output buffer, with its output load | at least 45 | 61.163 | deg | ff_hot | 61.163 | 76.405 | met on the schematic |
 | Self-biased reference: bias current within 5% of final, from the start of a 10 us supply ramp, all nodes at 0 | at most 50 | 11.882 | us | ss_cold | 9.8339 | 11.882 | met on the schematic |
@@ -97,55 +97,55 @@ ramp the same bench reads 334.25 uW (0.5 us) and 335.78 uW (1 us).
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 17.257 | ns | tt | 17.257 | 17.257 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.34213 | ns | tt | 0.34213 | 0.34213 | met |
 | ENC estimate at typical (stretch) | at most 300 | 288.6 | e rms | tt | 288.6 | 288.6 | met on the schematic (stretch) |
-| Event-time walk (stretch) | at most 10 | 51.244 | ns | ff_hot | 26.255 | 51.244 | missed on the schematic (stretch) |
-| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA), fast transistors at 85 C and 1.7 V | at least 45 | 57.673 | deg | ff_hot vdd=1.7 | 57.673 | 57.673 | met on the schematic |
+| Event-time walk (stretch) | at most 10 | 52.436 | ns | ff_hot | 25.972 | 52.436 | missed on the schematic (stretch) |
+| Phase margin, peak-detector tracking loop, worst over its tracking currents (2 nA to 6 uA), fast transistors at 85 C and 1.7 V | at least 45 | 57.534 | deg | ff_hot vdd=1.7 | 57.534 | 57.534 | met on the schematic |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: runs that leave the channel armed with no FLAG | at most 0 | 0 | runs | tt | 0 | 0 | met on the schematic |
-| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.0016309 | mV | ss_hot | 0.00070938 | 0.0016309 | met on the schematic |
+| VBLR's largest move when a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0.1 | 0.0016266 | mV | ss_hot | 0.00071229 | 0.0016266 | met on the schematic |
 | disc or FLAG rising edges after a 20 ns or 2 us RST resets the TAC after a full ramp | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Held 100 fC peak, 0.3 us RST, then 5 fC 1, 2 and 3 us later: events lost (no FLAG), the peak detector not ready within 1 us of RST | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | 2 fC fast 1 us after a 0.3 us RST that follows a held 100 fC peak, 1 nA leakage: event lost (no FLAG) | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
 | RST released at the peak of a 100 fC pulse: FLAG rises before the next event | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | 20 fC fast 2.2 us after RST was released at the peak of a 100 fC pulse: event lost (no FLAG) | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
-| A 100 fC ramp 1.7 us after a found 20 fC event, before RST: PK_OUT's move (0.2% of full scale, a fifth of the INL row) | at most 1.2 | 0.25973 | mV | ss_cold | 0.024278 | 0.25973 | met on the schematic |
-| Peak detector alone, 500 ns ramp at 1 us: held amplitude's largest residual from a line over 2 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 0.5 | 0.26244 | % FS | tt, 3sigma of 30 samples | -0.10636 | 0.26244 | met on the schematic |
-| Peak detector alone, 500 ns ramp at 1 us: spread of pf's delay after the true peak over 5 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 20 | 131.71 | ns | tt, 3sigma of 30 samples | -23.534 | 131.71 | missed on the schematic |
-| Peak detector alone: held error at 100 fC (600 mV), 1 sigma over fixed-seed mismatch (reported) | no limit | 0.81799 | mV | tt, sigma of 30 samples | 0.81799 | 0.81799 | measured on the schematic (stretch) |
-| Peak detector alone: pf's delay after the true peak at 5 fC, 1 sigma over fixed-seed mismatch (reported) | no limit | 34.635 | ns | tt, sigma of 30 samples | 34.635 | 34.635 | measured on the schematic (stretch) |
-| Peak detector alone, tracking at rest: pf high (1) or low (0), every one of 30 fixed-seed mismatch samples | at most 0 | 1 | high | tt sample 1 | 0 | 1 | missed on the schematic |
-| Peak detector alone, tracking at rest: vpf less x, Mh's gate, at the pf comparator's inputs (reported at each corner) | no limit | 21.989 | mV | tt | 12.056 | 30.662 | measured on the schematic (stretch) |
+| A 100 fC ramp 1.7 us after a found 20 fC event, before RST: PK_OUT's move (0.2% of full scale, a fifth of the INL row) | at most 1.2 | 0.25695 | mV | ss_cold | 0.024487 | 0.25695 | met on the schematic |
+| Peak detector alone, 500 ns ramp at 1 us: held amplitude's largest residual from a line over 2 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 0.5 | 0.19137 | % FS | tt, 3sigma of 30 samples | -0.042755 | 0.19137 | met on the schematic |
+| Peak detector alone, 500 ns ramp at 1 us: spread of pf's delay after the true peak over 5 to 100 fC, mean + 3 sigma over fixed-seed mismatch | at most 20 | 101.93 | ns | tt, 3sigma of 30 samples | 4.4115 | 101.93 | missed on the schematic |
+| Peak detector alone: held error at 100 fC (600 mV), 1 sigma over fixed-seed mismatch (reported) | no limit | 0.35629 | mV | tt, sigma of 30 samples | 0.35629 | 0.35629 | measured on the schematic (stretch) |
+| Peak detector alone: pf's delay after the true peak at 5 fC, 1 sigma over fixed-seed mismatch (reported) | no limit | 24.192 | ns | tt, sigma of 30 samples | 24.192 | 24.192 | measured on the schematic (stretch) |
+| Peak detector alone, tracking at rest: pf high (1) or low (0), every one of 30 fixed-seed mismatch samples | at most 0 | 0 | high | tt sample 1 | 0 | 0 | met on the schematic |
+| Peak detector alone, tracking at rest: vpf less x, Mh's gate, at the pf comparator's inputs (reported at each corner) | no limit | 21.986 | mV | tt | 12.038 | 29.196 | measured on the schematic (stretch) |
 | TAC ramp slope read at TAC_OUT through its buffer and the bus: mean -+ 3 sigma over fixed-seed mismatch | at least 0.08, at most 0.18 | 0.10793 | mV/ns | tt, 3sigma of 30 samples | 0.10793 | 0.12908 | met on the schematic |
 | vsh's DC baseline less VBLR at 1 nA, 1 us, front end: mean -+ 3 sigma over fixed-seed mismatch | at least -7.2, at most 7.2 | -3.9163 | mV | tt, 3sigma of 30 samples | -3.9163 | 3.5191 | met on the schematic |
 | Undershoot after 100 fC (fast charge, 1 us), % of the peak: 1 sigma over fixed-seed mismatch (reported) | no limit | 0.055117 | % | tt, sigma of 30 samples | 0.055117 | 0.055117 | measured on the schematic (stretch) |
-| Least Vds - Vdsat of the devices that the signal path needs saturated, channel at rest (RST low, tracking, 1 nA), both speeds | at least 50 | -28.876 | mV | ff_hot | -28.876 | 41.222 | missed on the schematic |
-| Least Vds - Vdsat of the devices that the signal path needs saturated, at full scale: vsh's peak after 100 fC (fast, 1 us) and the held state | at least 50 | -18.635 | mV | ff_hot | -18.635 | 55.181 | missed on the schematic |
+| Least Vds - Vdsat of the devices that the signal path needs saturated, channel at rest (RST low, tracking, 1 nA), both speeds | at least 50 | 56.482 | mV | ff_cold | 56.482 | 84.997 | met on the schematic |
+| Least Vds - Vdsat of the devices that the signal path needs saturated, at full scale: vsh's peak after 100 fC (fast, 1 us) and the held state | at least 50 | 52.961 | mV | ff_hot | 52.961 | 89.003 | met on the schematic |
 | Least Vds - Vdsat at rest, as margin_rest, over the blocks simulated from their schematics (all but the drawn peak detector) | at least 50 | 56.482 | mV | ff_cold | 56.482 | 84.997 | met on the schematic |
-| Least Vds - Vdsat at full scale, as margin_fs, over the blocks simulated from their schematics (all but the drawn peak detector) | at least 50 | 52.961 | mV | ff_hot | 52.961 | 89.004 | met on the schematic |
+| Least Vds - Vdsat at full scale, as margin_fs, over the blocks simulated from their schematics (all but the drawn peak detector) | at least 50 | 52.961 | mV | ff_hot | 52.961 | 89.003 | met on the schematic |
 
 The same run, besides the table:
 
-- function 12 of 12 at every corner. walk 26.3 (tt), 32.5 (ss_cold), 30.7 (ss_hot), 45.2
-  (ff_cold), 51.2 ns (ff_hot). INL 0.07 to 0.27% (ss_cold).
+- function 12 of 12 at every corner. walk 26.0 (tt), 32.1 (ss_cold), 30.1 (ss_hot), 46.0
+  (ff_cold), 52.4 ns (ff_hot). INL 0.07 to 0.27% (ss_cold).
 - TAU codes 3 (tt), 1 (ss_cold), 0 (ss_hot), 6 (ff_cold), 5 (ff_hot). ENC at tt 289 e, of which
   input device 125, reset 45, fold and load 88, shaper 227, baseline holder 25, bias 33, leakage
   66 and the bench's own sources 21 e (each in quadrature); at ss_hot 355 e with the shaper's
   share 290 e and a gain of 4.99 mV/fC at TAU code 0. Referred to the gain for a 500 ns ramp of
   the same charge: 311 e at tt, 383 e at ss_hot.
-- The model against the transistors at 50 fC: 0.34 to 0.46% of full scale (tt: 300.8 against
-  298.1 mV). The sequencer: 0 failures over 192 fixed-seed sequences around the model, 0 unknown
+- The model against the transistors at 50 fC: 0.37 to 0.50% of full scale (tt: 300.9 against
+  297.9 mV). The sequencer: 0 failures over 192 fixed-seed sequences around the model, 0 unknown
   outputs after reset, and after the stock flow 0 routing violations, worst setup slack 17.26 ns
   and hold slack 0.34 ns over the slow and fast corners with a 5% derate.
-- Saturation margin of the blocks simulated from their schematics: at least 56.5 mV at rest and
-  53.0 mV at full scale over the corners; the drawn peak detector's low-voltage cascode mirror
-  reads 9.2 (tt) down to -28.9 mV (ff_hot) at rest (rows margin_rest and margin_fs, pending).
+- Saturation margin (every device that the signal path needs saturated, the drawn peak detector
+  included): at least 56.5 mV at rest (ff_cold) and 53.0 mV at full scale (ff_hot).
 - The drawn peak detector alone (`signoff run signoff/pkd.toml`): zero DRC errors, LVS match,
-  pkd_inl met at every corner; pf's delay after the peak at 5 fC less that at 100 fC (row
-  pkd_tpf_walk, -20 to 20 ns) -99.6 ns at ff_hot, missed. Its datasheet: `doc/pkd_datasheet.md`.
+  pkd_inl at most 0.298% of full scale (met); pf's delay after the peak at 5 fC less that at 100
+  fC (row pkd_tpf_walk, -20 to 20 ns) -100.6 ns at ff_hot, missed. Its datasheet:
+  `doc/pkd_datasheet.md`.
 - Planted faults: the TAC's ramp copy doubled, caught by tac_slope_match (0.255 mV/ns against
   0.18); vsh's wire estimate written 3p for 30f in the channel's top, caught by model_agree (12.3
   to 20.4% of full scale); valid_q left out of the sequencer's reset, caught by logic_reset (651
   unknown outputs); a pair's drain wired to the other side in the peak detector's layout, caught
   by LVS.
-- On the machine that ran it, the whole `.ci/run` took 18.9 minutes of wall time and 124
+- On the machine that ran it, the whole `.ci/run` took 19.4 minutes of wall time and 127
   CPU-minutes on 8 cores.
 
 The crossed corners, run outside CI, are in `doc/crossed_corners.md`. CPU time of each bench at

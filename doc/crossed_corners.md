@@ -22,9 +22,12 @@ Every figure below is from one run of each bench at each crossing on the cells o
 TAC's OTA1 pair W 1.5 L 6, on top of the shaper's and the baseline holder's cells of commit
 7312c80):
 `signoff sim doc/crossed/crossed_corners.toml startup tac_slope blh_base pz_under noise shape stab
-pkd_hold margin function --corner C --samples 0 -j 3`. The stability bench holds each loop with
-only its own blocks; pkd_hold holds the drawn peak detector alone; margin and function hold the
-whole channel. Limits are the locked rows' or the project's where a row reads the figure.
+pkd_hold margin function --corner C --samples 0 -j 3`; the rows of the peak detector's benches
+(stab's pm_pkd, pkd_hold, margin) again on the cells of commit b3ab294, whose peak detector's
+cascode bias diode Mcn is L 16 (`signoff sim doc/crossed/crossed_corners.toml margin pkd_hold
+stab --corner C --samples 0 -j 1`). The stability bench holds each loop with only its own
+blocks; pkd_hold holds the drawn peak detector alone; margin and function hold the whole channel.
+Limits are the locked rows' or the project's where a row reads the figure.
 
 | block (bench) | x_ss_lowrc | x_ff_hot_lowv | x_ff_highrc |
 |---|---|---|---|
@@ -34,11 +37,11 @@ whole channel. Limits are the locked rows' or the project's where a row reads th
 | pole-zero (pz_under: undershoot %, fast / ramp) | 1.70 / 1.55 | 1.64 / 1.51 | 1.16 / 1.12 |
 | front end (noise: TAU code, calibrated peaking ns, gain mV/fC, enc_e, row at most 400) | 7, 1030, 6.89, 221 | 5, 982, 6.56, 280 | 0, 1058, 4.93, 355 |
 | shaper (shape: tpeak_10 / tpeak_05 ns at the calibrated code, rows 900 to 1100 / 450 to 550) | 1030 / 484 | 982 / 485 | 1058 / **564** |
-| loops (stab: pm_pkd, worst case, row at least 45 deg) | 47.6 | 57.7 | 63.8 |
+| loops (stab: pm_pkd, worst case, row at least 45 deg; Mcn L 16) | 46.9 | 57.5 | 63.8 |
 | loops (stab: the other six rows, worst, deg) | 52.0 (shaper 1) | 51.3 (shaper 1) | 55.7 (shaper 1) |
-| peak detector (pkd_hold: pf_walk_ns; held_inl_pct; pf's resting margin mV) | 65.6; 0.067; 15.9 | 101.9; 0.216; 29.7 | 42.5; 0.044; 38.5 |
-| saturation (margin: least at rest / full scale, mV, rows at least 50) | **35.5** (TAC M1B) / **30.9** (peak detector Mct) | **-26.9 / -16.6** (peak detector Mn2) | **-24.3 / -18.3** (peak detector Mn2) |
-| saturation, blocks read by name (margin, mV) | **35.5 / 35.5** (TAC M1B) | 73.6 / 65.5 | 71.2 / 58.8 |
+| peak detector (pkd_hold: pf_walk_ns; held_inl_pct; pf's resting margin mV; Mcn L 16) | 65.7; 0.067; 15.9 | 102.8; 0.222; 29.4 | 43.4; 0.046; 33.7 |
+| saturation (margin: least at rest / full scale, mV, rows at least 50; Mcn L 16) | **35.5** (TAC M1B) / **30.9** (peak detector Mct) | 73.6 / 65.5 | 71.2 / 58.7 |
+| saturation, blocks read by name (margin, mV) | **35.5 / 35.5** (TAC M1B) | 73.6 / 65.5 | 71.2 / 58.7 |
 | whole channel (function: events of 12) | 12 | 12 | **11** |
 
 ## Misses and what was done
@@ -54,9 +57,9 @@ whole channel. Limits are the locked rows' or the project's where a row reads th
   the ramp's ballistic deficit at 0.5 us), against the bench's VTH 6 mV over VBLR, and disc does
   not fire. Open: signoff/pending, crossed_ff_highrc. A row cannot hold this crossing (a row's
   `at` sets deck parameters, not the kit's resistor and capacitor corners).
-- **Saturation margins at the crossings.** The drawn peak detector's low-voltage cascode mirror
-  (Mn1, Mn2) misses at both fast crossings as at the locked corners (rows margin_rest and
-  margin_fs, signoff/pending). At x_ss_lowrc the least are the TAC's OTA1 input M1B (35.5 mV,
+- **Saturation margins at the crossings.** With the drawn peak detector's cascode bias diode at L
+  16 both fast crossings keep 58.7 mV or more (its mirror read -26.9 and -24.3 mV before, as at
+  the locked corners). At x_ss_lowrc the least are the TAC's OTA1 input M1B (35.5 mV,
   67 at ss_cold: the low resistors raise the string current and lower M1B's drain), the peak
   detector's comparator tail Mct (30.9 mV at vsh's peak) and the shaper A2's tail (38.7 mV once
   M1B is out of the way: the TAC's pair at W 1 L 9 was tried and gave 38.7 there, so it was not

@@ -71,7 +71,7 @@ for the next event.
 
 ## 4. Performance
 
-The specification's rows, from the whole CI run of commit 4b58d57 (`.ci/run` on a clean clone
+The specification's rows, from the whole CI run of commit 1aed29e (`.ci/run` on a clean clone
 with an empty HOME; README's table is the same run's). "Worst" is the worst figure over the
 corners (or over the mismatch samples, as the row says), "margin" its distance to the limit in
 the limit's unit (negative: missed). Source T is the transistors with the extracted peak
@@ -80,23 +80,23 @@ mapped netlist (Icarus) and its routed layout (OpenROAD).
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Held-peak INL, 2 to 100 fC, 1 us | at most 1% FS | 0.271% | ss_cold | 0.729 | T |
+| Held-peak INL, 2 to 100 fC, 1 us | at most 1% FS | 0.269% | ss_cold | 0.731 | T |
 | ENC at 3 pF, 1 nA, 1 us (.noise estimate) | at most 400 e | 355.1 e | ss_hot | 44.9 | T |
 | ENC at typical (stretch) | at most 300 e | 288.6 e | tt | 11.4 | T |
-| Event-time walk, 5 to 100 fC, 500 ns ramp, 1 us | at most 20 ns | 51.2 ns | ff_hot | -31.2 (missed) | T |
+| Event-time walk, 5 to 100 fC, 500 ns ramp, 1 us | at most 20 ns | 52.4 ns | ff_hot | -32.4 (missed) | T |
 | Peaking time, 0.5 us setting | 450 to 550 ns | 475.6 to 529.1 ns | ss_hot | 20.9 | T |
 | Peaking time, 1 us setting | 900 to 1100 ns | 971.8 to 1013.7 ns | ff_hot | 71.8 | T |
 | Threshold at 2 fC after trim, mean -+ 3 sigma | 1.5 to 2.5 fC | 1.660 to 2.333 fC | tt, 30 samples | 0.160 | T |
 | Threshold spread before trim, 1 sigma | reported | 0.421 fC | tt, 30 samples | | T |
 | Channel power, 0.5 and 1 us settings | at most 360 uW | 341.8 uW | tt | 18.2 | T |
-| Model held amplitude against the transistors, 50 fC | at most 2% FS | 0.459% | tt | 1.541 | M |
+| Model held amplitude against the transistors, 50 fC | at most 2% FS | 0.495% | tt | 1.505 | M |
 | Whole channel at tt: events armed, held and timed | 12 of 12 | 12 | tt | 0 | T |
 | Whole channel at every corner | 12 of 12 | 12 | every corner | 0 | T |
 | Phase margin, charge amplifier | at least 45 deg | 89.4 | ss_cold | 44.4 | T |
 | Phase margin, shaper section 1 | at least 45 deg | 51.9 | ff_hot | 6.9 | T |
 | Phase margin, shaper section 2 | at least 45 deg | 68.7 | ff_hot | 23.7 | T |
 | Phase margin, baseline holder | at least 45 deg | 88.4 | ff_cold | 43.4 | T |
-| Phase margin, peak detector (2 nA to 6 uA) | at least 45 deg | 49.3 | ff_cold | 4.3 | T |
+| Phase margin, peak detector (2 nA to 6 uA) | at least 45 deg | 47.0 | ff_cold | 2.0 | T |
 | Phase margin, PK_OUT and TAC_OUT buffers | at least 45 deg | 61.2 | ff_hot | 16.2 | T |
 | Bias start-up within 5% | at most 50 us | 11.9 us | ss_cold | 38.1 | T |
 | Sequencer bench around the model | 0 failures | 0 | | 0 | R, M |
@@ -104,7 +104,7 @@ mapped netlist (Icarus) and its routed layout (OpenROAD).
 | Sequencer through the stock flow: routing violations | 0 | 0 | | 0 | R |
 | Setup slack, slow and fast, 5% derate | at least 0 ns | 17.26 ns | | 17.26 | R |
 | Hold slack, slow and fast, 5% derate | at least 0 ns | 0.34 ns | | 0.34 | R |
-| Drawn peak detector alone: held-peak INL | at most 1% FS | 0.292% | ff_hot | 0.708 | L |
+| Drawn peak detector alone: held-peak INL | at most 1% FS | 0.298% | ff_hot | 0.702 | L |
 
 The project's own rows (review cases, matching, saturation margin) are in README's table of the
 same run; those not met are in section 13.
@@ -191,16 +191,18 @@ slope, with the slope taken from two events whose STOPs lie apart (walk bench).
 
 | Corner | Walk, 500 ns ramp (ns; row at most 20) | Walk, fast charge (ns) |
 |---|---|---|
-| tt | 26.3 | 17.9 |
-| ss_cold | 32.5 | 29.5 |
-| ss_hot | 30.7 | 17.6 |
-| ff_cold | 45.2 | 55.6 |
-| ff_hot | 51.2 | 38.1 |
+| tt | 26.0 | 19.1 |
+| ss_cold | 32.1 | 29.6 |
+| ss_hot | 30.1 | 17.1 |
+| ff_cold | 46.0 | 56.5 |
+| ff_hot | 52.4 | 39.6 |
 
 - pf's delay after vsh's true top, peak detector alone (pkd_hold, 500 ns ramp at 1 us): its
-  spread over 5 to 100 fC is 49.3 ns at tt and 19.0 (ss_cold) to 109.5 ns (ff_hot) at nominal;
-  over 30 fixed-seed samples at tt, mean + 3 sigma 131.7 ns (row pkd_pf_walk, at most 20,
-  missed), 1 sigma of the delay at 5 fC 34.6 ns.
+  spread over 5 to 100 fC is 49.5 ns at tt and 19.0 (ss_cold) to 110.5 ns (ff_hot) at nominal;
+  over 30 fixed-seed samples at tt, mean + 3 sigma 101.9 ns (row pkd_pf_walk, at most 20,
+  missed), 1 sigma of the delay at 5 fC 24.2 ns. While tracking at rest, pf's comparator sees
+  x 12.0 (ss_hot) to 29.2 mV (ff_hot) below vpf at nominal, and none of 30 samples at tt rests
+  with pf high (row pkd_pf_rest).
 - In the channel's main job at tt (`make event`, 50 fC at 1 us, on the cells of commit 6dca72e),
   pf comes 1046 ns after a fast charge and 1314 ns after the start of a 500 ns ramp.
 - TAC: slope 0.108 to 0.129 mV/ns (mean -+ 3 sigma of 30 samples at tt, row 0.08 to 0.18);
@@ -210,15 +212,15 @@ slope, with the slope taken from two events whose STOPs lie apart (walk bench).
 ## 9. Power
 
 Channel power while it waits for events (RST low after a clear, tracking, no charge), TRIM code
-15 (the code that draws the most), 1.8 V, 27 C: 341.85 uW at both speeds (row at most 360).
-Over 20 us with one 50 fC fast event and one 50 fC ramp: 334.25 uW (0.5 us) and 335.78 uW
-(1 us).
+15 (the code that draws the most), 1.8 V, 27 C: 341.84 uW (0.5 us) and 341.83 uW (1 us) (row
+at most 360). Over 20 us with one 50 fC fast event and one 50 fC ramp: 334.23 uW (0.5 us) and
+335.76 uW (1 us).
 
 Power by block in the waiting state, from
 `signoff sim signoff/kazan_anode.toml power_blocks --corner tt` (a bench-side copy of the top
 with a supply meter in front of each block), on the cells of commit 64d00db; the blocks changed
-since (the charge amplifier's load, the bias block's cascode gate, the TAC's OTA1 pair) moved
-the channel's total by 0.03 uW:
+since (the charge amplifier's load, the bias block's cascode gate, the TAC's OTA1 pair, the peak
+detector's cascode bias) moved the channel's total by 0.02 uW:
 
 | Block | uW |
 |---|---|
@@ -257,8 +259,8 @@ and sets VALID if a peak was found; pf and disc edges while unarmed are ignored.
 The real-number model (`model/kazan_anode.sv`) has the IP's pins and the RTL sequencer inside.
 Its parameters come from block runs at each corner (the model bench: the front end's gain, time
 scale and delay at the calibrated TAU code, the peak detector's held error and pf delay, the
-TAC's slope). On one 50 fC event at 1 us it holds 300.8 mV against the transistors' 298.1 mV at
-tt (0.46% of full scale; 0.34 to 0.46% over the corners). It leaves out noise, mismatch,
+TAC's slope). On one 50 fC event at 1 us it holds 300.9 mV against the transistors' 297.9 mV at
+tt (0.50% of full scale; 0.37 to 0.50% over the corners). It leaves out noise, mismatch,
 slewing and swing limits. Its long records (linearity, walk, threshold over every trim code,
 event rate) are in `doc/model_records.md`; its walk does not stand for the transistors' (pf's
 lag is taken at one amplitude).
@@ -267,7 +269,7 @@ lag is taken at one amplitude).
 
 `layout/pkd.tcl` draws the peak detector and its 2 pF MIM hold capacitor in Magic from the kit's
 device generators (`make layout`): input pair in a common centroid with dummies, Mh beside its
-replicas, Ch's bottom plate on the quiet node. Its bounding box is 210.9 um by 55.3 um (0.0117
+replicas, Ch's bottom plate on the quiet node. Its bounding box is 228.9 um by 55.3 um (0.0127
 mm2). Zero DRC errors and an LVS match (`signoff run signoff/pkd.toml`). Its own datasheet,
 with its loop's phase margin at each tracking current and its timing alone, is
 `doc/pkd_datasheet.md`.
@@ -290,16 +292,14 @@ lines say that it is a deliberate test bug. In the run of section 4 each was cau
 
 Everything not met stands in `signoff/pending`, which CI prints:
 
-- Walk: 26.3 to 51.2 ns against 20, with pf's spread on the peak detector alone (pkd_pf_walk
-  131.7 ns; pkd_tpf_walk -99.6 ns at ff_hot on the drawn block). The peak detector's loop,
+- Walk: 26.0 to 52.4 ns against 20, with pf's spread on the peak detector alone (pkd_pf_walk
+  101.9 ns; pkd_tpf_walk -100.6 ns at ff_hot on the drawn block). The peak detector's loop,
   stable at nA, lags most on small pulses; three recorded attempts in `doc/failures.md`.
-- pf at rest: one of 30 fixed-seed samples at tt rests with pf high while tracking, so its
-  channel would not arm on an event near threshold (row pkd_pf_rest; vpf - x 12.1 to 30.7 mV over
-  the corners at nominal).
-- Saturation margin: the drawn peak detector's low-voltage cascode mirror keeps 9.2 mV at tt
-  and -28.9 mV at ff_hot at rest against 50 (rows margin_rest and margin_fs); every block drawn
-  from its schematic keeps at least 53.0 mV.
 - Crossings run outside CI (`doc/crossed_corners.md`): the 0.5 us setting at fast transistors
   with high resistors and capacitors at 85 C, 563.6 ns at TAU code 0 against 550, and one of
   function's twelve events lost there; saturation margins of 31 to 36 mV at slow transistors
   with low resistors and capacitors at -20 C.
+
+Met with little room: the peak detector's loop margin at 2 nA, 47.0 deg at ff_cold (row at least
+45); the saturation margin at full scale, 53.0 mV at ff_hot (the charge amplifier's load; row
+at least 50).

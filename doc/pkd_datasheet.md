@@ -6,6 +6,17 @@ capacitor Ch, SKY130, 1.8 V. Every figure below is of the drawn block, extracted
 3458b3f (the same block before the tracking sink's dead zone went from 10 to 3 mV, which does not
 enter the peak-mode loop); each names the command and corner.
 
+## Latest change: the cascode bias diode Mcn at L 16
+
+Mcn (W 0.42) is L 16 (was L 8), drawn at the bottom row's end, so that the low-voltage cascode
+mirror Mn1/Mn2 stays saturated: Mn1 keeps 0.26 V (tt), 0.23 V (ss_cold) and 0.32 V (ff_hot)
+against Vdsat 0.12, 0.07 and 0.18 V, tracking at rest (it was in triode at ff_hot). The block is
+228.9 um by 55.3 um (210.9 before). Figures of the whole CI run of commit 1aed29e: DRC 0, LVS
+match, pkd_inl at most 0.298% (ff_hot), pkd_tpf_walk -100.6 ns at ff_hot (missed, as before);
+in the channel, pm_pkd 47.0 deg at ff_cold (49.3 before), pkd_pf_walk 101.9 ns over 30 samples
+at tt (131.7), and no sample rests with pf high while tracking (one of 30 before). The sections
+below are of the earlier commits they name.
+
 ## This revision: I_PF raised (the balance between loop margin and pf delay)
 
 The replica sink Mip/Mip2 is W 0.84 (was 0.42): I_PF 22 to 29 nA over the corners (25 at tt,
