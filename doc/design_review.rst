@@ -370,4 +370,5 @@ its blocks at tt and at the corners; each row names the run that covers it.
      - serious
      - One short deck a loop, rows at the corners that bear on them, no event run twice.
      - Whole CI runs of commits f3d8a3f and a29f915: 12.4 and 11.8 minutes, 91 and 86
-       CPU-minutes on 8 cores; the CI run that landed commit 4fa10cc, 675 s.
+       CPU-minutes on 8 cores; the CI run that landed commit 4fa10cc, 675 s; with the model,
+       margin, logic and flow benches, commit 1aed29e: 19.4 minutes, 127 CPU-minutes.
