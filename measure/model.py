@@ -267,6 +267,22 @@ quit
 .end
 """
 
+UNIT_DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+BIAS_OUTPUTS = ("csa", "shp", "blh", "disc", "pkd", "pkbuf", "tacbuf", "tac")
+
+
+def bias_lines(fed):
+    """The bias block with a 1 uA NMOS diode (a block's own bias input) on each output that the
+    deck does not feed to a block of its own (fed: the outputs it does)."""
+    unknown = set(fed) - set(BIAS_OUTPUTS)
+    if unknown:
+        raise MeasureError(f"no bias outputs {sorted(unknown)}")
+    lines = ["xbias vdd 0 " + " ".join(f"b_{o}" for o in BIAS_OUTPUTS) + " bias"]
+    lines += [f"xl_{o} b_{o} b_{o} 0 0 %s" % UNIT_DIODE for o in BIAS_OUTPUTS if o not in fed]
+    return "\n".join(lines)
+
+
 PKD_DECK = """model bench: peak detector and PK_OUT buffer on the front end's 1 us vsh
 .include {header}
 .include {netlist}
@@ -274,13 +290,7 @@ PKD_DECK = """model bench: peak detector and PK_OUT buffer on the front end's 1 
 .csparam vdd_c={{vdd}}
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
-xbias vdd 0 b_csa b_shp b_blh b_disc b_pkd b_pkbuf b_tacbuf b_tac bias
-xl_csa b_csa b_csa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_shp b_shp b_shp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_blh b_blh b_blh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_disc b_disc b_disc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_tacbuf b_tacbuf b_tacbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_tac b_tac b_tac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{bias}
 * vsh as the front end made it (its 1 us record), and the 60 fF of its net
 vsig vsh 0 pwl(
 {pwl}
@@ -317,13 +327,7 @@ TAC_DECK = """model bench: TAC and its buffer, reset level, slope and top
 .csparam vdd_c={{vdd}}
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
-xbias vdd 0 b_csa b_shp b_blh b_disc b_pkd b_pkbuf b_tacbuf b_tac bias
-xl_csa b_csa b_csa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_shp b_shp b_shp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_blh b_blh b_blh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_disc b_disc b_disc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_pkd b_pkd b_pkd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_pkbuf b_pkbuf b_pkbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{bias}
 vclr clr_s 0 pulse({{vdd}} 0 0.5u 1n 1n 20u 40u)
 vrun run_s 0 pulse(0 {{vdd}} 1u 1n 1n 8u 20u)
 xbclr clr_s 0 0 vddb vddb clr sky130_fd_sc_hd__buf_2
@@ -611,11 +615,12 @@ def measure(folder, header, netlist, root, vdd, corner):
     t_arm = crossings(t, vsh, value_at(t, vsh, t_q) + ARM_LEVEL_V, "rise", start=t_q)[0] \
         + ARM_DELAY_S
     run_ngspice(folder, "pkd", PKD_DECK.format(
-        header=header, netlist=netlist, pwl=pwl_lines(t, vsh, 6e-6), t_arm=t_arm,
+        header=header, netlist=netlist, bias=bias_lines(("pkd", "pkbuf")), pwl=pwl_lines(t, vsh, 6e-6), t_arm=t_arm,
         t_arm1=t_arm + 1e-9, t_end=t_arm + 1.5e-6 + READ_AFTER_PF_S), "model_pkd_done")
     pk = pkd_figures(read_wrdata(os.path.join(folder, "pkd_run.txt")), vdd, t_arm)
     # 4. the TAC
-    run_ngspice(folder, "tac", TAC_DECK.format(header=header, netlist=netlist), "model_tac_done")
+    run_ngspice(folder, "tac", TAC_DECK.format(
+        header=header, netlist=netlist, bias=bias_lines(("tac", "tacbuf"))), "model_tac_done")
     tac = tac_figures(read_wrdata(os.path.join(folder, "tac_run.txt")))
     # parameter file
     values = dict(DESIGN_VALUES)

@@ -306,3 +306,14 @@ def test_model_event_on_design_values(model_sim):
     # pf: the design's 50 ns after pf_raw, which comes a few ns before the peak of a 300 mV
     # pulse (I_PF / Ch over its curvature)
     assert 40 < parse_value(lines, "model_t_pf_ns") - t_pk < 50
+
+
+def test_bias_lines_load_every_output_not_fed():
+    from measure.model import bias_lines
+    text = bias_lines(("pkd", "pkbuf"))
+    lines = text.splitlines()
+    assert lines[0].startswith("xbias vdd 0 b_csa b_shp") and lines[0].endswith(" bias")
+    loaded = sorted(l.split()[0][3:] for l in lines[1:])
+    assert loaded == sorted(["csa", "shp", "blh", "disc", "tacbuf", "tac"])
+    with pytest.raises(MeasureError):
+        bias_lines(("nokit",))
