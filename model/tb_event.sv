@@ -75,6 +75,18 @@ module tb_event;
     end
   end
 
+  // a charge of q fC on top of the leakage: over ramp_ns, or in 1 ns if ramp_ns is 0
+  task automatic inject(input real q);
+    if (ramp_ns > 0) begin
+      in_a = leak_a + q * 1e-15 / (ramp_ns * 1e-9);
+      #(ramp_ns);
+    end else begin
+      in_a = leak_a + q * 1e-6;
+      #1;
+    end
+    in_a = leak_a;
+  endtask
+
   // sources on whole ns (the model samples half a ns later), after the plusargs are read
   initial begin
     #0.1;
@@ -86,14 +98,7 @@ module tb_event;
         #(t_q_ns - 0.1);
         pk_q = pk_out;
         vsh_q = dut.vsh;
-        if (ramp_ns > 0) begin
-          in_a = leak_a + q_fc * 1e-15 / (ramp_ns * 1e-9);
-          #(ramp_ns);
-        end else begin
-          in_a = leak_a + q_fc * 1e-6;
-          #1;
-        end
-        in_a = leak_a;
+        inject(q_fc);
       end
       begin
         #(stop_ns - 0.1) stop = 1;
@@ -101,14 +106,7 @@ module tb_event;
       end
       if (q2_fc > 0) begin
         #(t_q2_ns - 0.1);
-        if (ramp_ns > 0) begin
-          in_a = leak_a + q2_fc * 1e-15 / (ramp_ns * 1e-9);
-          #(ramp_ns);
-        end else begin
-          in_a = leak_a + q2_fc * 1e-6;
-          #1;
-        end
-        in_a = leak_a;
+        inject(q2_fc);
       end
       if (rst2_ns > 0) begin
         #(rst2_ns - 0.1) rst = 1;
