@@ -87,26 +87,19 @@ def test_missing_report_fails(work, name):
         flow_figures(str(work))
 
 
-def test_missing_keys_and_sections_fail(work):
-    edit(work, "6_report.json", '"finish__timing__hold__ws"', '"finish__timing__hold__xx"')
-    with pytest.raises(MeasureError):
-        flow_figures(str(work))
-
-
-def test_missing_section_fails(work):
-    edit(work, "6_finish.rpt", "finish report_checks -path_delay min", "finish something")
+@pytest.mark.parametrize("name, old, new", [
+    ("6_report.json", '"finish__timing__hold__ws"', '"finish__timing__hold__xx"'),  # a key
+    ("6_finish.rpt", "finish report_checks -path_delay min", "finish something"),  # a section
+    ("6_report.log", "read_liberty -corner fast", "# no fast"),                    # one corner
+])
+def test_garbled_reports_fail(work, name, old, new):
+    edit(work, name, old, new)
     with pytest.raises(MeasureError):
         flow_figures(str(work))
 
 
 def test_garbled_json_fails(work):
     path(work, "6_report.json").write_text("{ finish__timing")
-    with pytest.raises(MeasureError):
-        flow_figures(str(work))
-
-
-def test_one_corner_fails(work):
-    edit(work, "6_report.log", "read_liberty -corner fast", "# no fast")
     with pytest.raises(MeasureError):
         flow_figures(str(work))
 
