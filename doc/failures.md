@@ -873,3 +873,19 @@ extracted unless a line says `--schematic`, on main's cells of commit 4b58d57 wi
   at nA, still holds Mh at it, and Ch takes the difference. A resting margin that does not move
   Mh's resting current (I_PF lowered only while trk is high, for example) would keep the small
   events; it goes with the peak detector's next cut.
+
+## Benches and crossings of the model-and-datasheet work
+
+- **power_blocks ran ten times slower than the power bench** (`signoff sim signoff/kazan_anode.toml
+  power_blocks --corner tt`, cells of commit 4fa10cc): 0.3 us of transient took 4 minutes where
+  the power bench takes about 1.7 s a us. Cause: the ten 0 V supply meters of the bench's copy
+  of the top under KLU; the same deck with the default solver ran 0.03 us in 4 s against 37 s.
+  Fix: the bench runs without KLU (its deck says why); 19 s for both speeds, and its block sum
+  equals the unmetered channel's 341.82 uW.
+- **The TAC's OTA1 input M1B at the slow, low-resistor crossing** (x_ss_lowrc, -20 C, 1.7 V;
+  doc/crossed_corners.md): 35.5 mV over Vdsat at rest against 50 (67 at ss_cold): the low
+  resistors raise the string's current and lower M1B's drain. Tried: the pair at W 1 L 9 (the
+  same area, W/L 1/9): M1B left the least place, but the shaper A2's tail (38.7 mV) and the peak
+  detector's comparator tail (30.9 mV at full scale) miss there too, so one block's change does
+  not clear the crossing; not kept (tac_slope_match 0.108 to 0.129 mV/ns with it). Open:
+  signoff/pending, crossed_ss_lowrc.
