@@ -146,7 +146,8 @@ The same run, besides the table:
   unknown outputs); a pair's drain wired to the other side in the peak detector's layout, caught
   by LVS.
 - On the machine that ran it, the whole `.ci/run` took 19.4 minutes of wall time and 127
-  CPU-minutes on 8 cores.
+  CPU-minutes on 8 cores. The whole CI run of commit 7aa08ea (review mends that change no deck
+  or row) gave the same table in 17.8 minutes and 117 CPU-minutes.
 
 The crossed corners, run outside CI, are in `doc/crossed_corners.md`. CPU time of each bench at
 each corner: `doc/cpu_time.md`. The datasheet: `doc/datasheet.md`.

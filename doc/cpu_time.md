@@ -37,3 +37,6 @@ and the drawn peak detector's configuration make most of the time beyond the tab
 CI run of commit a29f915 took 11.8 minutes and 86 CPU-minutes on this kind of machine without
 the model, margin, logic and flow benches and their faults; function and inl read 3.4 to 3.7
 minutes a corner there against 3.8 to 5.0 here.
+The whole CI run of commit 7aa08ea (review mends to the model bench's deck text, the model's
+one-event bench and the flow tests; the same rows and figures, the same table) took 17.8 minutes
+and 117 CPU-minutes.
